@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""Measurements for the MANDOP transmitter benches (numpy only).
+
+Input: ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`: one header
+line of vector names, then rows of floats on a non-uniform transient time grid. Columns are found
+by header name (case-insensitive, ngspice lower-cases names).
+
+A figure is either computed from data that passed every check, or the call raises MeasureError.
+The CLI prints `name = number` lines on stdout only when every figure was computed; on any error
+it prints a message on stderr, nothing on stdout, and exits with code 1.
+
+    python3 benches/measure.py tx FILE       columns time, trig, vload (V)
+        doublet_ok, vpp_mv, peak_mhz, lf_rej_db, drift_pct
+    python3 benches/measure.py lobe FILE     columns time, ilobe (A, sunk current, positive)
+        charge_pc, peak_ma, fwhm_ns, rise_ns, fall_ns
+    python3 benches/measure.py shifter FILE  lines `shifter code delay_seconds`, 16 codes a shifter
+        monotonic, step_ps, dnl_lsb, once per shifter, in shifter-index order
+    python3 benches/measure.py shifter-wave FILE   columns time, tap1..tap3, sh1..sh3 (V)
+        the same figures from the shifter bench's waveforms (code plan of
+        benches/gen_shifter_codes.py: trigger 0 settles, then 16 triggers a shifter)
+
+Choices made here:
+- Idle level = MEDIAN over a 2 ns span, time-weighted (the waveform is first resampled at 1 ps), so
+  a few dense transient samples on a lobe do not pull it.
+- spectrum(): idle = median of the first 2 ns of the window; the continuous-time transform of
+  (v - idle) over the window is computed on the 1 ps linear resample (see spectrum()).
+- tx: trigger edges are the 50% crossings of the trigger's min-to-max swing. Each doublet is judged
+  in [edge, edge + 8 ns] against the idle level of the 2 ns before its edge (likewise for falling
+  edges). Edges must be at least 10 ns apart, the first one at least 2 ns after the start and the
+  last window inside the run, else the bench is rejected. At least two rising edges are needed
+  (drift compares the last two doublets). peak_mhz and lf_rej_db come from the spectrum over
+  [last rising edge - 10 ns, last rising edge + 90 ns], clipped to the run: the 100 ns period
+  that holds the last doublet.
+- lobe: baseline = median of the whole file (time-weighted); the lobe must rise at least 10 uA
+  above it and stay above 10% of its peak for under a quarter of the file.
+"""
+import sys
+
+import numpy as np
+
+DT = 1e-12            # resampling step for medians and the Fourier integral
+IDLE_SPAN = 2e-9      # idle level: median over 2 ns
+WINDOW = 8e-9         # each trigger edge is judged over [edge, edge + 8 ns]
+LOBE_FRAC = 0.15      # a doublet lobe counts when |peak| > 15% of that doublet's peak-to-peak
+QUIET_FRAC = 0.05     # falling-edge window: no excursion above 5% of the mean doublet peak-to-peak
+F_SEARCH = 10e6       # spectral peak searched from 10 MHz up (see peak_and_rejection)
+F_LF = 50e6           # low-frequency reference of lf_rej_db
+MIN_LOBE_A = 10e-6    # a current lobe must peak at least 10 uA above its baseline
+
+
+class MeasureError(Exception):
+    """A figure cannot be computed from the data given."""
+
+
+def read_waveforms(path, names):
+    """Read an ngspice wrdata file; return {'time': t, name: column, ...} as numpy arrays."""
+    try:
+        with open(path) as fh:
+            lines = [(n, ln.split()) for n, ln in enumerate(fh, 1) if ln.strip()]
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"{path}: cannot read: {e}") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = [h.lower() for h in lines[0][1]]
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated column name in header")
+    cols = {}
+    for name in ["time", *names]:
+        if name.lower() not in header:
+            raise MeasureError(f"{path}: no column '{name}' in header {lines[0][1]}")
+        cols[name] = header.index(name.lower())
+    rows = []
+    for n, fields in lines[1:]:
+        try:
+            if len(fields) != len(header):
+                raise ValueError
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: row does not parse as {len(header)} numbers") from None
+        if not np.all(np.isfinite(row)):
+            raise MeasureError(f"{path}:{n}: NaN or inf")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than 2 data rows")
+    data = np.array(rows)
+    out = {name: data[:, i] for name, i in cols.items()}
+    if np.any(np.diff(out["time"]) <= 0):
+        raise MeasureError(f"{path}: time is not strictly increasing")
+    return out
+
+
+def _resample(t, v, t0, t1):
+    """v linearly interpolated on the uniform grid t0, t0 + DT, ... <= t1."""
+    tu = t0 + DT * np.arange(int((t1 - t0) / DT + 1e-6) + 1)
+    return tu, np.interp(tu, t, v)
+
+
+def _idle(t, v, t0, t1):
+    """Time-weighted median of v over [t0, t1]."""
+    return float(np.median(_resample(t, v, t0, t1)[1]))
+
+
+def spectrum(t, v, t_start, t_stop, f_max=3e9, df=1e6):
+    """Return f = df, 2 df, ..., f_max and |V(f)| (V s) of v less its idle level over the window.
+
+    Idle level: median of v over the first 2 ns of [t_start, t_stop]. v is linearly interpolated on
+    a 1 ps grid x_n; V(f) = sum_n x_n exp(-j 2 pi f n DT) DT, evaluated at the bins k df by an FFT
+    of length N = 1/(df DT): a shorter window is zero-padded, a longer one folded modulo N (both
+    give the exact sum at those bins).
+    """
+    if not (t[0] <= t_start and t_stop <= t[-1] and t_stop - t_start > IDLE_SPAN):
+        raise MeasureError("spectrum window is outside the run or shorter than 2 ns")
+    n = int(round(1.0 / (df * DT)))
+    k = np.arange(1, int(round(f_max / df)) + 1)
+    if abs(n * df * DT - 1) > 1e-9 or k[-1] >= n // 2:
+        raise MeasureError("df must divide 1/DT and f_max must stay below half the sample rate")
+    tu, x = _resample(t, v, t_start, t_stop)
+    x = x - np.median(x[tu <= t_start + IDLE_SPAN])
+    x = np.concatenate([x, np.zeros(-len(x) % n)]).reshape(-1, n).sum(axis=0)
+    return k * df, np.abs(np.fft.rfft(x)[k]) * DT
+
+
+def peak_and_rejection(f, mag):
+    """Return (peak_mhz, lf_rej_db) = (f of max |V| for f >= 10 MHz, 20 log10 |V(peak)|/|V(50 MHz)|).
+
+    The search starts at 10 MHz because a doublet's spectrum vanishes at DC while an error in the
+    idle level over a ~100 ns window puts its energy below 1/100 ns = 10 MHz; there it must not be
+    taken for the peak.
+    """
+    j = int(np.argmin(np.abs(f - F_LF)))
+    if abs(f[j] - F_LF) > 1.0:
+        raise MeasureError("no 50 MHz bin in the spectrum")
+    i = int(np.argmax(np.where(f >= F_SEARCH - 1.0, mag, -1.0)))
+    if not (mag[i] > 0 and mag[j] > 0):
+        raise MeasureError("no signal in the spectrum")
+    return f[i] / 1e6, 20 * np.log10(mag[i] / mag[j])
+
+
+def trigger_edges(t, trig):
+    """Rising and falling 50% crossings of trig (50% of its min-to-max swing), linearly interpolated."""
+    lo, hi = trig.min(), trig.max()
+    if not hi > lo:
+        raise MeasureError("trigger never switches")
+    mid = 0.5 * (lo + hi)
+    above = trig > mid
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[i] + (mid - trig[i]) * (t[i + 1] - t[i]) / (trig[i + 1] - trig[i])
+    return tc[above[i + 1]], tc[~above[i + 1]]
+
+
+def _lobe_peaks(x):
+    """Signed peak of each maximal run of x with one sign (zero samples separate runs)."""
+    cuts = np.nonzero(np.sign(x[1:]) != np.sign(x[:-1]))[0] + 1
+    return np.array([r[np.argmax(np.abs(r))] for r in np.split(x, cuts) if r[0] != 0])
+
+
+def _well_formed(x):
+    """Exactly three lobes above 15% of peak-to-peak, signs +, -, +, the middle one the largest."""
+    pp = x.max() - x.min()
+    p = _lobe_peaks(x)
+    p = p[np.abs(p) > LOBE_FRAC * pp]
+    return bool(pp > 0 and len(p) == 3 and p[0] > 0 > p[1] and p[2] > 0
+                and -p[1] > max(p[0], p[2]))
+
+
+def doublet_figures(t, vload, trig):
+    """tx figures from the load voltage and the trigger (see the module notes)."""
+    rising, falling = trigger_edges(t, trig)
+    if len(rising) < 2:
+        raise MeasureError(f"{len(rising)} rising trigger edge(s); drift needs at least 2")
+    edges = np.sort(np.concatenate([rising, falling]))
+    if (edges[0] < t[0] + IDLE_SPAN or edges[-1] + WINDOW > t[-1]
+            or np.any(np.diff(edges) < IDLE_SPAN + WINDOW)):
+        raise MeasureError("trigger edges must be >= 10 ns apart, >= 2 ns after the start, "
+                           "and each 8 ns window must end inside the run")
+
+    def excursion(edge):
+        m = (t >= edge) & (t <= edge + WINDOW)
+        return vload[m] - _idle(t, vload, edge - IDLE_SPAN, edge)
+
+    doublets = [excursion(e) for e in rising]
+    vpp = np.array([x.max() - x.min() for x in doublets])
+    if not vpp[-1] > 0:
+        raise MeasureError("last doublet has zero amplitude")
+    quiet = all(np.abs(excursion(e)).max() <= QUIET_FRAC * vpp.mean() for e in falling)
+    ok = quiet and all(_well_formed(x) for x in doublets)
+    f, mag = spectrum(t, vload, max(t[0], rising[-1] - 10e-9), min(t[-1], rising[-1] + 90e-9))
+    peak_mhz, lf_rej_db = peak_and_rejection(f, mag)
+    return {"doublet_ok": int(ok), "vpp_mv": vpp[-1] * 1e3, "peak_mhz": peak_mhz,
+            "lf_rej_db": lf_rej_db, "drift_pct": 100 * abs(vpp[-1] - vpp[-2]) / vpp[-1]}
+
+
+def _crossing(t, x, p, level, side):
+    """Time where x falls to `level` going from its peak index p left (side -1) or right (+1)."""
+    below = np.nonzero(x[:p] <= level)[0] if side < 0 else p + np.nonzero(x[p:] <= level)[0]
+    if len(below) == 0:
+        raise MeasureError("lobe does not return to its baseline inside the file")
+    k = below[-1] if side < 0 else below[0]
+    j = k - side
+    return t[k] + (level - x[k]) * (t[j] - t[k]) / (x[j] - x[k])
+
+
+def lobe_figures(t, i):
+    """Charge, peak, FWHM and 10-90% rise/fall of one positive current lobe above a flat baseline."""
+    tu, iu = _resample(t, i, t[0], t[-1])
+    x = i - np.median(iu)
+    p = int(np.argmax(x))
+    peak = x[p]
+    if not peak >= MIN_LOBE_A:
+        raise MeasureError(f"no lobe: peak {peak:.3g} A is below {MIN_LOBE_A:g} A")
+    if np.mean(iu - np.median(iu) > 0.1 * peak) > 0.25:
+        raise MeasureError("file is not mostly idle: baseline unknown")
+    ta, tb = _crossing(t, x, p, 0.0, -1), _crossing(t, x, p, 0.0, +1)
+    m = (t > ta) & (t < tb)
+    charge = np.trapezoid(np.concatenate([[0.0], x[m], [0.0]]), np.concatenate([[ta], t[m], [tb]]))
+    c = {q: (_crossing(t, x, p, q * peak, -1), _crossing(t, x, p, q * peak, +1))
+         for q in (0.1, 0.5, 0.9)}
+    return {"charge_pc": charge * 1e12, "peak_ma": peak * 1e3,
+            "fwhm_ns": (c[0.5][1] - c[0.5][0]) * 1e9,
+            "rise_ns": (c[0.9][0] - c[0.1][0]) * 1e9,
+            "fall_ns": (c[0.1][1] - c[0.9][1]) * 1e9}
+
+
+def shifter_figures(delays):
+    """monotonic, step_ps, dnl_lsb of one shifter from its 16 delays d(0..15) in seconds."""
+    try:
+        d = np.asarray(delays, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("delays are not numbers") from None
+    if d.shape != (16,) or not np.all(np.isfinite(d)):
+        raise MeasureError(f"need 16 finite delays, got shape {d.shape}")
+    span = d[-1] - d[0]
+    if span == 0:
+        raise MeasureError("d(15) == d(0): no delay range")
+    steps = np.diff(d)
+    mean = span / 15
+    return {"monotonic": int(np.all(np.sign(steps) == np.sign(span))),
+            "step_ps": abs(mean) * 1e12, "dnl_lsb": float(np.max(np.abs(steps / mean - 1)))}
+
+
+def read_shifters(path):
+    """Lines `shifter code delay_seconds` ('#' comments, blank lines skipped) ->
+    {shifter: [d(0), ..., d(15)]}, shifters in index order; every shifter needs codes 0..15 once."""
+    table = {}
+    try:
+        with open(path) as fh:
+            for n, ln in enumerate(fh, 1):
+                fields = ln.split("#")[0].split()
+                if not fields:
+                    continue
+                try:
+                    if len(fields) != 3:
+                        raise ValueError
+                    s, c, d = float(fields[0]), float(fields[1]), float(fields[2])
+                    if not (s.is_integer() and c.is_integer() and np.isfinite(d)):
+                        raise ValueError
+                except ValueError:
+                    raise MeasureError(f"{path}:{n}: not `shifter code delay`") from None
+                codes = table.setdefault(int(s), {})
+                if int(c) in codes:
+                    raise MeasureError(f"{path}:{n}: shifter {int(s)} code {int(c)} repeated")
+                codes[int(c)] = d
+    except (OSError, UnicodeDecodeError) as e:
+        raise MeasureError(f"{path}: cannot read: {e}") from None
+    if not table:
+        raise MeasureError(f"{path}: no delays")
+    for s, codes in table.items():
+        if sorted(codes) != list(range(16)):
+            raise MeasureError(f"{path}: shifter {s} does not have exactly codes 0..15")
+    return {s: [table[s][c] for c in range(16)] for s in sorted(table)}
+
+
+def shifter_wave_delays(w, n_shifters=3, codes=16):
+    """{shifter: d(0..15)} from the taps and outputs: trigger 0 settles, then trigger 1 + 16 j + k
+    gives shifter j + 1 at code k. Every column must show exactly 1 + 3 x 16 rising edges."""
+    n_trig = 1 + n_shifters * codes
+    out = {}
+    for j in range(1, n_shifters + 1):
+        tap, _ = trigger_edges(w["time"], w[f"tap{j}"])
+        sh, _ = trigger_edges(w["time"], w[f"sh{j}"])
+        if len(tap) != n_trig or len(sh) != n_trig:
+            raise MeasureError(f"shifter {j}: {len(tap)} tap and {len(sh)} output edges, "
+                               f"expected {n_trig} each")
+        d = sh - tap
+        if np.any(d <= 0):
+            raise MeasureError(f"shifter {j}: an output edge precedes its tap edge")
+        first = 1 + (j - 1) * codes
+        out[j] = d[first:first + codes]
+    return out
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("tx", "lobe", "shifter", "shifter-wave"):
+        print("usage: measure.py tx|lobe|shifter|shifter-wave FILE", file=sys.stderr)
+        return 1
+    mode, path = argv[1], argv[2]
+    try:
+        if mode == "tx":
+            w = read_waveforms(path, ["trig", "vload"])
+            figures = [doublet_figures(w["time"], w["vload"], w["trig"])]
+        elif mode == "lobe":
+            w = read_waveforms(path, ["ilobe"])
+            figures = [lobe_figures(w["time"], w["ilobe"])]
+        elif mode == "shifter":
+            figures = [shifter_figures(d) for d in read_shifters(path).values()]
+        else:
+            w = read_waveforms(path, ["tap1", "tap2", "tap3", "sh1", "sh2", "sh3"])
+            figures = [shifter_figures(d) for d in shifter_wave_delays(w).values()]
+        if not all(np.isfinite(v) for fig in figures for v in fig.values()):
+            raise MeasureError("a figure is not finite")
+    except MeasureError as e:
+        print(f"measure.py {mode}: {e}", file=sys.stderr)
+        return 1
+    for fig in figures:
+        for name, value in fig.items():
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
