@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
-unit:
+unit: tables
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration is run whole; the verdict is the last line. signoff exits non-zero on FAIL.

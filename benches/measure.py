@@ -15,9 +15,6 @@ it prints a message on stderr, nothing on stdout, and exits with code 1.
         charge_pc, peak_ma, fwhm_ns, rise_ns, fall_ns
     python3 benches/measure.py shifter FILE  lines `shifter code delay_seconds`, 16 codes a shifter
         monotonic, step_ps, dnl_lsb, once per shifter, in shifter-index order
-    python3 benches/measure.py shifter-wave FILE   columns time, tap1..tap3, sh1..sh3 (V)
-        the same figures from the shifter bench's waveforms (code plan of
-        benches/gen_shifter_codes.py: trigger 0 settles, then 16 triggers a shifter)
 
 Choices made here:
 - Idle level = MEDIAN over a 2 ns span, time-weighted (the waveform is first resampled at 1 ps), so
@@ -270,28 +267,9 @@ def read_shifters(path):
     return {s: [table[s][c] for c in range(16)] for s in sorted(table)}
 
 
-def shifter_wave_delays(w, n_shifters=3, codes=16):
-    """{shifter: d(0..15)} from the taps and outputs: trigger 0 settles, then trigger 1 + 16 j + k
-    gives shifter j + 1 at code k. Every column must show exactly 1 + 3 x 16 rising edges."""
-    n_trig = 1 + n_shifters * codes
-    out = {}
-    for j in range(1, n_shifters + 1):
-        tap, _ = trigger_edges(w["time"], w[f"tap{j}"])
-        sh, _ = trigger_edges(w["time"], w[f"sh{j}"])
-        if len(tap) != n_trig or len(sh) != n_trig:
-            raise MeasureError(f"shifter {j}: {len(tap)} tap and {len(sh)} output edges, "
-                               f"expected {n_trig} each")
-        d = sh - tap
-        if np.any(d <= 0):
-            raise MeasureError(f"shifter {j}: an output edge precedes its tap edge")
-        first = 1 + (j - 1) * codes
-        out[j] = d[first:first + codes]
-    return out
-
-
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("tx", "lobe", "shifter", "shifter-wave"):
-        print("usage: measure.py tx|lobe|shifter|shifter-wave FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("tx", "lobe", "shifter"):
+        print("usage: measure.py tx|lobe|shifter FILE", file=sys.stderr)
         return 1
     mode, path = argv[1], argv[2]
     try:
@@ -301,11 +279,8 @@ def main(argv):
         elif mode == "lobe":
             w = read_waveforms(path, ["ilobe"])
             figures = [lobe_figures(w["time"], w["ilobe"])]
-        elif mode == "shifter":
-            figures = [shifter_figures(d) for d in read_shifters(path).values()]
         else:
-            w = read_waveforms(path, ["tap1", "tap2", "tap3", "sh1", "sh2", "sh3"])
-            figures = [shifter_figures(d) for d in shifter_wave_delays(w).values()]
+            figures = [shifter_figures(d) for d in read_shifters(path).values()]
         if not all(np.isfinite(v) for fig in figures for v in fig.values()):
             raise MeasureError("a figure is not finite")
     except MeasureError as e:

@@ -12,7 +12,7 @@
 .subckt pulser vdd vss g d vpg vpc
 * cascode: 200 fingers of 1.5/0.15 (13 uA/um at 4 mA keeps Vgs low for headroom at 1.62 V)
 XMC d vpc x vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=200 ad=43.9 as=43.9 pd=361.6 ps=361.6
-* switch: 40 fingers of 1.5/0.15: about 15 ohm on, so about 60 mV of the stack at 4 mA; small
+* switch: 40 fingers of 1.5/0.15: about 17 ohm on, so about 70 mV of the stack at 4 mA; small
 *   enough (about 0.1 pF of gate) for the pgen driver to cross its window in tens of ps
 XMS x g y vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=40 ad=9.1 as=9.1 pd=75.2 ps=75.2
 * mirror: 200 fingers of 1.5/0.5, 200 x the replica's 20 uA = 4.0 mA at gm/ID about 8

@@ -12,7 +12,7 @@
 * only square and buffer. Junction areas: shared inner diffusions, 0.29 um long.
 .subckt shifter vdd vss in out b0 b1 b2 b3 vbn vbp
 * --- stage A (rising in -> falling na): input 2 um PMOS / 4 um NMOS switch; base 40 fingers of
-*     0.5/0.5 (80 uA, gm/ID about 5); bit j: 2^j fingers over a 2^j x 0.5 um switch; reset: 20
+*     0.5/0.5 (80 uA; 2 uA a finger is moderate inversion, gm/ID about 14); bit j: 2^j fingers over a 2^j x 0.5 um switch; reset: 20
 *     PMOS fingers of 1/0.5; load: MIM that sets D0/2 at I0 with the parasitics (C V / I)
 XAPI na in at vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAPR at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38

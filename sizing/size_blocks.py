@@ -1,0 +1,594 @@
+#!/usr/bin/env python3
+"""MANDOP's block sizes from the sizing tables, checked against the cells.
+
+Run from anywhere after `make tables`:  python3 sizing/size_blocks.py  (or `make sizes`)
+
+Prints one line per sized device, `cell device parameter value reason`, and figure lines in the
+same form (gm/ID, VGS, on-resistance, DNL). The reason ends with what the netlist in cells/
+carries. Every size except the MIM loads must equal the netlist's (same rounding); the MIM sides
+are sized from the delay table and printed beside the netlist's side, with the difference said
+plainly, since the netlists' loads were tuned in the block benches.
+
+Exit status: 0 when every non-MIM size equals the netlist's and every check ran; 1 when a size
+differs, a check fails, or a table, a cell or a kit parameter cannot be read (the reason goes to
+stderr). A check that cannot run is never a pass.
+
+Design figures used (the architecture, sections "Timing: the doublet recipe" and "Amplitude and
+headroom"; the specification's lobe rows; the cells' comments):
+  pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
+  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, I0 = 80 uA, x = 1/40;
+  tau0 = 0.62 ns, lobe FWHM 0.72 ns, D0 = 1.65 ns; termination 50 ohm at w = 12 um.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tables as T  # noqa: E402
+
+CELLS = T.ROOT / "cells"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+NUM = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RES = "sky130_fd_pr__res_generic_po"
+
+# pulser
+I_UNIT = 4.0e-3          # unit flat-top current (A)
+I_REPLICA = 20e-6        # replica current in the bias block (A)
+R_SWITCH = 17.0          # switch on-resistance aimed at (ohm): about 70 mV of the stack at 4 mA
+GMID_MODERATE = (5.0, 15.0)  # gm/ID range taken as moderate inversion (1/V)
+# starving
+I_DIODE = 10e-6          # vbn diode branch (A)
+N_DIODE = 5              # fingers in the vbn diode
+I0 = 80e-6               # stage current at code 0 (A)
+STARVE_FINGER = (0.5, 0.5)  # w, l of one starving finger (um)
+SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger at L = 0.15
+# timing targets (s)
+TAU0 = 0.62e-9
+LOBE_FWHM = 0.72e-9
+D0 = 1.65e-9
+# termination
+R_TERM = 50.0
+W_TERM = 12.0
+L_GRID_TERM = 0.1        # the termination's length is drawn to 0.1 um
+
+
+class SizingError(RuntimeError):
+    """A cell, a stage or a kit parameter cannot be read."""
+
+
+# ---------------------------------------------------------------------------------------------
+# netlists
+
+@dataclass
+class Device:
+    name: str
+    nodes: list[str]
+    model: str
+    params: dict[str, str] = field(default_factory=dict)
+
+    def num(self, key: str, default: float | None = None) -> float:
+        if key not in self.params:
+            if default is None:
+                raise SizingError(f"{self.name}: no {key}=")
+            return default
+        try:
+            return float(self.params[key])
+        except ValueError:
+            raise SizingError(f"{self.name}: {key}={self.params[key]} is not a number") from None
+
+    @property
+    def nf(self) -> int:
+        nf = self.num("nf", 1.0)
+        if nf != int(nf) or nf < 1:
+            raise SizingError(f"{self.name}: nf={nf:g}")
+        return int(nf)
+
+    @property
+    def finger(self) -> tuple[float, float]:
+        return round(self.num("w") / self.nf, 6), self.num("l")
+
+    def geometry(self) -> str:
+        nf = f" nf={self.nf}" if self.nf > 1 else ""
+        return f"w={self.num('w'):g} l={self.num('l'):g}{nf}"
+
+
+def parse_cell(path: Path) -> tuple[str, dict[str, Device]]:
+    """One .subckt a file; every line is a comment, .subckt, .ends or an instance. Anything else
+    stops the check (an unparsed line is never skipped)."""
+    if not path.is_file():
+        raise SizingError(f"{path}: missing")
+    lines: list[str] = []
+    for raw in path.read_text().splitlines():
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise SizingError(f"{path}: continuation without a line")
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    name = None
+    devices: dict[str, Device] = {}
+    ended = False
+    for text in lines:
+        tokens = text.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if name is not None:
+                raise SizingError(f"{path}: a second .subckt")
+            name = tokens[1]
+            continue
+        if head == ".ends":
+            ended = True
+            continue
+        if name is None or ended:
+            raise SizingError(f"{path}: line outside the subcircuit: {text!r}")
+        if head[0] == "x":
+            pos = [t for t in tokens[1:] if "=" not in t]
+            params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+            if len(pos) < 2:
+                raise SizingError(f"{path}: unparsed instance {text!r}")
+            dev = Device(tokens[0].upper(), pos[:-1], pos[-1], params)
+        elif head[0] in "crl":
+            if len(tokens) != 4:
+                raise SizingError(f"{path}: unparsed element {text!r}")
+            dev = Device(tokens[0].upper(), tokens[1:3], head[0], {"value": tokens[3]})
+        else:
+            raise SizingError(f"{path}: unparsed line {text!r}")
+        if dev.name in devices:
+            raise SizingError(f"{path}: {dev.name} appears twice")
+        devices[dev.name] = dev
+    if name is None or not ended:
+        raise SizingError(f"{path}: no complete .subckt")
+    return name, devices
+
+
+def load_cells() -> dict[str, dict[str, Device]]:
+    cells = {}
+    for cell in ("bias", "pulser", "shifter", "trig_rx", "pgen", "term"):
+        name, devices = parse_cell(CELLS / f"{cell}.spice")
+        if name != cell:
+            raise SizingError(f"cells/{cell}.spice holds .subckt {name}")
+        cells[cell] = devices
+    return cells
+
+
+# ---------------------------------------------------------------------------------------------
+# kit parameters (read from the kit, so a changed kit shows)
+
+def kit_param(relpath: str, pattern: str, what: str) -> float:
+    path = KIT / relpath
+    if not path.is_file():
+        raise SizingError(f"{path}: missing (is PDK_ROOT right?)")
+    m = re.search(pattern, path.read_text())
+    if not m:
+        raise SizingError(f"{path}: {what} not found")
+    return float(m.group(1))
+
+
+def kit_term() -> tuple[float, float]:
+    """(sheet resistance ohm/sq, width change um) of res_generic_po at tt, nominal res."""
+    rsh = kit_param("continuous/parameters_res_nom.spice",
+                    r"\.param\s+sw_rp1\s*=\s*\{\s*" + NUM, "sw_rp1")
+    poly_dw = kit_param("continuous/models_resistors.spice",
+                        r"poly_dw\s*=\s*" + NUM + "u", "poly_dw")
+    polycd = kit_param("continuous/parameters_fet_tt.spice",
+                       r"\.param\s+sw_polycd\s*=\s*\{\s*" + NUM, "sw_polycd")
+    formula = "r_tot = {sw_rp1*l/(w-1e6*(sw_polycd*4-poly_dw))+r}"
+    if formula not in (KIT / "continuous/models_resistors.spice").read_text():
+        raise SizingError(f"the kit's res_generic_po no longer reads {formula}")
+    # w_eff = w - (4 polycd - poly_dw) in um
+    return rsh, -(polycd * 1e6 * 4 - poly_dw)
+
+
+def kit_mim() -> tuple[float, float]:
+    """(capacitance per um^2 in F, added side in um) of cap_mim_m3_1, nominal."""
+    ca = kit_param("continuous/parameters_cap_nom.spice",
+                   r"\.param\s+sw_cap_mim_ca\s*=\s*\{\s*" + NUM, "sw_cap_mim_ca")
+    dw = kit_param("continuous/parameters_cap_nom.spice",
+                   r"\.param\s+sw_cap_mim_dw\s*=\s*\{\s*" + NUM, "sw_cap_mim_dw")
+    return ca, dw * 1e6
+
+
+# ---------------------------------------------------------------------------------------------
+# output
+
+class Report:
+    def __init__(self) -> None:
+        self.differs: list[str] = []
+        self.failed: list[str] = []
+        self.mim: list[str] = []
+
+    @staticmethod
+    def line(cell: str, device: str, parameter: str, value: str, reason: str) -> None:
+        print(f"{cell} {device} {parameter} {value} {reason}")
+
+    def size(self, cell: str, device: str, parameter: str, value: str, reason: str,
+             carried: str, equal: bool) -> None:
+        """A non-MIM size: the reason ends with the netlist's value; a difference is counted."""
+        if equal:
+            tail = f"; netlist {carried}"
+        else:
+            tail = f"; netlist {carried}: DIFFERS"
+            self.differs.append(f"{cell} {device} {parameter}: sized {value}, netlist {carried}")
+        self.line(cell, device, parameter, value, reason + tail)
+
+    def check(self, ok: bool, what: str) -> str:
+        if not ok:
+            self.failed.append(what)
+            return "FAILS"
+        return "ok"
+
+
+def find(cell: dict[str, Device], name: str, cellname: str) -> Device:
+    if name not in cell:
+        raise SizingError(f"cells/{cellname}.spice: no {name}")
+    return cell[name]
+
+
+def geom_equal(dev: Device, w: float, l: float, nf: int) -> bool:
+    return (math.isclose(dev.num("w"), w, abs_tol=1e-6) and math.isclose(dev.num("l"), l, abs_tol=1e-6)
+            and dev.nf == nf)
+
+
+def fmt_geom(w: float, l: float, nf: int) -> str:
+    return f"w={w:g} l={l:g}" + (f" nf={nf}" if nf > 1 else "")
+
+
+# ---------------------------------------------------------------------------------------------
+# pulser
+
+def size_pulser(cells: dict[str, dict[str, Device]], rep: Report) -> None:
+    pul, bias = cells["pulser"], cells["bias"]
+    n = round(I_UNIT / I_REPLICA)
+    # the mirror's finger is the replica's (bias XRM), the cascode's is the cascode replica's (XRC)
+    xrm, xrc = find(bias, "XRM", "bias"), find(bias, "XRC", "bias")
+    wf, lm = xrm.finger
+    lc = xrc.finger[1]
+    if xrc.finger[0] != wf:
+        raise SizingError(f"bias XRC finger {xrc.finger} differs from XRM's {xrm.finger}")
+    xmm, xmc, xms = (find(pul, k, "pulser") for k in ("XMM", "XMC", "XMS"))
+    rep.size("pulser", "XMM", "fingers", f"{n}",
+             f"mirror: I_unit / I_replica = {I_UNIT * 1e3:.1f} mA / {I_REPLICA * 1e6:.0f} uA, fingers "
+             f"of the replica (bias XRM {wf:g}/{lm:g}): {fmt_geom(n * wf, lm, n)}",
+             xmm.geometry(), geom_equal(xmm, n * wf, lm, n))
+    idw = I_REPLICA / wf
+    figs = {c: T.at_density("nfet", lm, idw, c) for c in ("tt", "ss_cold", "ff_hot")}
+    g = figs["tt"]["gm_over_id"]
+    lo, hi = GMID_MODERATE
+    state = rep.check(lo <= g <= hi, f"pulser XMM gm/ID {g:.1f} outside {lo:g} to {hi:g}")
+    rep.line("pulser", "XMM", "gm_over_id", f"{g:.1f}",
+             f"{wf:g}/{lm:g} finger at {I_REPLICA * 1e6:.0f} uA ({idw * 1e6:.1f} uA/um), gm/ID table "
+             f"(W = 5 um device, |VDS| = 0.9 V): tt {g:.1f}, ss_cold {figs['ss_cold']['gm_over_id']:.1f}, "
+             f"ff_hot {figs['ff_hot']['gm_over_id']:.1f}; moderate inversion ({lo:g} to {hi:g}): {state}")
+    vdsat = T.vdsat_like(g)
+    rep.line("pulser", "XMM", "vgs_v", f"{figs['tt']['vgs']:.3f}",
+             f"mirror VGS at {idw * 1e6:.1f} uA/um: tt {figs['tt']['vgs']:.3f} V, ss_cold "
+             f"{figs['ss_cold']['vgs']:.3f} V, ff_hot {figs['ff_hot']['vgs']:.3f} V; 2/(gm/ID) = "
+             f"{vdsat:.2f} V at tt")
+    rep.size("pulser", "XMC", "fingers", f"{n}",
+             f"cascode: as many fingers as the mirror (same current density), of the cascode "
+             f"replica (bias XRC {wf:g}/{lc:g}): {fmt_geom(n * wf, lc, n)}",
+             xmc.geometry(), geom_equal(xmc, n * wf, lc, n))
+    cfig = {c: T.at_density("nfet", lc, idw, c) for c in ("tt", "ss_cold", "ff_hot")}
+    rep.line("pulser", "XMC", "vgs_v", f"{cfig['tt']['vgs']:.3f}",
+             f"cascode VGS at {idw * 1e6:.1f} uA/um, L = {lc:g} (|VDS| = 0.9 V in the table): tt "
+             f"{cfig['tt']['vgs']:.3f} V, ss_cold {cfig['ss_cold']['vgs']:.3f} V, ff_hot "
+             f"{cfig['ff_hot']['vgs']:.3f} V; gm/ID {cfig['tt']['gm_over_id']:.1f} at tt")
+    # switch: its source sits on the mirror's drain, taken at the mirror's 2/(gm/ID), the lowest
+    # the drain may go with the mirror still saturated
+    ls = xms.finger[1]
+    vs = vdsat
+    r_f = T.ron_finger(vs)
+    ns = math.ceil(r_f / R_SWITCH - 1e-9)
+    r_f0 = T.ron_finger(0.0)
+    carried_n = xms.nf
+    r_carried = r_f / carried_n
+    rep.size("pulser", "XMS", "fingers", f"{ns}",
+             f"switch: one {wf:g}/{ls:g} finger is {r_f:.0f} ohm with its gate at 1.8 V and its source "
+             f"at the mirror's 2/(gm/ID) = {vs:.2f} V (triode table, tt), so {R_SWITCH:g} ohm takes "
+             f"{r_f / R_SWITCH:.1f} -> {ns} fingers ({fmt_geom(ns * wf, ls, ns)}); the netlist's "
+             f"{carried_n} give {r_carried:.1f} ohm there, {r_carried * I_UNIT * 1e3:.0f} mV at "
+             f"{I_UNIT * 1e3:.1f} mA",
+             xms.geometry(), geom_equal(xms, ns * wf, ls, ns))
+    rep.line("pulser", "XMS", "ron_ohm", f"{r_carried:.1f}",
+             f"the netlist's {carried_n} fingers at source {vs:.2f} V; {r_f0 / carried_n:.1f} ohm with "
+             f"the source at 0 (no body effect, gate-source 1.8 V), where {R_SWITCH:g} ohm would take "
+             f"{math.ceil(r_f0 / R_SWITCH - 1e-9)} fingers")
+
+
+# ---------------------------------------------------------------------------------------------
+# starved stages
+
+@dataclass
+class Stage:
+    cell: str
+    out: str
+    inp: str
+    mim: Device
+    pin: Device          # PMOS input switch
+    preset: Device       # PMOS reset fingers on vbp
+    nin: Device          # NMOS input switch
+    sq: tuple[Device, Device]  # squaring inverter (n, p)
+    fingers: list[tuple[Device, Device]]  # (starving fingers, their switch)
+
+
+def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
+    """Every MIM whose node is the drain of NMOS fingers on vbn, with the devices around it."""
+    stages = []
+    for mim in (d for d in cell.values() if d.model == MIM):
+        o = mim.nodes[0]
+        if "vss" not in mim.nodes:
+            raise SizingError(f"{cellname} {mim.name}: MIM not to vss")
+        fdevs = [d for d in cell.values() if d.model == NFET and d.nodes[0] == o and d.nodes[1] == "vbn"]
+        if not fdevs:
+            continue
+
+        def one(devs: list[Device], what: str) -> Device:
+            if len(devs) != 1:
+                raise SizingError(f"{cellname} stage {o}: {len(devs)} devices for the {what}")
+            return devs[0]
+
+        pin = one([d for d in cell.values() if d.model == PFET and d.nodes[0] == o
+                   and d.nodes[1] not in ("vbp", o)], "PMOS input switch")
+        inp, t = pin.nodes[1], pin.nodes[2]
+        preset = one([d for d in cell.values() if d.model == PFET and d.nodes[0] == t
+                      and d.nodes[1] == "vbp" and d.nodes[2] == "vdd"], "PMOS reset fingers")
+        fingers = []
+        m = None
+        for f in fdevs:
+            sw = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == f.nodes[2]
+                      and d is not f], f"switch under {f.name}")
+            if m is None:
+                m = sw.nodes[2]
+            elif sw.nodes[2] != m:
+                raise SizingError(f"{cellname} stage {o}: switches end on {m} and {sw.nodes[2]}")
+            fingers.append((f, sw))
+        nin = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == m
+                   and d.nodes[1] == inp and d.nodes[2] == "vss"], "NMOS input switch")
+        sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o], "squaring NMOS")
+        sqp = one([d for d in cell.values() if d.model == PFET and d.nodes[1] == o], "squaring PMOS")
+        stages.append(Stage(cellname, o, inp, mim, pin, preset, nin, (sqn, sqp), fingers))
+    return stages
+
+
+def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str, list[Stage]]:
+    bias = cells["bias"]
+    di = I_DIODE / N_DIODE
+    wf, lf = STARVE_FINGER
+    # the vbn diode: nfet devices with drain = gate = vbn, source vss
+    diode = [d for d in bias.values() if d.model == NFET and d.nodes[:3] == ["vbn", "vbn", "vss"]]
+    if not diode:
+        raise SizingError("bias: no vbn diode (nfet with drain and gate on vbn, source on vss)")
+    d_fingers = sum(d.nf for d in diode)
+    d_geo = sorted({d.finger for d in diode})
+    names = diode[0].name if len(diode) == 1 else f"{diode[0].name}-{diode[-1].name}"
+    geos = [d.geometry() for d in diode]
+    if len(set(geos)) == 1:
+        carried = f"{len(diode)} x {geos[0]}" if len(diode) > 1 else geos[0]
+    else:
+        carried = ", ".join(geos)
+    ok = d_fingers == N_DIODE and d_geo == [(wf, lf)]
+    rep.size("bias", names, "fingers", f"{N_DIODE}",
+             f"vbn diode: {N_DIODE} starving fingers {wf:g}/{lf:g} ({fmt_geom(N_DIODE * wf, lf, N_DIODE)}) "
+             f"carrying the {I_DIODE * 1e6:.0f} uA branch, so one finger copies dI = {di * 1e6:.1f} uA; "
+             f"a diode finger of another size copies another current",
+             f"{d_fingers} fingers of {' and '.join(f'{w:g}/{l:g}' for w, l in d_geo)} ({carried})", ok)
+    fig = {c: T.at_density("nfet", lf, di / wf, c) for c in ("tt", "ss_cold", "ff_hot")}
+    rep.line("bias", names, "gm_over_id", f"{fig['tt']['gm_over_id']:.1f}",
+             f"a {wf:g}/{lf:g} starving finger at {di * 1e6:.1f} uA ({di / wf * 1e6:.1f} uA/um), gm/ID "
+             f"table (W = 5 um device): tt {fig['tt']['gm_over_id']:.1f}, ss_cold "
+             f"{fig['ss_cold']['gm_over_id']:.1f}, ff_hot {fig['ff_hot']['gm_over_id']:.1f}; vbn "
+             f"(its VGS) tt {fig['tt']['vgs']:.3f} V, ss_cold {fig['ss_cold']['vgs']:.3f} V, ff_hot "
+             f"{fig['ff_hot']['vgs']:.3f} V")
+    n0 = round(I0 / di)
+    x = di / I0
+    stages: dict[str, list[Stage]] = {}
+    for cellname in ("trig_rx", "shifter", "pgen"):
+        found = find_stages(cellname, cells[cellname])
+        if not found:
+            raise SizingError(f"{cellname}: no starved stage found")
+        stages[cellname] = found
+        for st in found:
+            base = [(f, s) for f, s in st.fingers if s.nodes[1] == "vdd"]
+            bits = [(f, s) for f, s in st.fingers if s.nodes[1] != "vdd"]
+            if len(base) != 1:
+                raise SizingError(f"{cellname} stage {st.out}: {len(base)} always-on finger groups")
+            f, s = base[0]
+            rep.size(cellname, f.name, "fingers", f"{n0}",
+                     f"stage {st.out} base: I0 / dI = {I0 * 1e6:.0f} uA / {di * 1e6:.1f} uA, fingers "
+                     f"{wf:g}/{lf:g} ({fmt_geom(n0 * wf, lf, n0)})",
+                     f.geometry(), geom_equal(f, n0 * wf, lf, n0))
+            rep.size(cellname, s.name, "fingers", f"{n0}",
+                     f"stage {st.out} always-on switch (gate vdd): {wf:g} um of switch a finger at "
+                     f"L = {SWITCH_L:g} ({fmt_geom(n0 * wf, SWITCH_L, n0)})",
+                     s.geometry(), geom_equal(s, n0 * wf, SWITCH_L, n0))
+            if cellname == "shifter":
+                by_gate = {s.nodes[1]: (f, s) for f, s in bits}
+                if sorted(by_gate) != [f"b{j}" for j in range(4)] or len(bits) != 4:
+                    raise SizingError(f"shifter stage {st.out}: bit switches on {sorted(by_gate)}")
+                for j in range(4):
+                    f, s = by_gate[f"b{j}"]
+                    k = 2 ** j
+                    rep.size(cellname, f.name, "fingers", f"{k}",
+                             f"stage {st.out} bit {j}: 2^{j} dI with x = dI / I0 = 1/{round(1 / x)} "
+                             f"({fmt_geom(k * wf, lf, k)})",
+                             f.geometry(), geom_equal(f, k * wf, lf, k))
+                    rep.size(cellname, s.name, "fingers", f"{k}",
+                             f"stage {st.out} bit {j} switch (gate b{j}): {wf:g} um a finger "
+                             f"({fmt_geom(k * wf, SWITCH_L, k)})",
+                             s.geometry(), geom_equal(s, k * wf, SWITCH_L, k))
+            elif bits:
+                raise SizingError(f"{cellname} stage {st.out}: switched fingers in a fixed stage")
+            # the rest of the stage must be the delay table's stage
+            want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
+                    (st.preset, 20.0, 0.5, 20, "reset fingers"),
+                    (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
+                    (st.sq[0], 0.65, 0.15, 1, "squaring NMOS"),
+                    (st.sq[1], 1.3, 0.15, 1, "squaring PMOS")]
+            bad = [f"{d.name} {d.geometry()}" for d, w, l, nf, _ in want if not geom_equal(d, w, l, nf)]
+            rep.size(cellname, f"stage_{st.out}", "stage_devices",
+                     f"{len(want) - len(bad)}/{len(want)}",
+                     "input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
+                     "0.65/1.3: the delay table's stage",
+                     "as the table's" if not bad else "; ".join(bad), not bad)
+    rep.line("shifter", "DAC", "x", f"{x:.4f}", f"dI / I0 = {di * 1e6:.1f} uA / {I0 * 1e6:.0f} uA")
+    rep.line("shifter", "DAC", "span", f"{15 * x:.3f}", "15 dI / I0")
+    rep.line("shifter", "DAC", "dnl_lsb", f"{14 * x / (1 + x):.3f}",
+             "systematic DNL of the inverse law d = d_fix + D0 / (1 + k x), 14x / (1 + x) at code 0")
+    return stages
+
+
+# ---------------------------------------------------------------------------------------------
+# MIM loads
+
+def solve_side(sides: np.ndarray, values: np.ndarray, target: float, ca: float, dw: float
+               ) -> tuple[float | None, str]:
+    """MIM side (um) where values (s, against side) reach target, linear in the MIM's capacitance
+    between table points; beyond the largest side, extrapolated from the last two points."""
+    cap = np.where(sides > 0, ca * (sides + dw) ** 2, 0.0)
+    if np.any(np.diff(values) <= 0):
+        raise SizingError("the delay does not rise with the MIM side; cannot invert")
+    if target < values[0]:
+        return None, f"none: without MIM the table gives {values[0] * 1e9:.3f} ns, above the target"
+    if target <= values[-1]:
+        c = float(np.interp(target, values, cap))
+        note = "interpolated"
+    else:
+        slope = (values[-1] - values[-2]) / (cap[-1] - cap[-2])
+        c = float(cap[-1] + (target - values[-1]) / slope)
+        note = f"extrapolated beyond the table's largest side {sides[-1]:g} um"
+    if c <= 0:
+        return 0.0, note
+    return math.sqrt(c / ca) - dw, note
+
+
+def value_at(sides: np.ndarray, values: np.ndarray, side: float, ca: float, dw: float) -> float:
+    cap = np.where(sides > 0, ca * (sides + dw) ** 2, 0.0)
+    c = ca * (side + dw) ** 2 if side > 0 else 0.0
+    if c > cap[-1]:
+        slope = (values[-1] - values[-2]) / (cap[-1] - cap[-2])
+        return float(values[-1] + (c - cap[-1]) * slope)
+    return float(np.interp(c, cap, values))
+
+
+def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
+    ca, dw = kit_mim()
+    n0 = round(I0 / (I_DIODE / N_DIODE))
+    curves = {}
+    for corner in ("tt", "ss_cold"):
+        sides, dly, inv3 = T.stage_row(n0, corner)
+        pg = T.load_pgen(corner)
+        curves[corner] = {
+            "trig_rx": (sides, dly + inv3),
+            "shifter": (sides, dly),
+            "pgen": (pg["side"], pg["pw"]),
+        }
+    what = {
+        "trig_rx": (TAU0, f"tau0 = {TAU0 * 1e9:.2f} ns = the stage plus trig_rx's three inverters"),
+        "shifter": (D0 / 2, f"D0 / 2 = {D0 / 2 * 1e9:.3f} ns (D0 = {D0 * 1e9:.2f} ns), the stage "
+                            "alone (the table's stage has no bit fingers; the shifter's 15 keep "
+                            "their drains on the output)"),
+        "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
+                            "squaring pair and NAND; the buffers and driver are not in the table)"),
+    }
+    for cellname in ("trig_rx", "pgen", "shifter"):
+        target, about = what[cellname]
+        sides, vals = curves["tt"][cellname]
+        side, note = solve_side(sides, vals, target, ca, dw)
+        for st in stages[cellname]:
+            w, l = st.mim.num("w"), st.mim.num("l")
+            if not math.isclose(w, l):
+                raise SizingError(f"{cellname} {st.mim.name}: MIM not square ({w:g} x {l:g})")
+            tt_at = value_at(sides, vals, w, ca, dw)
+            ss_sides, ss_vals = curves["ss_cold"][cellname]
+            ss_at = value_at(ss_sides, ss_vals, w, ca, dw)
+            if side is None:
+                shown, diff = "none", True
+                at_side = ""
+            else:
+                shown = f"{side:.2f}"
+                diff = abs(side - w) > 0.05
+                at_side = (f"; ss_cold at {side:.2f} um: "
+                           f"{value_at(ss_sides, ss_vals, side, ca, dw) * 1e9:.3f} ns")
+            verdict = (f"DIFFERS: the netlist's side is {abs(w - side):.2f} um "
+                       f"{'below' if w < side else 'above'} the table's; the netlist's load was tuned "
+                       "in the block benches (the signoff tim/shifter runs), not taken from this table"
+                       if diff and side is not None else
+                       "DIFFERS: the table has no side for the target; the netlist's load was tuned in "
+                       "the block benches (the signoff tim/shifter runs)" if diff else
+                       "equal within 0.05 um")
+            rep.line(cellname, st.mim.name, "mim_side_um", shown,
+                     f"stage {st.out} at {n0} fingers: {about}; tt table, {note}{at_side}; netlist "
+                     f"{w:g} um, where the table gives {tt_at * 1e9:.3f} ns at tt and "
+                     f"{ss_at * 1e9:.3f} ns at ss_cold: {verdict}")
+            if diff:
+                rep.mim.append(f"{cellname} {st.mim.name}: table {shown} um, netlist {w:g} um")
+
+
+# ---------------------------------------------------------------------------------------------
+# termination
+
+def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
+    rsh, dw = kit_term()
+    w_eff = W_TERM + dw
+    l_exact = R_TERM * w_eff / rsh
+    l_drawn = round(round(l_exact / L_GRID_TERM) * L_GRID_TERM, 6)
+    r_drawn = rsh * l_drawn / w_eff
+    for name in ("XRP", "XRN"):
+        dev = find(cells["term"], name, "term")
+        if dev.model != RES:
+            raise SizingError(f"term {name}: model {dev.model}, expected {RES}")
+        ok = math.isclose(dev.num("w"), W_TERM) and math.isclose(dev.num("l"), l_drawn)
+        rep.size("term", name, "l", f"{l_drawn:g}",
+                 f"R = {rsh:g} ohm/sq x l / (w {dw:+.3f} um) at w = {W_TERM:g} um (the kit's nominal "
+                 f"sheet resistance and width bias): {R_TERM:g} ohm at l = {l_exact:.3f} um, drawn to "
+                 f"{L_GRID_TERM:g} um: {r_drawn:.2f} ohm at 27 C",
+                 f"w={dev.num('w'):g} l={dev.num('l'):g}", ok)
+
+
+# ---------------------------------------------------------------------------------------------
+
+def main() -> int:
+    rep = Report()
+    try:
+        cells = load_cells()
+        size_pulser(cells, rep)
+        stages = size_starving(cells, rep)
+        size_mims(stages, rep)
+        size_term(cells, rep)
+    except (T.TableError, SizingError) as err:
+        print(f"size_blocks.py: error: {err}", file=sys.stderr)
+        if isinstance(err, T.TableError):
+            print("size_blocks.py: the tables are made by `make tables` from the project root",
+                  file=sys.stderr)
+        return 1
+    if rep.mim:
+        print("size_blocks.py: MIM sides that differ from the delay table (reported, not a failure): "
+              + "; ".join(rep.mim), file=sys.stderr)
+    status = 0
+    if rep.differs:
+        print(f"size_blocks.py: {len(rep.differs)} non-MIM size(s) differ from the netlists: "
+              + "; ".join(rep.differs), file=sys.stderr)
+        status = 1
+    if rep.failed:
+        print("size_blocks.py: failed check(s): " + "; ".join(rep.failed), file=sys.stderr)
+        status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

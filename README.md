@@ -37,7 +37,38 @@ are run and printed but not yet closed; nothing is drawn yet (see signoff/pendin
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic transistors (no layout is extracted yet), from `signoff run
+signoff/mandop.toml` (corners of the locked specification; 40 fixed-seed mismatch samples at
+ss_cold) unless a row says otherwise. "Worst" is the worst value over the corners named.
+
+| row | limit | figure | where | state |
+|---|---|---|---|---|
+| doublet_tt: one well-formed doublet per rising edge | 1 | 1 | tt | met |
+| doublet | 1 | 1 at every corner | tt, ss_cold, ss_hot, ff_cold, ff_hot | met |
+| 1. vpp | >= 220 mV | 282 (ff_cold) to 349 mV (ss_hot); 309 mV at tt | five corners | met |
+| 2. spectral peak | 400 to 900 MHz | 571 (ss_hot) to 767 MHz (ff_cold); 673 MHz at tt | five corners | met |
+| 3. 50 MHz rejection | >= 12 dB | 35.4 dB worst (ss_cold); 51.7 dB at tt | five corners | met |
+| 4. mismatch, peak | 400 to 900 MHz | 527 to 624 MHz | 40 samples, ss_cold | met |
+| 4. mismatch, vpp | >= 200 mV | 294 to 360 mV | 40 samples, ss_cold | met |
+| 5. shifter step (a) | 20 to 40 ps | 31.3 to 31.5 ps | tt | met |
+| 5. shifter DNL (a) | <= 0.5 LSB | 0.39, 0.39, 0.51 LSB | tt | pending |
+| 5. shifter monotonic (a) | 1 | 1 for all three | tt | met |
+| 6. power at 10 MHz | <= 1.0 mW | 0.485 mW | tt | met |
+| 7. model's peak agreement | <= 5% | not built | every corner | pending |
+| S. jitter (stretch) | 1.5 ps rms | not built | model | pending |
+| drift (R1) | <= 1% | 0.01 to 0.26%; 1.66% at ff_cold | five corners | ff_cold pending |
+| mismatch doublet_ok (R6) | 1 | 1 in all 40 | ss_cold | met |
+| mismatch lf_rej_db (R6) | >= 12 dB | 21.4 dB worst | ss_cold | met |
+| mismatch shifter DNL / monotonic (a) | <= 0.5 LSB / 1 | up to 0.97 LSB / 1 in all | 10 samples, tt | DNL pending |
+| lobe FWHM, charge, headroom | 0.72 ns +-20%, 2.9 pC +-20%, >= 0.8 V | 0.58 to 0.77 ns, 2.33 to 3.21 pC, 1.16 V worst (ss_hot) | five corners | met |
+| lobe edges, peak | 0.24 to 0.36 ns, 3.6 to 4.4 mA | 0.13 to 0.57 ns, 4.33 to 4.52 mA | five corners | pending |
+| bias settling, static current | <= 10 us, <= 120 uA | 6.4 to 8.2 us; 110 to 112 uA, 126 uA at ff_hot | five corners | ff_hot current pending |
+| bias movement per doublet (R3) | <= 1 mV each | vbp, vdn, vdp under 1 mV; vbn 5.7 to 7.3, vpg 1.2 to 1.9, vpc 3.8 to 5.5 mV | five corners | vbn, vpg, vpc pending |
+
+(a) from `signoff sim signoff/mandop.toml shifter --corner tt --samples 10`, the shifter bench as
+committed (one settled run a code); the whole `signoff run` of CI reruns the same bench.
+
+Every unmet row, with its reason, and every part not built yet is in signoff/pending.
 
 ## Use
 
@@ -52,7 +83,7 @@ project needs: it runs the benches at the corners of the locked specification, w
 mismatch, and holds every figure to it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`. CI_TIME
+CI (`.ci/run`) installs what the project uses and runs `make test`. A whole run took 34 minutes on 8 cores (the 40 mismatch samples of the tx bench are most of it); CI's limit is 120 minutes and its aim 30.
 
 ## Layout of the repository
 

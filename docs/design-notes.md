@@ -44,3 +44,57 @@ one is named.
   every bit whatever its weight, so the charge-sharing step above grew by one junction a bit.
 - Fix: the bit fingers' drains stay on the starving node at every code, and the code switches
   their gates between vbn and vss (transmission gate and pull-down).
+
+## Long starving fingers: triode channel charge and a drain kick from charge partition
+- Failed: with the fingers (0.5/2 um) under the input switch, the stage output fell 0.3 ns after
+  the edge and its starving node jumped to 0.7 V (dev single-shifter bench, tt): the fingers idle
+  in triode with a full channel, and about 470 fF of their gate charge shares with the output.
+  With the fingers moved between output and switch, the output first rose to 2.3 V: the model
+  gives 40% of the channel that forms to the drain.
+- Cause: gate area far larger than the 40 to 85 fF loads (L = 2 um for 2 uA a finger).
+- Fix: 0.5/0.5 um fingers (16 times less channel charge for the same current), placed between the
+  output and the input switch, so their sources float up when idle and no channel is held; the
+  output bump is now about 0.1 V.
+
+## The starving fingers kick the quiet bias vbn (R3 still open)
+- Failed: lane offsets at the pulser gates came out 0.68 and 0.66 ns where trig_rx's taps were
+  0.62 and 0.61 ns, and each shifter in turn was slower by about 60 ps (dev timing bench, tt, 20 pF
+  ideal decoupling on vbn); the shifter bench gave mean steps of 18.6 to 27 ps and DNL up to 0.61
+  LSB. With 300 pF of ideal decoupling the three shifters agreed within 20 ps and their DNL was
+  0.22 to 0.28 LSB. In the bias bench on the whole transmitter (tt) vbn moves 6.5 mV per doublet
+  with 60 pF of MOS decoupling.
+- Cause: every stage that fires forms the channels of its fingers, drawing their charge (tens of fC)
+  from vbn; the charge comes back at the reset, but within a doublet it is a step that later
+  stages see, and its size follows the code.
+- Tried: a compensating MOS on each stage's input (equal gate area, source and drain on the
+  input, so its channel vanishes as the fingers' forms). It loaded each stage's input with about
+  0.1 pF, moved the lane offsets apart (0.68 and 0.58 ns) and the shifter bench stopped on a time
+  step too small; it was taken out.
+- State: open, on the pending list; a compensation driven from its own small inverter, or a
+  local decoupled copy of vbn per lane, is the next attempt.
+
+## Bias movement read against ground was the rails' bounce
+- Failed: the first whole-transmitter bias bench printed about 100 mV of movement on every bias
+  output during a doublet (tt).
+- Cause: 8 mA lobes with sub-100 ps edges through the 1 nH bond wires move the chip's vss and vdd
+  by about that much; the bias nodes moved with their rails.
+- Fix: each output is read against its own on-chip rail (vss for NMOS gates, vdd for PMOS gates).
+
+## A swept-code shifter bench measured history, not the code
+- Failed: with the codes changed between triggers 12 ns apart in one transient, the first code of
+  each shifter's sweep came out up to 45 ps off (a step the wrong way: monotonic 0, DNL 2.4 LSB on
+  shifter 2 in `signoff run`, tt), while the other steps followed the inverse law.
+- Cause: a code change disturbs the slow bias nodes (vbn settles in microseconds), and the next
+  triggers inherit it; the codes are static pins in use.
+- Fix: each (shifter, code) is its own short transient from a fresh operating point, in a loop in
+  the deck's control block; the deck writes `shifter code delay` lines for the measurement module.
+
+## Shifter DNL above the inverse law's 0.34 LSB
+- Failed: DNL 0.39, 0.39 and 0.51 LSB at tt, and up to 0.97 LSB over 10 mismatch samples
+  (`signoff sim signoff/mandop.toml shifter --corner tt --samples 10`); steps 31.3 to 31.5 ps.
+- Cause: the first step is about 1.9 times the last, where x = 1/40 gives 1.33: the delay holds a
+  code-independent part that does not scale as 1 / I (the output's bump and the inverters), so the
+  current-dependent part behaves as a larger x; mismatch of the 0.5/0.5 fingers (gm/ID about 14,
+  so a threshold error weighs more than at gm/ID 5) adds the rest.
+- State: open. Fewer percent per code (more base fingers) and fingers at a lower gm/ID are the
+  next attempts; they move the step and the loads, so they go with the corners.
