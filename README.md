@@ -83,7 +83,7 @@ project needs: it runs the benches at the corners of the locked specification, w
 mismatch, and holds every figure to it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`. A whole run took 34 minutes on 8 cores (the 40 mismatch samples of the tx bench are most of it); CI's limit is 120 minutes and its aim 30.
+CI (`.ci/run`) installs what the project uses and runs `make test`. A whole `.ci/run` took 30 minutes on 8 cores on a clean clone (the 40 mismatch samples of the tx bench are most of it); CI's limit is 120 minutes and its aim 30.
 
 ## Layout of the repository
 
