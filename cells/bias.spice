@@ -19,8 +19,8 @@
 * and 2*(w+0.29).
 .subckt bias vdd vss iref vbn vbp vdn vdp vpg vpc
 
-* ---- NMOS master: 4 fingers of 4/2 at 5 uA each (moderate inversion, Vdsat near 0.15 V, so the
-* ---- sinks fit under vbp, about 0.24 V at ss_cold), cascode 4 fingers of 8/1 (weak inversion)
+* ---- NMOS master: 4 fingers of 4/2 at 5 uA each (moderate inversion, Vdsat near 0.15 V, so a
+* ---- sink keeps its ratio with its drain down to about 0.24 V), cascode 4 fingers of 8/1 (weak inversion)
 XMN0 nm0 ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XMNC0 ngate iref nm0 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 * 124 squares of 48 ohm/sq, 6.7 kohm at tt (6.1 to 7.5 over the corners): its 0.13 V between the
@@ -28,7 +28,8 @@ XMNC0 ngate iref nm0 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=6.96 as=6.96 p
 * of saturation and equal in master and sinks, so the ratio holds down to a 0.24 V sink drain
 XRN iref ngate sky130_fd_pr__res_generic_po w=0.5 l=62
 * ---- NMOS sinks: same fingers, 2 + 2 for 10 uA
-* vbp sink: its drain is vbp, only about 0.24 V at ss_cold; the cascode still holds the ratio there
+* vbp sink: its drain is vbp, 0.43 V at ss_cold with the 1/0.5 diode fingers (bias bench); the
+* cascode holds the ratio there
 XMN1 nm1 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMNC1 vbp iref nm1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * vdp sink

@@ -37,8 +37,8 @@ XP5P e1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XP6N e e1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP6P e e1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * --- gate driver: switches 20 um (N) and 40 um (P) drop little at 1 mA; the sources limit the
-*     current to about 1 mA each way (100 fingers at 10 uA a finger of the vdn/vdp bias), about
-*     7 V/ns into the pulser's switch gate
+*     current to about 1 mA each way (100 fingers at 10 uA a finger of the vdn/vdp bias), an
+*     estimated 7 V/ns into the pulser's switch gate (about 0.15 pF)
 XDSP dp vdp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=100 ad=29.58 as=29.58 pd=233.58 ps=233.58
 XDP out e dp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=6.38 as=6.38 pd=50.38 ps=50.38
 XDN out e dn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
