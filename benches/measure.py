@@ -1,35 +1,14 @@
 #!/usr/bin/env python3
-"""Measurements for the MANDOP transmitter benches (numpy only).
+"""Figures of the tx, lobe and shifter benches from ngspice wrdata and delay files.
 
-Input: ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`: one header
-line of vector names, then rows of floats on a non-uniform transient time grid. Columns are found
-by header name (case-insensitive, ngspice lower-cases names).
+    measure.py tx FILE       time, trig, vload: doublet_ok vpp_mv peak_mhz lf_rej_db hf_rej_db
+                             drift_pct burst_drift_pct
+    measure.py lobe FILE     time, ilobe: charge_pc peak_ma fwhm_ns rise_ns fall_ns
+    measure.py shifter FILE  `swept code d1 .. dn` lines: monotonic step_ps dnl_lsb xtalk_lsb,
+                             once a shifter
 
-A figure is either computed from data that passed every check, or the call raises MeasureError.
-The CLI prints `name = number` lines on stdout only when every figure was computed; on any error
-it prints a message on stderr, nothing on stdout, and exits with code 1.
-
-    python3 benches/measure.py tx FILE       columns time, trig, vload (V)
-        doublet_ok, vpp_mv, peak_mhz, lf_rej_db, drift_pct
-    python3 benches/measure.py lobe FILE     columns time, ilobe (A, sunk current, positive)
-        charge_pc, peak_ma, fwhm_ns, rise_ns, fall_ns
-    python3 benches/measure.py shifter FILE  lines `shifter code delay_seconds`, 16 codes a shifter
-        monotonic, step_ps, dnl_lsb, once per shifter, in shifter-index order
-
-Choices made here:
-- Idle level = MEDIAN over a 2 ns span, time-weighted (the waveform is first resampled at 1 ps), so
-  a few dense transient samples on a lobe do not pull it.
-- spectrum(): idle = median of the first 2 ns of the window; the continuous-time transform of
-  (v - idle) over the window is computed on the 1 ps linear resample (see spectrum()).
-- tx: trigger edges are the 50% crossings of the trigger's min-to-max swing. Each doublet is judged
-  in [edge, edge + 8 ns] against the idle level of the 2 ns before its edge (likewise for falling
-  edges). Edges must be at least 10 ns apart, the first one at least 2 ns after the start and the
-  last window inside the run, else the bench is rejected. At least two rising edges are needed
-  (drift compares the last two doublets). peak_mhz and lf_rej_db come from the spectrum over
-  [last rising edge - 10 ns, last rising edge + 90 ns], clipped to the run: the 100 ns period
-  that holds the last doublet.
-- lobe: baseline = median of the whole file (time-weighted); the lobe must rise at least 10 uA
-  above it and stay above 10% of its peak for under a quarter of the file.
+Figures are printed only when every one of them was computed; otherwise the reason goes to stderr
+and the exit status is 1.
 """
 import sys
 
@@ -42,6 +21,8 @@ LOBE_FRAC = 0.15      # a doublet lobe counts when |peak| > 15% of that doublet'
 QUIET_FRAC = 0.05     # falling-edge window: no excursion above 5% of the mean doublet peak-to-peak
 F_SEARCH = 10e6       # spectral peak searched from 10 MHz up (see peak_and_rejection)
 F_LF = 50e6           # low-frequency reference of lf_rej_db
+HF_BAND = (1.5e9, 3e9)  # band of hf_rej_db
+BURST_SPAN = (-2e-9, 18e-9)  # each doublet's own spectrum window, about its rising edge
 MIN_LOBE_A = 10e-6    # a current lobe must peak at least 10 uA above its baseline
 
 
@@ -118,19 +99,23 @@ def spectrum(t, v, t_start, t_stop, f_max=3e9, df=1e6):
 
 
 def peak_and_rejection(f, mag):
-    """Return (peak_mhz, lf_rej_db) = (f of max |V| for f >= 10 MHz, 20 log10 |V(peak)|/|V(50 MHz)|).
+    """Return (peak_mhz, lf_rej_db, hf_rej_db): the peak from 10 MHz up, and its density over the
+    50 MHz bin and over the highest bin of 1.5 to 3 GHz.
 
-    The search starts at 10 MHz because a doublet's spectrum vanishes at DC while an error in the
-    idle level over a ~100 ns window puts its energy below 1/100 ns = 10 MHz; there it must not be
-    taken for the peak.
+    The search starts at 10 MHz because an idle-level error over a 100 ns window puts its energy
+    below 10 MHz, where a doublet has none.
     """
     j = int(np.argmin(np.abs(f - F_LF)))
     if abs(f[j] - F_LF) > 1.0:
         raise MeasureError("no 50 MHz bin in the spectrum")
+    band = (f >= HF_BAND[0] - 1.0) & (f <= HF_BAND[1] + 1.0)
+    if f[-1] < HF_BAND[1] - 1.0:
+        raise MeasureError("the spectrum stops short of 3 GHz")
     i = int(np.argmax(np.where(f >= F_SEARCH - 1.0, mag, -1.0)))
-    if not (mag[i] > 0 and mag[j] > 0):
+    hf = mag[band].max()
+    if not (mag[i] > 0 and mag[j] > 0 and hf > 0):
         raise MeasureError("no signal in the spectrum")
-    return f[i] / 1e6, 20 * np.log10(mag[i] / mag[j])
+    return f[i] / 1e6, 20 * np.log10(mag[i] / mag[j]), 20 * np.log10(mag[i] / hf)
 
 
 def trigger_edges(t, trig):
@@ -182,9 +167,15 @@ def doublet_figures(t, vload, trig):
     quiet = all(np.abs(excursion(e)).max() <= QUIET_FRAC * vpp.mean() for e in falling)
     ok = quiet and all(_well_formed(x) for x in doublets)
     f, mag = spectrum(t, vload, max(t[0], rising[-1] - 10e-9), min(t[-1], rising[-1] + 90e-9))
-    peak_mhz, lf_rej_db = peak_and_rejection(f, mag)
+    peak_mhz, lf_rej_db, hf_rej_db = peak_and_rejection(f, mag)
+
+    # each doublet's peak from its own 20 ns window, first against last
+    burst = [peak_and_rejection(*spectrum(t, vload, e + BURST_SPAN[0], e + BURST_SPAN[1]))[0]
+             for e in (rising[0], rising[-1])]
     return {"doublet_ok": int(ok), "vpp_mv": vpp[-1] * 1e3, "peak_mhz": peak_mhz,
-            "lf_rej_db": lf_rej_db, "drift_pct": 100 * abs(vpp[-1] - vpp[-2]) / vpp[-1]}
+            "lf_rej_db": lf_rej_db, "hf_rej_db": hf_rej_db,
+            "drift_pct": 100 * abs(vpp[-1] - vpp[-2]) / vpp[-1],
+            "burst_drift_pct": 100 * abs(burst[1] - burst[0]) / burst[1]}
 
 
 def _crossing(t, x, p, level, side):
@@ -235,10 +226,23 @@ def shifter_figures(delays):
             "step_ps": abs(mean) * 1e12, "dnl_lsb": float(np.max(np.abs(steps / mean - 1)))}
 
 
+def crosstalk(sweeps, victim):
+    """Largest range of the victim's delay while another shifter steps over its 16 codes, in
+    the victim's own mean step. sweeps[a] is a (16, n) array: every delay while a is swept."""
+    own = sweeps[victim][:, victim]
+    step = abs(own[-1] - own[0]) / 15
+    if step == 0:
+        raise MeasureError(f"shifter {victim + 1} has no delay range")
+    ranges = [np.ptp(sweeps[a][:, victim]) for a in range(len(sweeps)) if a != victim]
+    if not ranges:
+        raise MeasureError("crosstalk needs at least two shifters")
+    return float(max(ranges) / step)
+
+
 def read_shifters(path):
-    """Lines `shifter code delay_seconds` ('#' comments, blank lines skipped) ->
-    {shifter: [d(0), ..., d(15)]}, shifters in index order; every shifter needs codes 0..15 once."""
-    table = {}
+    """Lines `swept code d1 .. dn` (delays in seconds of shifters 1 to n in one run; '#' starts a
+    comment) -> list of (16, n) arrays, one a swept shifter; each needs codes 0..15 once."""
+    table, width = {}, None
     try:
         with open(path) as fh:
             for n, ln in enumerate(fh, 1):
@@ -246,25 +250,27 @@ def read_shifters(path):
                 if not fields:
                     continue
                 try:
-                    if len(fields) != 3:
-                        raise ValueError
-                    s, c, d = float(fields[0]), float(fields[1]), float(fields[2])
-                    if not (s.is_integer() and c.is_integer() and np.isfinite(d)):
+                    values = [float(x) for x in fields]
+                    if width is None:
+                        width = len(values) - 2
+                    s, c, d = values[0], values[1], values[2:]
+                    if not (len(d) == width >= 1 and s.is_integer() and c.is_integer()
+                            and 1 <= s <= width and np.all(np.isfinite(d))):
                         raise ValueError
                 except ValueError:
-                    raise MeasureError(f"{path}:{n}: not `shifter code delay`") from None
+                    raise MeasureError(f"{path}:{n}: not `swept code d1 .. dn`") from None
                 codes = table.setdefault(int(s), {})
                 if int(c) in codes:
                     raise MeasureError(f"{path}:{n}: shifter {int(s)} code {int(c)} repeated")
                 codes[int(c)] = d
     except (OSError, UnicodeDecodeError) as e:
         raise MeasureError(f"{path}: cannot read: {e}") from None
-    if not table:
+    if width is None:
         raise MeasureError(f"{path}: no delays")
-    for s, codes in table.items():
-        if sorted(codes) != list(range(16)):
+    for s in range(1, width + 1):
+        if sorted(table.get(s, {})) != list(range(16)):
             raise MeasureError(f"{path}: shifter {s} does not have exactly codes 0..15")
-    return {s: [table[s][c] for c in range(16)] for s in sorted(table)}
+    return [np.array([table[s][c] for c in range(16)]) for s in range(1, width + 1)]
 
 
 def main(argv):
@@ -280,7 +286,9 @@ def main(argv):
             w = read_waveforms(path, ["ilobe"])
             figures = [lobe_figures(w["time"], w["ilobe"])]
         else:
-            figures = [shifter_figures(d) for d in read_shifters(path).values()]
+            sweeps = read_shifters(path)
+            figures = [{**shifter_figures(sweeps[v][:, v]), "xtalk_lsb": crosstalk(sweeps, v)}
+                       for v in range(len(sweeps))]
         if not all(np.isfinite(v) for fig in figures for v in fig.values()):
             raise MeasureError("a figure is not finite")
     except MeasureError as e:

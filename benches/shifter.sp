@@ -1,13 +1,6 @@
 MANDOP shifter bench: each shifter through codes 0 to 15, one settled run a code
-* The whole transmitter, so the three shifters are fed by trig_rx from the trigger source and
-* loaded as in the transmitter (pulse generators, pulsers, the bias and its kicks). Supply,
-* trigger and output network as in the tx bench. The codes are static pins: each (shifter, code)
-* is its own transient from a fresh operating point, one rising trigger edge (50% at 5 ns), while
-* the other two shifters hold the default code 8, so no run inherits a bias disturbance from a
-* code change. The delay runs from the shifter's tap (t1, t2, t3) to its output (s1, s2, s3),
-* 50% to 50% of the rising edge against the chip's own vss. The deck writes `shifter code delay`
-* lines to shifter_delays.txt (nan where a crossing was not found); benches/measure.py prints
-* monotonic, step_ps and dnl_lsb once a shifter.
+* Each (shifter, code) is its own run from a fresh operating point, since a code change
+* disturbs the bias for microseconds and the codes are static pins in use.
 .include cells/mandop_tx.spice
 .option num_threads=1
 .param vdd=1.8
@@ -55,10 +48,12 @@ let h0 = 0
 let h1 = 0
 let h2 = 0
 let h3 = 0
-let d = 0
+let d1 = 0
+let d2 = 0
+let d3 = 0
 * an operating point, so that the first alter below takes effect
 op
-echo "# shifter code delay_seconds" > shifter_delays.txt
+echo "# swept code d1 d2 d3 (seconds)" > shifter_delays.txt
 while s <= 3
   let k = 0
   while k <= 15
@@ -92,27 +87,33 @@ while s <= 3
     alter @vc3_2[dc] = $&h2
     alter @vc3_3[dc] = $&h3
     run
-    let tap = -1
-    let out = -1
-    if s = 1
-      let xt = v(xdut.t1) - v(vssi)
-      let xs = v(xdut.s1) - v(vssi)
-    end
-    if s = 2
-      let xt = v(xdut.t2) - v(vssi)
-      let xs = v(xdut.s2) - v(vssi)
-    end
-    if s = 3
-      let xt = v(xdut.t3) - v(vssi)
-      let xs = v(xdut.s3) - v(vssi)
-    end
-    meas tran tap when xt=$&mid rise=1
-    meas tran out when xs=$&mid rise=1
-    let d = out - tap
-    if tap > 0 & out > tap
-      echo "$&s $&k $&d" >> shifter_delays.txt
+    let x1 = v(xdut.t1) - v(vssi)
+    let y1 = v(xdut.s1) - v(vssi)
+    let x2 = v(xdut.t2) - v(vssi)
+    let y2 = v(xdut.s2) - v(vssi)
+    let x3 = v(xdut.t3) - v(vssi)
+    let y3 = v(xdut.s3) - v(vssi)
+    let tap1 = -1
+    let out1 = -1
+    let tap2 = -1
+    let out2 = -1
+    let tap3 = -1
+    let out3 = -1
+    meas tran tap1 when x1=$&mid rise=1
+    meas tran out1 when y1=$&mid rise=1
+    meas tran tap2 when x2=$&mid rise=1
+    meas tran out2 when y2=$&mid rise=1
+    meas tran tap3 when x3=$&mid rise=1
+    meas tran out3 when y3=$&mid rise=1
+    let d1 = out1 - tap1
+    let d2 = out2 - tap2
+    let d3 = out3 - tap3
+    * a measure that found no crossing keeps its -1 (or an earlier run's value, caught as
+    * a non-positive delay here or as a repeated figure in the measurement module)
+    if tap1 > 0 & out1 > tap1 & tap2 > 0 & out2 > tap2 & tap3 > 0 & out3 > tap3
+      echo "$&s $&k $&d1 $&d2 $&d3" >> shifter_delays.txt
     else
-      echo "$&s $&k nan" >> shifter_delays.txt
+      echo "$&s $&k nan nan nan" >> shifter_delays.txt
     end
     let k = k + 1
   end

@@ -53,19 +53,20 @@ def gaussian(t, sigma=TAU / 2):
 
 
 def tx_file(path, shape=lambda t: H * trapezoid(t), weights=(1.0, -2.0, 1.0), scale=(1.0,) * 5,
-            fall_lobe=0.0, offset=0.02):
+            fall_lobe=0.0, offset=0.02, stretch=None):
     """Trigger train and load voltage: doublet k = scale[k] * sum_i weights[i] L(t - c + (1-i) tau),
-    lanes in time order 1, 2, 3; an optional lobe of fall_lobe * 3H after the second falling edge;
-    a constant idle offset at the load."""
+    lanes in time order 1, 2, 3, with doublet k's time axis stretched by stretch[k]; an optional
+    lobe of fall_lobe * 3H after the second falling edge; a constant idle offset at the load."""
+    stretch = (1.0,) * len(scale) if stretch is None else stretch
     rises = 10e-9 + PERIOD * np.arange(len(scale))
     falls = rises + HIGH
     t = transient_grid(rises[-1] + 90e-9, [(e - 1e-9, e + 7e-9) for e in [*rises, *falls]])
     trig = sum(1.8 * (np.clip((t - r) / 1e-9 + 0.5, 0, 1) - np.clip((t - f) / 1e-9 + 0.5, 0, 1))
                for r, f in zip(rises, falls))
     v = np.full_like(t, offset)
-    for r, s in zip(rises, scale):
+    for r, s, k in zip(rises, scale, stretch):
         for w, shift in zip(weights, (-TAU, 0.0, TAU)):
-            v += s * w * shape(t - r - DELAY - shift)
+            v += s * w * shape((t - r - DELAY) / k - shift)
     if fall_lobe:
         v += fall_lobe * 3 * H * trapezoid(t - falls[1] - DELAY)
     return write_wrdata(path, {"time": t, "trig": trig, "vload": v})
@@ -86,7 +87,8 @@ def cli_figures(*args):
 
 def tx(path):
     figs = cli_figures("tx", path)
-    assert [k for k, _ in figs] == ["doublet_ok", "vpp_mv", "peak_mhz", "lf_rej_db", "drift_pct"]
+    assert [k for k, _ in figs] == ["doublet_ok", "vpp_mv", "peak_mhz", "lf_rej_db", "hf_rej_db",
+                                    "drift_pct", "burst_drift_pct"]
     return dict(figs)
 
 
@@ -98,6 +100,34 @@ def trapezoid_sum_db(weights):
     s = H * F * np.abs(np.sinc(f * F) * np.sinc(f * R)) * np.abs(
         weights[0] * np.exp(1j * th) + weights[1] + weights[2] * np.exp(-1j * th))
     return 20 * np.log10(s[f >= 10e6].max() / s[49])
+
+
+def closed_form(ramp):
+    """|sinc(f F) sinc(f r)| sin^2(pi f tau) on the 1 MHz grid: peak (Hz), lf and hf rejection (dB)."""
+    f = np.arange(1, 3001) * 1e6
+    s = np.abs(np.sinc(f * F) * np.sinc(f * ramp)) * np.sin(np.pi * f * TAU) ** 2
+    hf = s[(f >= 1.5e9) & (f <= 3e9)].max()
+    return f[np.argmax(s)], 20 * np.log10(s.max() / s[49]), 20 * np.log10(s.max() / hf)
+
+
+@pytest.mark.parametrize("ramp, hf_db", [(0.05e-9, 12.0), (0.40e-9, 27.0)])
+def test_trapezoid_doublet_high_band(tmp_path, ramp, hf_db):
+    """Rectangles keep a second lobe about 12 dB down; 0.40 ns ramps put it about 27 dB down."""
+    f_peak, lf, hf = closed_form(ramp)
+    assert hf == pytest.approx(hf_db, abs=1.5)
+    r = tx(tx_file(tmp_path / "h.txt", shape=lambda t: H * trapezoid(t, rise=ramp)))
+    assert abs(r["peak_mhz"] * 1e6 - f_peak) <= 2e6
+    assert r["lf_rej_db"] == pytest.approx(lf, abs=0.3)
+    assert r["hf_rej_db"] == pytest.approx(hf, abs=0.3)
+
+
+@pytest.mark.parametrize("stretch", [(1.0, 1.0, 1.0, 1.0, 1.05), (1.05, 1.0, 1.0, 1.0, 1.0)])
+def test_burst_drift_first_against_last(tmp_path, stretch):
+    """A doublet 5% longer peaks 5% lower: 5.0% one way round, 4.76% the other."""
+    r = tx(tx_file(tmp_path / "b.txt", stretch=stretch))
+    first, last = 1 / stretch[0], 1 / stretch[-1]
+    assert r["burst_drift_pct"] == pytest.approx(100 * abs(last - first) / last, abs=0.3)
+    assert r["burst_drift_pct"] > 4
 
 
 def test_gaussian_doublet_peak_solves_u_tan_u_2(tmp_path):
@@ -195,15 +225,50 @@ def test_shifter():
             M.shifter_figures(bad)
 
 
-def test_shifter_cli(tmp_path):
-    rows = [f"{s} {c} {100e-12 + (20 + s) * 1e-12 * c:.6e}" for s in (1, 0) for c in range(16)]
+def shifter_rows(step=lambda s: 20e-12 + s * 1e-12, victim_slope=None):
+    """`swept code d1 d2 d3` rows: shifter s alone at code k has delay 100 ps + k step(s); the
+    others sit at code 8, plus victim_slope[(aggressor, victim)] * k where given."""
+    victim_slope = victim_slope or {}
+    rows = []
+    for a in (1, 2, 3):
+        for k in range(16):
+            d = [100e-12 + (k if v == a else 8) * step(v) + victim_slope.get((a, v), 0.0) * k
+                 for v in (1, 2, 3)]
+            rows.append(f"{a} {k} " + " ".join(f"{x:.9e}" for x in d))
+    return rows
+
+
+def shifter_cli(tmp_path, rows):
     path = tmp_path / "sh.txt"
-    path.write_text("# shifter code delay\n" + "\n".join(rows) + "\n")
+    path.write_text("# swept code d1 d2 d3\n" + "\n".join(rows) + "\n")
     figs = cli_figures("shifter", path)
-    assert [k for k, _ in figs] == ["monotonic", "step_ps", "dnl_lsb"] * 2
-    assert [v for k, v in figs if k == "step_ps"] == pytest.approx([20.0, 21.0])
-    path.write_text("\n".join(rows[:-1]) + "\n")     # shifter 0 lacks code 15
+    assert [k for k, _ in figs] == ["monotonic", "step_ps", "dnl_lsb", "xtalk_lsb"] * 3
+    return [dict(figs[i:i + 4]) for i in range(0, 12, 4)]
+
+
+def test_shifter_cli(tmp_path):
+    figs = shifter_cli(tmp_path, shifter_rows())
+    assert [f["step_ps"] for f in figs] == pytest.approx([21.0, 22.0, 23.0])
+    assert [f["xtalk_lsb"] for f in figs] == pytest.approx([0.0, 0.0, 0.0], abs=1e-6)
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(shifter_rows()[:-1]) + "\n")      # shifter 3 lacks code 15
     assert run_cli("shifter", path)[:2] == (1, "")
+    path.write_text("\n".join(shifter_rows()[:-1] + ["3 15 1e-10 1e-10"]) + "\n")   # short row
+    assert run_cli("shifter", path)[:2] == (1, "")
+    path.write_text("\n".join(shifter_rows()[:-1] + ["4 15 1e-10 1e-10 1e-10"]) + "\n")
+    assert run_cli("shifter", path)[:2] == (1, "")
+
+
+@pytest.mark.parametrize("slopes, worst", [
+    ({(1, 3): 2e-12, (2, 3): 1e-12}, 30 / 23),      # aggressor 1 the worse
+    ({(1, 3): 1e-12, (2, 3): 2e-12}, 30 / 23),      # aggressor 2 the worse
+    ({(1, 3): -2e-12}, 30 / 23),                    # the victim speeds up
+])
+def test_shifter_crosstalk(tmp_path, slopes, worst):
+    """The victim's range while another shifter sweeps, in its own mean step (23 ps here)."""
+    figs = shifter_cli(tmp_path, shifter_rows(victim_slope=slopes))
+    assert figs[2]["xtalk_lsb"] == pytest.approx(worst, rel=1e-5)
+    assert figs[0]["xtalk_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.fixture(scope="module")
