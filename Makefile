@@ -3,12 +3,13 @@
 #   make test    the measurement tests, then `signoff run` whole on each configuration in signoff/
 #   make tables  gm/ID and delay tables for sizing (build/sizing/)
 #   make sizes   the sizes that the cells carry, from the tables
+#   make crossings  each block's benches at the crossings outside the locked corners (doc/crossings.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes clean
+.PHONY: run test unit signoff sizes crossings clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -23,6 +24,13 @@ test: unit signoff
 
 sizes: tables
 	$(PYTHON) sizing/size_blocks.py
+
+CROSSINGS := ff_hot_low_vdd ss_cold_high_vdd ss_cold_passives_low ff_hot_passives_high
+crossings:
+	@mkdir -p build; set -eo pipefail; for c in $(CROSSINGS); do \
+	  signoff sim signoff/crossings/mandop.toml tx lobe shifter bias --corner $$c --samples 0 \
+	    -j 4 --out build/crossings/$$c | tee build/crossings.$$c.log; done
+	$(PYTHON) signoff/crossings/report.py build/crossings
 
 clean:
 	rm -rf build
