@@ -22,6 +22,7 @@ xp2a vdd vss g2a outp vpg vpc pulser
 xp2b vdd vss g2b outp vpg vpc pulser
 xp3 vdd vss g3 outn vpg vpc pulser
 xterm vdd outp outn term
+xdec vdd vss decap
 * estimated wire loads (not drawn yet): about 0.1 fF/um of routing on the lengths a first floor
 * plan gives. Lane taps and shifter outputs: 100 um; gate lines: 50 um; bias lines: 300 um;
 * the output nets: 200 um of wide metal.
