@@ -101,9 +101,13 @@ XMPG vpg vss sky130_fd_pr__cap_mim_m3_1 w=120 l=125
 * vpc: 400 fingers, 60 pF: its stack is a high impedance (triode level device), so it settles
 * slowest per pF; 60 pF takes about 7 us at ss_hot
 XCPC vss vpc vss vss sky130_fd_pr__nfet_01v8 w=4000 l=2 nf=400 ad=582.9 as=582.9 pd=4137 ps=4137
-* vbn: 400 fingers of 10/2, 60 pF: the starving fingers of every stage that fires draw their channel
+* ... and 16 pF of MIM over them
+XMPC vpc vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+* vbn: 500 fingers of 10/2, 75 pF: the starving fingers of every stage that fires draw their channel
 *   charge from vbn (tens of fC a stage), and it must still settle in 10 us on the 10 uA branch
-XCBN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4000 l=2 nf=400 ad=582.3 as=582.3 pd=4131 ps=4131
+XCBN vss vbn vss vss sky130_fd_pr__nfet_01v8 w=5000 l=2 nf=500 ad=727.9 as=727.9 pd=5166 ps=5166
+* ... and 16 pF of MIM over them
+XMBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 * vdn: 550 fingers, 82 pF ...
 XCDN vss vdn vss vss sky130_fd_pr__nfet_01v8 w=5500 l=2 nf=550 ad=800.4 as=800.4 pd=5680 ps=5680
 * ... and 20 pF of MIM over them: about 100 pF for the four gate drivers' kicks
