@@ -17,7 +17,8 @@ Design figures used (the architecture, sections "Timing: the doublet recipe" and
 headroom"; the specification's lobe rows; the cells' comments):
   pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
   starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, I0 = 80 uA, x = 1/40;
-  tau0 = 0.62 ns, lobe FWHM 0.72 ns, D0 = 1.65 ns; termination 50 ohm at w = 12 um.
+  tau0 = 0.62 ns, lobe FWHM 0.72 ns, D0 = 1.65 ns; termination 50 ohm at w = 12 um;
+  supply decoupling damped to Q = 2 on the 2 nH bond-wire loop.
 """
 
 from __future__ import annotations
@@ -62,6 +63,11 @@ D0 = 1.65e-9
 R_TERM = 50.0
 W_TERM = 12.0
 L_GRID_TERM = 0.1        # the termination's length is drawn to 0.1 um
+# supply decoupling
+L_LOOP = 2e-9            # the vdd and vss bond wires of the benches, 1 nH each (H)
+Q_DECAP = 2.0            # quality factor aimed at for the bond-wire loop on the decoupling
+C_MOS_AREA = 7.9e-15     # nfet_01v8 gate at 1.8 V (F/um^2), ngspice AC at tt: taken as tuned
+L_GRID_DAMP = 0.5        # the damping resistor's length is drawn to 0.5 um
 
 
 class SizingError(RuntimeError):
@@ -561,6 +567,38 @@ def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
 
 
 # ---------------------------------------------------------------------------------------------
+# supply decoupling
+
+def size_decap(rep: Report) -> None:
+    name, cell = parse_cell(CELLS / "decap.spice")
+    if name != "decap":
+        raise SizingError(f"cells/decap.spice holds .subckt {name}")
+    ca, dw = kit_mim()
+    mos = [d for d in cell.values() if d.model == NFET]
+    mim = [d for d in cell.values() if d.model == MIM]
+    if not mos or not mim:
+        raise SizingError("decap: no MOS bank or no MIM")
+    c_mos = sum(d.num("w") * d.num("l") for d in mos) * C_MOS_AREA
+    c_mim = sum((d.num("w") + dw) * (d.num("l") + dw) for d in mim) * ca
+    c_all = c_mos + c_mim
+    z0 = math.sqrt(L_LOOP / c_all)
+    r_damp = z0 / Q_DECAP
+    rsh, rdw = kit_term()
+    dev = find(cell, "XRD", "decap")
+    if dev.model != RES:
+        raise SizingError(f"decap XRD: model {dev.model}, expected {RES}")
+    w = dev.num("w")
+    l_exact = r_damp * (w + rdw) / rsh
+    l_drawn = round(round(l_exact / L_GRID_DAMP) * L_GRID_DAMP, 6)
+    rep.size("decap", "XRD", "l", f"{l_drawn:g}",
+             f"bank {c_mos * 1e12:.0f} pF of MOS and {c_mim * 1e12:.0f} pF of MIM (taken as tuned in "
+             f"the shifter and tx benches) on the {L_LOOP * 1e9:g} nH bond-wire loop: Z0 = "
+             f"{z0:.2f} ohm, so {r_damp:.2f} ohm for Q = {Q_DECAP:g}, l = {l_exact:.2f} um at w = "
+             f"{w:g} um, drawn to {L_GRID_DAMP:g} um",
+             f"w={w:g} l={dev.num('l'):g}", math.isclose(dev.num("l"), l_drawn))
+
+
+# ---------------------------------------------------------------------------------------------
 
 def main() -> int:
     rep = Report()
@@ -570,6 +608,7 @@ def main() -> int:
         stages = size_starving(cells, rep)
         size_mims(stages, rep)
         size_term(cells, rep)
+        size_decap(rep)
     except (T.TableError, SizingError) as err:
         print(f"size_blocks.py: error: {err}", file=sys.stderr)
         if isinstance(err, T.TableError):
