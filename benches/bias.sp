@@ -42,9 +42,10 @@ set band = ( $band vdn xdut.vdn vssi 0.01 )
 set band = ( $band vdp xdut.vdp vddi 0.01 )
 set band = ( $band vpg xdut.vpg vssi 0.01 )
 set band = ( $band vpc xdut.vpc vssi 0.01 )
-* last exit from each band around the value just before the first trigger; a measure that finds
-* nothing leaves its name undefined and voids the run
+* last exit from each band around the value just before the first trigger. A failed measure keeps
+* the -1 set before it, and settle_us is then left undefined, so the run gives no figure.
 let settle_us = 0
+let void = 0
 let k = 0
 foreach w $band
   if k = 0
@@ -57,13 +58,18 @@ foreach w $band
     let r_$alias = abs(v($node) - v($w))
   end
   if k = 3
-    unlet f_$alias s_$alias
+    let f_$alias = -1
+    let s_$alias = -1
     meas tran f_$alias find r_$alias at=11.9u
-    let e = abs(r_$alias / f_$alias - 1) / $w
+    let e = abs(r_$alias / abs(f_$alias) - 1) / $w
     meas tran s_$alias when e=1 cross=last from=0 to=11.9u
+    let void = void + (f_$alias le 0) + (s_$alias le 0)
     let settle_us = settle_us + (s_$alias * 1e6 gt settle_us) * (s_$alias * 1e6 - settle_us)
   end
   let k = k + 1 - 4 * (k = 3)
+end
+if void > 0
+  unlet settle_us
 end
 * peak-to-peak movement during the last doublet: the last trigger is at 12.4 us; window to 8 ns
 * after it (the last lobe ends about 5 ns after the trigger at tt)
