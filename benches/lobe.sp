@@ -16,11 +16,11 @@ vtrig tsrc 0 pulse(0 {vdd} 4.375n 1.25n 1.25n 8.75n 100n)
 rtrig tsrc tp 50
 ltrig tp trigi 1n
 ctrig trigi vssi 0.5p
-xbias vddi vssi irefi vbn vbp vdn vdp vpg vpc bias
+xbias vddi vssi irefi vbn vbp vdn vdp vpg vpc vgl vgh bias
 xrx vddi vssi trigi vbn vbp t1 t2 t3 trig_rx
 xs vddi vssi t1 s vssi vssi vssi vddi vbn vbp shifter
-xga vddi vssi s ga vbn vbp vdn vdp pgen
-xgb vddi vssi s gb vbn vbp vdn vdp pgen
+xga vddi vssi s ga vbn vbp vdn vdp vgl vgh vpg pgen
+xgb vddi vssi s gb vbn vbp vdn vdp vgl vgh vpg pgen
 vmeas outp da 0
 xpa vddi vssi ga da vpg vpc pulser
 xpb vddi vssi gb outp vpg vpc pulser
@@ -32,6 +32,8 @@ cw_ga ga vssi 5f
 cw_gb gb vssi 5f
 cw_outp outp vssi 40f
 cw_outn outn vssi 40f
+cw_vgl vgl vssi 30f
+cw_vgh vgh vssi 30f
 cpadp outp vssi 0.5p
 cpadn outn vssi 0.5p
 lbp outp lp 1n

@@ -17,7 +17,7 @@
 * Junction areas: diffusion strips 0.29 um long, nf/2+1 strips (integer part) on each side of nf
 * fingers of width wf: ad=as=(nf/2+1)*wf*0.29, pd=ps=(nf/2+1)*2*(wf+0.29); one finger: w*0.29
 * and 2*(w+0.29).
-.subckt bias vdd vss iref vbn vbp vdn vdp vpg vpc
+.subckt bias vdd vss iref vbn vbp vdn vdp vpg vpc vgl vgh
 
 * ---- NMOS master: 4 fingers of 4/2 at 5 uA each (moderate inversion, Vdsat near 0.15 V, so a
 * ---- sink keeps its ratio with its drain down to about 0.24 V), cascode 4 fingers of 8/1 (weak inversion)
@@ -115,4 +115,18 @@ XCBP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1400 l=2 nf=140 ad=205.9 as=205.9
 XCDP vdd vdp vdd vdd sky130_fd_pr__pfet_01v8 w=6000 l=2 nf=600 ad=872.9 as=872.9 pd=6195 ps=6195
 * ... and 24 pF of MIM over them, which does not depend on the bias (the MOS part is least at ff)
 XMDP vdp vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=120
+
+* replica gate levels of the pulser switch
+* vgl source: half a finger, 2.5 uA, cascoded
+XMP5 pm5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC5 vgl pcas pm5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vgl: 25 switch fingers at 0.07 uA/um, where a pulser idles near 0.1% of its current
+XGL vgl vgl vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=25 ad=5.655 as=5.655 pd=46.54 ps=46.54
+XCGL vgl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* vgh source: half a finger, 2.5 uA, no cascode for headroom at 1.62 V
+XMP6 vgh pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vgh: a switch finger on a mirror finger, both diodes, just above a finger's full current
+XGH vgh vgh gy vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XGM gy gy vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCGH vss vgh vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=89.9 as=89.9 pd=638 ps=638
 .ends bias

@@ -6,17 +6,17 @@
 * Shifters 1 and 3 each drive one pulse generator and a dummy pulse generator (its output unused),
 * so all three shifters see the load of shifter 2.
 .subckt mandop_tx vdd vss trig iref c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 c3_0 c3_1 c3_2 c3_3 outp outn
-xbias vdd vss iref vbn vbp vdn vdp vpg vpc bias
+xbias vdd vss iref vbn vbp vdn vdp vpg vpc vgl vgh bias
 xrx vdd vss trig vbn vbp t1 t2 t3 trig_rx
 xs1 vdd vss t1 s1 c1_0 c1_1 c1_2 c1_3 vbn vbp shifter
 xs2 vdd vss t2 s2 c2_0 c2_1 c2_2 c2_3 vbn vbp shifter
 xs3 vdd vss t3 s3 c3_0 c3_1 c3_2 c3_3 vbn vbp shifter
-xg1 vdd vss s1 g1 vbn vbp vdn vdp pgen
-xg1d vdd vss s1 g1d vbn vbp vdn vdp pgen
-xg2a vdd vss s2 g2a vbn vbp vdn vdp pgen
-xg2b vdd vss s2 g2b vbn vbp vdn vdp pgen
-xg3 vdd vss s3 g3 vbn vbp vdn vdp pgen
-xg3d vdd vss s3 g3d vbn vbp vdn vdp pgen
+xg1 vdd vss s1 g1 vbn vbp vdn vdp vgl vgh vpg pgen
+xg1d vdd vss s1 g1d vbn vbp vdn vdp vgl vgh vpg pgen
+xg2a vdd vss s2 g2a vbn vbp vdn vdp vgl vgh vpg pgen
+xg2b vdd vss s2 g2b vbn vbp vdn vdp vgl vgh vpg pgen
+xg3 vdd vss s3 g3 vbn vbp vdn vdp vgl vgh vpg pgen
+xg3d vdd vss s3 g3d vbn vbp vdn vdp vgl vgh vpg pgen
 xp1 vdd vss g1 outn vpg vpc pulser
 xp2a vdd vss g2a outp vpg vpc pulser
 xp2b vdd vss g2b outp vpg vpc pulser
@@ -43,6 +43,8 @@ cw_vdn vdn vss 30f
 cw_vdp vdp vss 30f
 cw_vpg vpg vss 30f
 cw_vpc vpc vss 30f
+cw_vgl vgl vss 30f
+cw_vgh vgh vss 30f
 cw_outp outp vss 40f
 cw_outn outn vss 40f
 .ends mandop_tx

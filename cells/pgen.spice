@@ -1,46 +1,79 @@
-* pgen: MANDOP's edge-to-pulse generator with its gate driver.
-* Ports: vdd vss in out vbn vbp vdn vdp
-* A rising input edge gives one high gate pulse on out (to a pulser's switch); a falling edge gives
-* none. The pulse width is set by a starved inverter on the quiet bias (vbn/vbp), so the lobe
-* width scales as C V / I_ref; the NAND joins the edge and its delayed inverse; the driver is a
-* starved inverter on its own bias branch (vdn/vdp, R3) that swings the switch gate rail to rail
-* fast, so the switch's window is crossed in a small part of the lobe (R2).
-* Junction areas: shared inner diffusions, 0.29 um long.
-.subckt pgen vdd vss in out vbn vbp vdn vdp
-* --- input squaring (the input is one of the loads that a shifter drives)
+.subckt pgen vdd vss in out vbn vbp vdn vdp vgl vgh vpg
+* input squaring
 XP1N a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XP1P a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XP2N a a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2P a a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- delayed inverter: its falling output is discharged by 40 NMOS fingers of 0.5/0.5 on vbn (80 uA,
-*     as in the shifters) between output and input switch; 20 PMOS fingers on vbp reset it; the
-*     MIM load sets the pulse width (C V / I)
+
+* delayed inverter
 XSPI s a st vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSPR st vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
+* starving fingers, 80 uA on vbn
 XSN0 s vbn sq0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=40 ad=3.045 as=3.045 pd=33.18 ps=33.18
 XSW0 sq0 vdd sm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=40 ad=3.045 as=3.045 pd=33.18 ps=33.18
 XSNI sm a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* squaring pair: bd = delayed, inverted a
-XP3N s1 s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XP3P s1 s vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* pulse width, C V / I
+XSC s vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* trip at an nmos threshold against 40 uA, so the width tracks vdd as the stage current does
+* the load is on only while the input is high
+XP3N s1 s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3P s1 pm sq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
+XP3S sq a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4N bd s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP4P bd s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- NAND(a, bd): low for the pulse width after a rising edge (2 um series pull-down, 2 um pull-ups)
+
+* nand, low for the pulse
 XNA1 nd a nn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNA2 nn bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNP1 nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNP2 nd bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- buffer to the driver's switches (tapered x4)
+
+* buffers: e1 high and e low for the pulse
 XP5N e1 nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP5P e1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6N e e1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP6P e e1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* --- gate driver: switches 20 um (N) and 40 um (P) drop little at 1 mA; the sources limit the
-*     current to about 1 mA each way (100 fingers at 10 uA a finger of the vdn/vdp bias), an
-*     estimated 7 V/ns into the pulser's switch gate (about 0.15 pF)
-XDSP dp vdp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=100 ad=29.58 as=29.58 pd=233.58 ps=233.58
-XDP out e dp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=6.38 as=6.38 pd=50.38 ps=50.38
-XDN out e dn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XDSN dn vdn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=100 ad=14.79 as=14.79 pd=131.58 ps=131.58
+XP6N e e1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP6P e e1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* driver bias: four pulser mirror fingers in series on vpg, about 5 uA of dc
+XFN pm vpg f1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFN2 f1 vpg f2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFN3 f2 vpg f3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XFN4 f3 vpg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* pmos reference with its drain held near mid-window, as the pull-up sees
+XPM pr pm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPMC pm vss pr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy into the nmos reference
+XPF pf pm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFC nm vss pf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNM nm nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* decoupling, 5 pF each
+XCPM pm vdd pm vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
+XCNM vss nm vss vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
+
+* pull-up, 38 fingers, about 190 uA
+XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.5 nf=38 ad=5.8 as=5.8 pd=51.6 ps=51.6
+XDP out e dp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* cancels the kick of e through the switches
+XCMP out e1 out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* top clamp: the pair takes the pull-up current off out once out reaches vgh
+XCA out out ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XCB vdd vgh ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
+XCE ct e1 cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* clamp tail, about 240 uA from vdn
+XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.77 as=3.77 pd=33.54 ps=33.54
+
+* pull-down, 38 fingers, on until the detector trips
+XDN out e dm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XDM dm det2 dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XDSN dn nm vss vss sky130_fd_pr__nfet_01v8 w=15.98 l=1 nf=38 ad=2.439 as=2.439 pd=28.42 ps=28.42
+* detector: a switch finger against 20 uA
+XTN det out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XT2N det2 det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2P det2 det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT3N det3 det2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3P det3 det2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeper to vgl once the detector has tripped
+XK1 kk e vgl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK2 out det3 kk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends pgen
