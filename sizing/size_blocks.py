@@ -48,6 +48,12 @@ I_UNIT = 4.0e-3          # unit flat-top current (A)
 I_REPLICA = 20e-6        # replica current in the bias block (A)
 R_SWITCH = 17.0          # switch on-resistance aimed at (ohm): about 70 mV of the stack at 4 mA
 GMID_MODERATE = (5.0, 15.0)  # gm/ID range taken as moderate inversion (1/V)
+# pgen trip stage (tuned in the lobe bench): nmos 2/0.15, load 8 fingers 1/0.5 on pm
+PGEN_TRIP = ((2.0, 0.15, 1), (8.0, 0.5, 8))
+# replica gate levels and driver bias
+I_VGL = 2.5e-6           # vgl branch (A)
+IDLE_FRACTION = 1e-3     # a pulser idles at about this fraction of I_UNIT with its gate at vgl
+FEED_STACK = 4           # driver feed: mirror fingers in series on vpg, about I_REPLICA / 4
 # starving
 I_DIODE = 10e-6          # vbn diode branch (A)
 N_DIODE = 5              # fingers in the vbn diode
@@ -304,10 +310,54 @@ def size_pulser(cells: dict[str, dict[str, Device]], rep: Report) -> None:
              f"{carried_n} give {r_carried:.1f} ohm there, {r_carried * I_UNIT * 1e3:.0f} mV at "
              f"{I_UNIT * 1e3:.1f} mA",
              xms.geometry(), geom_equal(xms, ns * wf, ls, ns))
+    rep.line("pulser", "XMS", "gate_top", "vgh",
+             "the replica-clamped drive tops the gate near vgh (about 1.45 V at tt), not 1.8 V, so "
+             "the on-resistance there is higher than below; the 40 fingers are kept, as they set "
+             "the current's gate window (0.78 to 1.26 V at tt) and the charge the driver moves")
     rep.line("pulser", "XMS", "ron_ohm", f"{r_carried:.1f}",
              f"the netlist's {carried_n} fingers at source {vs:.2f} V; {r_f0 / carried_n:.1f} ohm with "
              f"the source at 0 (no body effect, gate-source 1.8 V), where {R_SWITCH:g} ohm would take "
              f"{math.ceil(r_f0 / R_SWITCH - 1e-9)} fingers")
+
+
+# ---------------------------------------------------------------------------------------------
+# replica gate levels and the pgen driver
+
+def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
+    bias, pul, pg = cells["bias"], cells["pulser"], cells["pgen"]
+    xms, xrm = find(pul, "XMS", "pulser"), find(bias, "XRM", "bias")
+    wf_sw, l_sw = xms.finger
+    w_sw = xms.num("w")
+    density = IDLE_FRACTION * I_UNIT / w_sw
+    n = round(I_VGL / density / wf_sw)
+    xgl = find(bias, "XGL", "bias")
+    rep.size("bias", "XGL", "fingers", f"{n}",
+             f"vgl diode: switch fingers {wf_sw:g}/{l_sw:g} at the density where the pulser's "
+             f"{w_sw:g} um switch passes {IDLE_FRACTION:g} of {I_UNIT * 1e3:.1f} mA "
+             f"({density * 1e6:.3f} uA/um), fed {I_VGL * 1e6:.1f} uA: {fmt_geom(n * wf_sw, l_sw, n)}",
+             xgl.geometry(), geom_equal(xgl, n * wf_sw, l_sw, n))
+    rep.line("pulser", "XMS", "idle_ua", f"{IDLE_FRACTION * I_UNIT * 1e6:.1f}",
+             f"switch current with its gate at vgl, {IDLE_FRACTION:g} of the unit current")
+    wf_m, l_m = xrm.finger
+    for name, (w, l), what in (("XGH", (wf_sw, l_sw), "switch finger"),
+                               ("XGM", (wf_m, l_m), "mirror finger (bias XRM)")):
+        dev = find(bias, name, "bias")
+        rep.size("bias", name, "geometry", fmt_geom(w, l, 1),
+                 f"vgh stack: one pulser {what}, diode-connected", dev.geometry(),
+                 geom_equal(dev, w, l, 1))
+    feed = [d for d in pg.values() if d.model == NFET and d.nodes[1] == "vpg"]
+    ok = len(feed) == FEED_STACK and all(geom_equal(d, wf_m, l_m, 1) for d in feed)
+    rep.size("pgen", "XFN", "stack", f"{FEED_STACK}",
+             f"driver feed: {FEED_STACK} mirror fingers {wf_m:g}/{l_m:g} in series on vpg, about "
+             f"{I_REPLICA / FEED_STACK * 1e6:.0f} uA of dc, the one reference whose current holds "
+             "over the corners; vpg sees only their gates",
+             f"{len(feed)} x " + ", ".join(sorted({d.geometry() for d in feed})), ok)
+    for name in ("XDSP", "XDSN", "XCS"):
+        dev = find(pg, name, "pgen")
+        rep.line("pgen", name, "fingers", f"{dev.nf}",
+                 f"taken as tuned in the lobe bench ({dev.geometry()}): the pull-up and pull-down "
+                 "set the gate slew for 0.24 to 0.36 ns current edges at every corner; the clamp "
+                 "tail exceeds the pull-up")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -360,7 +410,12 @@ def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
         nin = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == m
                    and d.nodes[1] == inp and d.nodes[2] == "vss"], "NMOS input switch")
         sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o], "squaring NMOS")
-        sqp = one([d for d in cell.values() if d.model == PFET and d.nodes[1] == o], "squaring PMOS")
+        sqps = [d for d in cell.values() if d.model == PFET and d.nodes[1] == o]
+        if cellname == "pgen" and not sqps:
+            # pgen trips at an nmos threshold against a mirror load on pm instead of an inverter
+            sqps = [d for d in cell.values() if d.model == PFET and d.nodes[0] == sqn.nodes[0]
+                    and d.nodes[1] == "pm"]
+        sqp = one(sqps, "squaring PMOS")
         stages.append(Stage(cellname, o, inp, mim, pin, preset, nin, (sqn, sqp), fingers))
     return stages
 
@@ -434,17 +489,22 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
             elif bits:
                 raise SizingError(f"{cellname} stage {st.out}: switched fingers in a fixed stage")
             # the rest of the stage must be the delay table's stage
+            sq = PGEN_TRIP if cellname == "pgen" else ((0.65, 0.15, 1), (1.3, 0.15, 1))
             want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
                     (st.preset, 20.0, 0.5, 20, "reset fingers"),
                     (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
-                    (st.sq[0], 0.65, 0.15, 1, "squaring NMOS"),
-                    (st.sq[1], 1.3, 0.15, 1, "squaring PMOS")]
+                    (st.sq[0], *sq[0], "squaring NMOS"),
+                    (st.sq[1], *sq[1], "squaring PMOS")]
             bad = [f"{d.name} {d.geometry()}" for d, w, l, nf, _ in want if not geom_equal(d, w, l, nf)]
+            about = ("input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
+                     "0.65/1.3: the delay table's stage")
+            if cellname == "pgen":
+                about = ("input switches and reset fingers as the delay table's stage; the output trips "
+                         "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
+                         "the lobe bench so the width tracks vdd as the stage current does")
             rep.size(cellname, f"stage_{st.out}", "stage_devices",
-                     f"{len(want) - len(bad)}/{len(want)}",
-                     "input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
-                     "0.65/1.3: the delay table's stage",
-                     "as the table's" if not bad else "; ".join(bad), not bad)
+                     f"{len(want) - len(bad)}/{len(want)}", about,
+                     "as wanted" if not bad else "; ".join(bad), not bad)
     rep.line("shifter", "DAC", "x", f"{x:.4f}", f"dI / I0 = {di * 1e6:.1f} uA / {I0 * 1e6:.0f} uA")
     rep.line("shifter", "DAC", "span", f"{15 * x:.3f}", "15 dI / I0")
     rep.line("shifter", "DAC", "dnl_lsb", f"{14 * x / (1 + x):.3f}",
@@ -503,7 +563,9 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
                             "alone (the table's stage has no bit fingers; the shifter's 15 keep "
                             "their drains on the output)"),
         "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
-                            "squaring pair and NAND; the buffers and driver are not in the table)"),
+                            "squaring pair and NAND; the buffers and driver are not in the table, "
+                            "and the cell's threshold trip is slower than the table's inverter, so "
+                            "its load was tuned in the lobe bench)"),
     }
     for cellname in ("trig_rx", "pgen", "shifter"):
         target, about = what[cellname]
@@ -567,6 +629,7 @@ def main() -> int:
     try:
         cells = load_cells()
         size_pulser(cells, rep)
+        size_driver(cells, rep)
         stages = size_starving(cells, rep)
         size_mims(stages, rep)
         size_term(cells, rep)
