@@ -23,7 +23,7 @@ lbp outp lp 1n
 lbn outn ln 1n
 rload lp ln 100
 .save v(lp) v(ln) v(trigi) i(vsup) v(sup)
-.tran 2p 510n 0 20p
+.tran 2p 510n 0 10p
 .control
 set num_threads=1
 run
