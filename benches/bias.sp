@@ -22,7 +22,7 @@ rload lp ln 100
 * a copy of the bias block on its own metered supply, for the block's own current
 vsupb supb 0 pwl(0 0 100n {vdd})
 irefb supb irefb pwl(0 0 100n 20u)
-xbref supb 0 irefb bn bp dn dp pg pc bias
+xbref supb 0 irefb bn bp dn dp pg pc gl gh bias
 * Vdsat probe: one pulser mirror finger at vpg with its drain copied from pulser 1's mirror drain
 xprb yprb xdut.vpg vssi vssi sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 eprb yprb vssi xdut.xp1.y vssi 1
@@ -32,7 +32,7 @@ eprb yprb vssi xdut.xp1.y vssi 1
 set num_threads=1
 * every measure below is used by a later line: one that finds no crossing leaves its name
 * undefined, that line fails, and the run is void (never a zero)
-save i(vsupb) v(xdut.vbn) v(xdut.vbp) v(xdut.vdn) v(xdut.vdp) v(xdut.vpg) v(xdut.vpc) v(vssi) v(vddi) i(vsup) v(xdut.xp1.y) v(xdut.g1) @m.xprb.msky130_fd_pr__nfet_01v8[vdsat]
+save i(vsupb) v(xdut.vbn) v(xdut.vbp) v(xdut.vdn) v(xdut.vdp) v(xdut.vpg) v(xdut.vpc) v(xdut.vgl) v(xdut.vgh) v(vssi) v(vddi) i(vsup) v(xdut.xp1.y) v(xdut.g1) @m.xprb.msky130_fd_pr__nfet_01v8[vdsat]
 run
 * settling bands: alias, node, rail, band. The quiet delay bias takes the band that moves a delay
 * by 1% (0.1% of the node), the other outputs 1%. A node is one line here.
@@ -42,6 +42,8 @@ set band = ( $band vdn xdut.vdn vssi 0.01 )
 set band = ( $band vdp xdut.vdp vddi 0.01 )
 set band = ( $band vpg xdut.vpg vssi 0.01 )
 set band = ( $band vpc xdut.vpc vssi 0.01 )
+set band = ( $band vgl xdut.vgl vssi 0.01 )
+set band = ( $band vgh xdut.vgh vssi 0.01 )
 * last exit from each band around the value just before the first trigger. A failed measure keeps
 * the -1 set before it, and settle_us is then left undefined, so the run gives no figure.
 let settle_us = 0
@@ -85,12 +87,18 @@ meas tran hi_vpg max r_vpg from=12.4u to=12.408u
 meas tran lo_vpg min r_vpg from=12.4u to=12.408u
 meas tran hi_vpc max r_vpc from=12.4u to=12.408u
 meas tran lo_vpc min r_vpc from=12.4u to=12.408u
+meas tran hi_vgl max r_vgl from=12.4u to=12.408u
+meas tran lo_vgl min r_vgl from=12.4u to=12.408u
+meas tran hi_vgh max r_vgh from=12.4u to=12.408u
+meas tran lo_vgh min r_vgh from=12.4u to=12.408u
 let dv_vbn_mv = (hi_vbn - lo_vbn) * 1000
 let dv_vbp_mv = (hi_vbp - lo_vbp) * 1000
 let dv_vdn_mv = (hi_vdn - lo_vdn) * 1000
 let dv_vdp_mv = (hi_vdp - lo_vdp) * 1000
 let dv_vpg_mv = (hi_vpg - lo_vpg) * 1000
 let dv_vpc_mv = (hi_vpc - lo_vpc) * 1000
+let dv_vgl_mv = (hi_vgl - lo_vgl) * 1000
+let dv_vgh_mv = (hi_vgh - lo_vgh) * 1000
 * the bias block's own static current, reference included, from its metered copy; beside it the
 * whole IP's idle current before the first trigger, reference included
 meas tran i_bias avg i(vsupb) from=11.5u to=11.9u
@@ -105,6 +113,6 @@ meas tran v_y find r_y at=$&t_y
 meas tran v_dsat find @m.xprb.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_y
 let vy_mv = v_y * 1000
 let y_margin_mv = (v_y - v_dsat) * 1000
-print settle_us ibias_ua iidle_ua dv_vbn_mv dv_vbp_mv dv_vdn_mv dv_vdp_mv dv_vpg_mv dv_vpc_mv vy_mv y_margin_mv
+print settle_us ibias_ua iidle_ua dv_vbn_mv dv_vbp_mv dv_vdn_mv dv_vdp_mv dv_vpg_mv dv_vpc_mv dv_vgl_mv dv_vgh_mv vy_mv y_margin_mv
 .endc
 .end
