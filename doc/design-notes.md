@@ -98,3 +98,73 @@ one is named.
   so a threshold error weighs more than at gm/ID 5) adds the rest.
 - State: open. Fewer percent per code (more base fingers) and fingers at a lower gm/ID are the
   next attempts; they move the step and the loads, so they go with the corners.
+
+## Supply bounce through the bond wires moved the later lanes' delays
+- Failed: with shifter 1 stepped over its 16 codes and shifters 2 and 3 at code 8, shifter 3's
+  delay moved over 47.7 ps and shifter 2's over 19.6 ps (scratch crosstalk deck, tt, the first
+  cut's cells); the on-chip supply swung from 1.726 to 1.932 V during a doublet.
+- Cause: each lobe's current loop closed through the 1 nH vdd and vss bond wires, with no charge
+  stored on chip, while the later lanes' starved stages were still ramping. With both wires cut to
+  1 pH the ranges fell to 7.4 and 9.2 ps; that remainder is the vbn kick.
+- Fix: the decap cell, 470 pF of MOS and 120 pF of MIM behind a 0.96 ohm poly resistor (Q about 2
+  with the 2 nH loop). The supply now swings 1.784 to 1.811 V, and xtalk_lsb is 0.05 to 0.34 at tt
+  (`signoff sim signoff/mandop.toml shifter --corner tt --samples 0`, before the lobe edges were
+  slowed). A 250 pF bank gave 0.45 LSB, too little margin.
+
+## An undamped MIM across the rails stopped a shifter run
+- Failed: with the MIM of the decap straight across vdd and vss, run (shifter 2, code 1) of the
+  shifter bench stopped at tt on "timestep too small, trouble with node vddi".
+- Cause: a lossless LC between the bond wires and the MIM.
+- Fix: the MIM sits behind the damping resistor with the MOS bank.
+
+## The first doublet of a burst came 80 ps late
+- Failed: the tx bench's five doublets peaked at 637, 665, 667, 671 and 672 MHz at tt
+  (burst_drift_pct 4.3 to 5.2% at the five corners, `signoff sim signoff/mandop.toml tx --corner C
+  --samples 0`).
+- Cause: in each starved stage of trig_rx and of the pulse generator's delayed inverter, the node
+  between the starving fingers and the input switch floats while the stage idles. At the operating
+  point it has leaked up to 0.57 V; 100 ns into a burst it sits near 0.29 V, so the first edge
+  shares a different charge. Starting those nodes at their in-burst level (.ic, scratch tx deck)
+  took the burst drift to 0.00% at tt, 0.35% at ss_cold and 0.39% at ff_cold.
+- Fix: the input switch goes on the drain side of the starving device, so the device's drain idles
+  at vss before every edge (the shifter's stages first; trig_rx and the pulse generator follow).
+
+## The bias block's current row counted the whole IP
+- Failed: `ibias_ua` read 126 uA at ff_hot against the 120 uA row.
+- Cause: it was the whole IP's static current, so every block's leakage counted.
+- Fix: the bias bench meters a copy of the bias block on its own supply; the IP's idle current is
+  printed beside it as `iidle_ua`.
+
+## Gate-driver slew from the short-channel vdn and vdp mirrors moved by 40% over corners
+- Failed: a 2/0.15 PMOS at vdp passed 16.7 uA at a 0.5 V drain and 7.0 uA at 1.25 V (tt), and 11 to
+  25 uA at 0.5 V over the corners (scratch lobe runs).
+- Cause: drain-induced threshold lowering dominates 0.15 um devices.
+- Fix: the driver's pull-up and pull-down are long-channel mirrors of a local reference, fed from
+  four pulser mirror fingers in series on vpg (vpg holds within 2% over the corners, and its gate
+  draws no charge per pulse).
+
+## A weak-inversion mirror node was kicked by the switched source
+- Failed: the driver's slew came out 4.3 V/ns instead of 1.5 V/ns.
+- Cause: MOS decoupling biased near its threshold has little capacitance, and the switched source's
+  gate-drain capacitance kicked the mirror node.
+- Fix: 5 pF of MOS decoupling biased into inversion; the switch stays on the drain side. Moving it
+  to the source side took its gate drive into weak inversion (0.6 V/ns) and was reverted.
+
+## The fall detector tripped 0.3 V late
+- Failed: the pull-down ran the switch gate down to vss instead of stopping at vgl.
+- Cause: a detector with a weak PMOS load.
+- Fix: a switch finger against a 20 uA mirror load, a skewed second stage and a buffered keeper
+  to vgl.
+
+## Pulse width 26% wide at ss_cold
+- Failed: FWHM 0.98 ns at ss_cold (lobe bench).
+- Cause: the squaring inverter after the starved stage trips low at 1.62 V, since the PMOS
+  threshold is near 1 V.
+- Fix: a trip stage at an NMOS threshold against a mirror load that is on only while the input is
+  high; FWHM 0.68 to 0.78 ns over the five corners.
+
+## A gate bump at the end of the pulse
+- Failed: a 60 mV bump on the switch gate at the end of the pulse added about 0.14 mA to the peak
+  and moved the rise's 90% point onto the soft top.
+- Cause: the edge of the driver's switch signal coupled into the gate through the switches.
+- Fix: a small cancelling device driven by the opposite phase.
