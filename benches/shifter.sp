@@ -3,6 +3,10 @@ MANDOP shifter bench: each shifter through codes 0 to 15, one settled run a code
 * disturbs the bias for microseconds and the codes are static pins in use.
 .include cells/mandop_tx.spice
 .option num_threads=1
+* fixed gmin stepping (or source stepping where it fails) and a 10 ps print step, from which
+* ngspice takes its first step: with the dynamic gmin stepping or a 2 ps print step, some ss_cold
+* runs stop at their first time point
+.option gminsteps=100
 .param vdd=1.8
 vsup sup 0 {vdd}
 lvdd sup vddi 1n
@@ -32,7 +36,7 @@ lbp outp lp 1n
 lbn outn ln 1n
 rload lp ln 100
 .save v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(vssi) v(sup)
-.tran 2p 11n 0 20p
+.tran 10p 11n 0 20p
 .control
 set num_threads=1
 * loop variables first: vectors made before the first analysis stay visible across the runs

@@ -1,23 +1,39 @@
 .subckt shifter vdd vss in out b0 b1 b2 b3 vbn vbp
-* dac: pfet units of 1/8 on vbp, about 55 nA each at tt
+* vbn is not used: the local bias takes its reference from vbp alone
+* dac: pfet units of 1/8 on vbp, about 65 nA and 3% sigma each
+* base, 64 units with no switch: x = 1/64 is a finger ratio
 XDB vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=64 ad=9.57 as=9.57 pd=85.14 ps=85.14
-XD0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XD2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XD3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
-* bit switches
-XS0 d0 b0 vbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS1 d1 b1 vbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS2 d2 b2 vbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XS3 d3 b3 vbs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* local starving bias
+* bits, 2^j units each
+XD0 vbs vbp s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1 vbs vbp s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XD2 vbs vbp s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XD3 vbs vbp s3 vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
+* bit switches, 0.5 um a unit so every unit drops the same
+XS0 s0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XS1 s1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+XS2 s2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.435 as=0.435 pd=4.74 ps=4.74
+XS3 s3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=8 ad=0.725 as=0.725 pd=7.9 ps=7.9
+* code inverters
+XK0N n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XK0P n0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XK1N n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XK1P n1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XK2N n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XK2P n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XK3N n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XK3P n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* local starving bias, 4.3 to 5.3 uA
+* diode, gm/ID about 7, matched to 0.5%
 XDN vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decoupling, 5.8 pF
 XCB vss vbs vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=60.9 as=60.9 pd=431.8 ps=431.8
 * stage a
 XAPI na in at vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAPR at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
 XANI na in am vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* one starving device under the input switch, so its channel charge returns within the edge
 XAN am vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* load for the 30 ps mean step
 XAC na vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 * squaring inverter
 XI1N nb na vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88

@@ -16,8 +16,9 @@ stderr). A check that cannot run is never a pass.
 Design figures used (the architecture, sections "Timing: the doublet recipe" and "Amplitude and
 headroom"; the specification's lobe rows; the cells' comments):
   pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
-  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, I0 = 80 uA, x = 1/40;
-  tau0 = 0.62 ns, lobe FWHM 0.72 ns, D0 = 1.65 ns; termination 50 ohm at w = 12 um.
+  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, I0 = 80 uA (trig_rx, pgen);
+  shifter DAC x = 1/64 with pfet units on vbp whose current error is at most 4%, local diode at
+  gm/ID 8; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um.
 """
 
 from __future__ import annotations
@@ -57,7 +58,14 @@ SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger
 # timing targets (s)
 TAU0 = 0.62e-9
 LOBE_FWHM = 0.72e-9
-D0 = 1.65e-9
+# shifter
+SHIFTER_X = 1 / 64        # dI / I0
+UNIT_W = 1.0              # DAC unit finger width (um)
+UNIT_SIGMA = 0.04         # largest 1-sigma current error of one unit, worst corner
+DIODE_GMID = 8.0          # local diode, and so the stage devices, near strong inversion
+SHIFTER_SWITCH = (0.5, 0.15)      # pfet bit switch a unit, on the units' sources
+SHIFTER_STAGE = (10.0, 2.0, 2)    # tuned: with the MIM it sets D0 for a 30 ps mean step
+SHIFTER_DECAP = (400.0, 2.0, 40)  # tuned: local bias decoupling, about 3 pF
 # termination
 R_TERM = 50.0
 W_TERM = 12.0
@@ -397,7 +405,7 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
     n0 = round(I0 / di)
     x = di / I0
     stages: dict[str, list[Stage]] = {}
-    for cellname in ("trig_rx", "shifter", "pgen"):
+    for cellname in ("trig_rx", "pgen"):
         found = find_stages(cellname, cells[cellname])
         if not found:
             raise SizingError(f"{cellname}: no starved stage found")
@@ -445,11 +453,134 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
                      "input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
                      "0.65/1.3: the delay table's stage",
                      "as the table's" if not bad else "; ".join(bad), not bad)
-    rep.line("shifter", "DAC", "x", f"{x:.4f}", f"dI / I0 = {di * 1e6:.1f} uA / {I0 * 1e6:.0f} uA")
+    return stages
+
+
+# ---------------------------------------------------------------------------------------------
+# shifter
+
+def kit_avt(device: str) -> float:
+    """Threshold matching constant of the device (V um), from the kit's matching table."""
+    return kit_param("continuous/models_global.spice",
+                     r"sw_mm_vth0_sky130_fd_pr__" + device + r"_01v8\s*=\s*" + NUM, f"{device} matching")
+
+
+def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
+    sh, bias = cells["shifter"], cells["bias"]
+
+    def dev(name: str, model: str, nodes: list[str]) -> Device:
+        d = find(sh, name, "shifter")
+        if d.model != model or d.nodes != nodes:
+            raise SizingError(f"shifter {name}: {d.model} {' '.join(d.nodes)}, expected "
+                              f"{model} {' '.join(nodes)}")
+        return d
+
+    # vbp: the bias block's diode of reset fingers, one finger's current at its density
+    vbp_diode = [d for d in bias.values() if d.model == PFET and d.nodes[:3] == ["vbp", "vbp", "vdd"]]
+    if len(vbp_diode) != 1:
+        raise SizingError("bias: no single vbp diode (pfet with drain and gate on vbp, source on vdd)")
+    pw, pl = vbp_diode[0].finger
+    idw_vbp = I_DIODE / vbp_diode[0].nf / pw
+    avt_p, avt_n = kit_avt("pfet"), kit_avt("nfet")
+
+    # unit: the shortest tabulated L whose current error at vbp is within UNIT_SIGMA
+    unit = None
+    for length in (lt for lt in T.lengths("pfet") if lt >= pl):
+        rows = {}
+        for c in ("tt", "ss_cold", "ff_hot"):
+            vgs = T.at_density("pfet", pl, idw_vbp, c)["vgs"]
+            b = T.load_gmid("pfet", c)[length]
+            rows[c] = (float(np.interp(vgs, b["vgs"], b["id_per_w"])),
+                       float(np.interp(vgs, b["vgs"], b["gm_over_id"])))
+        sigma = max(g for _, g in rows.values()) * avt_p / math.sqrt(UNIT_W * length)
+        if sigma <= UNIT_SIGMA:
+            unit = (length, rows, sigma)
+            break
+    if unit is None:
+        raise SizingError(f"no tabulated pfet length keeps a {UNIT_W:g} um unit within {UNIT_SIGMA:.0%}")
+    ul, rows, sigma = unit
+    i_unit = rows["tt"][0] * UNIT_W
+    rep.line("shifter", "unit", "l_um", f"{ul:g}",
+             f"pfet {UNIT_W:g}/L on vbp ({pw:g}/{pl:g} diode finger at {idw_vbp * 1e6:.1f} uA/um): the "
+             f"shortest tabulated L whose current error, gm/ID x {avt_p * 1e3:.3f} mV um / sqrt(W L), "
+             f"is within {UNIT_SIGMA:.0%}: {sigma:.1%} (gm/ID tt {rows['tt'][1]:.1f}, ss_cold "
+             f"{rows['ss_cold'][1]:.1f}, ff_hot {rows['ff_hot'][1]:.1f}); {i_unit * 1e9:.0f} nA at tt "
+             f"(ss_cold {rows['ss_cold'][0] * UNIT_W * 1e9:.0f}, ff_hot {rows['ff_hot'][0] * UNIT_W * 1e9:.0f})")
+
+    # base and bits: 1/x units in one device, bit j 2^j units, each behind its switch
+    n_base = round(1 / SHIFTER_X)
+    xdb = dev("XDB", PFET, ["vbs", "vbp", "vdd", "vdd"])
+    rep.size("shifter", "XDB", "fingers", f"{n_base}",
+             f"base: 1 / x = {n_base} units ({fmt_geom(n_base * UNIT_W, ul, n_base)}), so x is a "
+             "finger ratio", xdb.geometry(), geom_equal(xdb, n_base * UNIT_W, ul, n_base))
+    sw, sl = SHIFTER_SWITCH
+    for j in range(4):
+        k = 2 ** j
+        d = dev(f"XD{j}", PFET, ["vbs", "vbp", f"s{j}", "vdd"])
+        rep.size("shifter", d.name, "fingers", f"{k}", f"bit {j}: 2^{j} units ({fmt_geom(k * UNIT_W, ul, k)})",
+                 d.geometry(), geom_equal(d, k * UNIT_W, ul, k))
+        s = dev(f"XS{j}", PFET, [f"s{j}", f"n{j}", "vdd", "vdd"])
+        rep.size("shifter", s.name, "fingers", f"{k}",
+                 f"bit {j} switch on the units' sources, gate b{j} inverted: {sw:g} um a unit, so every "
+                 f"unit drops the same ({fmt_geom(k * sw, sl, k)})",
+                 s.geometry(), geom_equal(s, k * sw, sl, k))
+
+    inverters = [(dev(f"XK{j}N", NFET, [f"n{j}", f"b{j}", "vss", "vss"]), 0.65) for j in range(4)]
+    inverters += [(dev(f"XK{j}P", PFET, [f"n{j}", f"b{j}", "vdd", "vdd"]), 1.3) for j in range(4)]
+    bad = [f"{d.name} {d.geometry()}" for d, w in inverters if not geom_equal(d, w, 0.15, 1)]
+    rep.size("shifter", "XK", "code_inverters", f"{len(inverters) - len(bad)}/{len(inverters)}",
+             "code inverters for the pfet switches, the minimum 0.65/1.3 inverter",
+             "as sized" if not bad else "; ".join(bad), not bad)
+
+    # local diode at DIODE_GMID, the unit's L, fed the base current
+    i_base = n_base * i_unit
+    idw_n = T.id_per_w("nfet", ul, DIODE_GMID)
+    wd = max(1, round(i_base / idw_n))
+    xdn = dev("XDN", NFET, ["vbs", "vbs", "vss", "vss"])
+    fig = T.at_density("nfet", ul, i_base / wd, "tt")
+    rep.size("shifter", "XDN", "w", f"{wd:g}",
+             f"local diode: {i_base * 1e6:.2f} uA of base at gm/ID {DIODE_GMID:g} and L = {ul:g} "
+             f"({idw_n * 1e6:.2f} uA/um) takes {i_base / idw_n:.2f} um, whole um: {fmt_geom(wd, ul, 1)}, "
+             f"gm/ID {fig['gm_over_id']:.1f}, vbs {fig['vgs']:.3f} V; current error "
+             f"{fig['gm_over_id'] * avt_n / math.sqrt(wd * ul):.1%}",
+             xdn.geometry(), geom_equal(xdn, wd, ul, 1))
+
+    # taken as tuned
+    w, l, nf = SHIFTER_DECAP
+    xcb = dev("XCB", NFET, ["vss", "vbs", "vss", "vss"])
+    rep.size("shifter", "XCB", "geometry", fmt_geom(w, l, nf),
+             "tuned: local bias decoupling, an nfet to vss", xcb.geometry(), geom_equal(xcb, w, l, nf))
+    w, l, nf = SHIFTER_STAGE
+    for out, (name, sname, pname, rname, cname, inp, mid) in {
+            "na": ("XAN", "XANI", "XAPI", "XAPR", "XAC", "in", "am"),
+            "nc": ("XBN", "XBNI", "XBPI", "XBPR", "XBC", "nb", "bm")}.items():
+        st = dev(name, NFET, [mid, "vbs", "vss", "vss"])
+        rep.size("shifter", name, "geometry", fmt_geom(w, l, nf),
+                 f"tuned: stage {out}'s one starving device on vbs (source on vss, so its channel "
+                 "charge returns within the edge), with the MIM it sets D0",
+                 st.geometry(), geom_equal(st, w, l, nf))
+        mim = find(sh, cname, "shifter")
+        rep.line("shifter", cname, "mim_side_um", f"{mim.num('w'):g}",
+                 f"tuned: stage {out}'s load, the 30 ps mean step in the shifter bench (not from the "
+                 "delay table, whose stage is trig_rx's)")
+        sq = {"na": ("XI1N", "XI1P"), "nc": ("XO1N", "XO1P")}[out]
+        want = [(dev(pname, PFET, [out, inp, pname[1].lower() + "t", "vdd"]), 2.0, 0.15, 1),
+                (dev(rname, PFET, [pname[1].lower() + "t", "vbp", "vdd", "vdd"]), 20.0, 0.5, 20),
+                (dev(sname, NFET, [out, inp, mid, "vss"]), 4.0, 0.15, 2),
+                (find(sh, sq[0], "shifter"), 0.65, 0.15, 1),
+                (find(sh, sq[1], "shifter"), 1.3, 0.15, 1)]
+        bad = [f"{d.name} {d.geometry()}" for d, w2, l2, nf2 in want if not geom_equal(d, w2, l2, nf2)]
+        rep.size("shifter", f"stage_{out}", "stage_devices", f"{len(want) - len(bad)}/{len(want)}",
+                 "input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
+                 "0.65/1.3: the delay table's stage", "as the table's" if not bad else "; ".join(bad), not bad)
+
+    x = SHIFTER_X
+    rep.line("shifter", "DAC", "x", f"{x:.4f}", f"dI / I0, {n_base} units of base")
     rep.line("shifter", "DAC", "span", f"{15 * x:.3f}", "15 dI / I0")
     rep.line("shifter", "DAC", "dnl_lsb", f"{14 * x / (1 + x):.3f}",
              "systematic DNL of the inverse law d = d_fix + D0 / (1 + k x), 14x / (1 + x) at code 0")
-    return stages
+    rep.line("shifter", "DAC", "dnl_sigma_lsb", f"{math.sqrt(15) * sigma:.3f}",
+             f"1-sigma error of the 7 to 8 step, sqrt(15) unit errors of {sigma:.1%}")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -494,18 +625,14 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
         pg = T.load_pgen(corner)
         curves[corner] = {
             "trig_rx": (sides, dly + inv3),
-            "shifter": (sides, dly),
             "pgen": (pg["side"], pg["pw"]),
         }
     what = {
         "trig_rx": (TAU0, f"tau0 = {TAU0 * 1e9:.2f} ns = the stage plus trig_rx's three inverters"),
-        "shifter": (D0 / 2, f"D0 / 2 = {D0 / 2 * 1e9:.3f} ns (D0 = {D0 * 1e9:.2f} ns), the stage "
-                            "alone (the table's stage has no bit fingers; the shifter's 15 keep "
-                            "their drains on the output)"),
         "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
                             "squaring pair and NAND; the buffers and driver are not in the table)"),
     }
-    for cellname in ("trig_rx", "pgen", "shifter"):
+    for cellname in ("trig_rx", "pgen"):
         target, about = what[cellname]
         sides, vals = curves["tt"][cellname]
         side, note = solve_side(sides, vals, target, ca, dw)
@@ -568,6 +695,7 @@ def main() -> int:
         cells = load_cells()
         size_pulser(cells, rep)
         stages = size_starving(cells, rep)
+        size_shifter(cells, rep)
         size_mims(stages, rep)
         size_term(cells, rep)
     except (T.TableError, SizingError) as err:
