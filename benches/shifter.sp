@@ -3,10 +3,10 @@ MANDOP shifter bench: each shifter through codes 0 to 15, one settled run a code
 * disturbs the bias for microseconds and the codes are static pins in use.
 .include cells/mandop_tx.spice
 .option num_threads=1
-* fixed gmin stepping (or source stepping where it fails) and a 10 ps print step, from which
-* ngspice takes its first step: with the dynamic gmin stepping or a 2 ps print step, some ss_cold
-* runs stop at their first time point
-.option gminsteps=100
+* fixed gmin stepping (or source stepping where it fails), a 10 ps print step, from which ngspice
+* takes its first step, and gear integration: without them some runs stop with a time step too
+* small at their first or last time point (ss_cold, and mismatch samples at tt)
+.option gminsteps=100 method=gear
 .param vdd=1.8
 vsup sup 0 {vdd}
 lvdd sup vddi 1n
