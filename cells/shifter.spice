@@ -25,7 +25,7 @@ XK3P n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.1
 * local starving bias, 4.3 to 5.3 uA
 * diode, gm/ID about 7, matched to 0.5%
 XDN vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* decoupling, 5.8 pF
+* decoupling, 5.8 pF: a code change settles with a time constant near 0.2 us
 XCB vss vbs vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=60.9 as=60.9 pd=431.8 ps=431.8
 * stage a
 XAPI na in at vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
