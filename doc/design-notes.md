@@ -168,3 +168,32 @@ one is named.
   and moved the rise's 90% point onto the soft top.
 - Cause: the edge of the driver's switch signal coupled into the gate through the switches.
 - Fix: a small cancelling device driven by the opposite phase.
+
+## Shifter DNL above the inverse law's 0.34 LSB: the DAC moved to a DC branch
+- Failed: the DAC's 0.5/0.5 nfet fingers inside each stage gave DNL 0.39, 0.39 and 0.51 LSB at
+  tt and up to 0.97 LSB over 10 mismatch samples, with x = 1/40.
+- Cause: the inverse law at x = 1/40, the code-independent part of the delay acting as a larger
+  x, and fingers at gm/ID about 14 with a current error near 14%.
+- Fix: x = 1/64 as a finger ratio, with pfet units of 1/8 um on vbp (3.1% current error at the
+  worst corner, from 8 um^2 of area because vbp sets their gm/ID near 13.5) summing into a local
+  nfet diode, and one fixed starving device a stage. DNL 0.19 to 0.24 LSB at tt
+  (`signoff sim signoff/mandop.toml shifter --corner tt --samples 0`, before the supply decap).
+
+## nfet bit switches under the DAC stopped conducting at ss
+- Failed: at ss_hot the shifter went non-monotonic (DNL 5.2 LSB, code 8 slower than code 7).
+- Cause: at 1.62 V a switch whose source sits at vbs (0.8 to 0.9 V) has almost no overdrive once
+  the body effect is counted, so bit 3's units were starved.
+- Fix: pfet switches on the units' sources, driven through code inverters.
+
+## Shifter bench runs stopped on a time step at ss_cold
+- Failed: 25 of 48 runs ended with "timestep too small, trouble with node vddi" at the first time
+  point (the old shifter cell too); later one tt mismatch run stopped at its last point.
+- Cause: numerical, at the restart of each run from its operating point with the bond wires'
+  inductance across the supply.
+- Fix: `.option gminsteps=100 method=gear` and a 10 ps print step in the shifter bench.
+
+## Mismatch DNL missed through supply coupling
+- Failed: DNL up to 0.880 LSB over 10 samples at tt (shifter 3), with the DAC alone well inside.
+- Cause: the earlier lanes' lobes bouncing the supply while shifter 3 ramps (R11): with the bond
+  wires cut to 1 pH every sample gave at most 0.341 LSB (scratch copy of the shifter bench).
+- Fix: the supply decap (above); the run with the decap is in the results.
