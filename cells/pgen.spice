@@ -8,12 +8,12 @@ XP2P a a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * delayed inverter
 XSPI s a st vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSPR st vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
-* starving fingers, 80 uA on vbn
-XSN0 s vbn sq0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=40 ad=3.045 as=3.045 pd=33.18 ps=33.18
-XSW0 sq0 vdd sm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=40 ad=3.045 as=3.045 pd=33.18 ps=33.18
-XSNI sm a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* input switch above the starving fingers, so their drain idles at vss
+XSNI s a sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* starving fingers, 40 uA on vbn
+XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=20 ad=1.595 as=1.595 pd=17.38 ps=17.38
 * pulse width, C V / I
-XSC s vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
 * trip at an nmos threshold against 40 uA, so the width tracks vdd as the stage current does
 * the load is on only while the input is high
 XP3N s1 s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -4,18 +4,19 @@
 * (ngbehavior=hsa, the kit's spinit: w is the total width of nf fingers) and the output file names
 * out and outg. Without that mode ngspice bins multi-finger devices wrongly, and stops on some.
 *
-* The stage is the one in trig_rx, shifter and pgen (NMOS side: a falling output for a rising
-* input). Output o; PMOS input switch 2/0.15 from o to t; 20 PMOS reset fingers of 1/0.5 on vbp
-* from t to vdd; N NMOS starving fingers of 0.5/0.5 (drain o, gate vbn, source q0); an always-on
-* NMOS switch of N fingers of 0.5/0.15 (gate vdd) from q0 to m, the switch that the shifter gives
-* every finger; the input NMOS switch 4/0.15 (2 fingers) from m to vss; a MIM load
-* (cap_mim_m3_1, square of side s) on o; then the minimum squaring inverter 0.65/1.3.
+* The stage is the one in trig_rx and pgen (NMOS side: a falling output for a rising input).
+* Output o; PMOS input switch 2/0.15 from o to t; 20 PMOS reset fingers of 1/0.5 on vbp from t to
+* vdd; the input NMOS switch 4/0.15 (2 fingers) from o to q; N NMOS starving fingers of 0.5/0.5
+* (drain q, gate vbn, source vss), so q idles at vss and every edge starts from the same state;
+* a MIM load (cap_mim_m3_1, square of side s) on o; then the minimum squaring inverter 0.65/1.3.
+* When the switch closes, o shares its charge with q (the fingers' drain and channel), which rises
+* to about vdd less the switch's threshold; the delay is C V / I from there.
 * Table stages: N = 10, 20, 40, 60, 80 fingers by s = 0 (no MIM), 1.5, 2.2, 3, 4.5 um, 25 in all
 * (the MIM's capacitance is 2 fF/um^2 x (s + 0.15 um)^2 in the kit's nominal model).
 * Each squaring inverter drives the rest of trig_rx's delay element: a second 0.65/1.3 inverter,
 * a 2/4 inverter, and that one's loads in trig_rx (a tap buffer's first inverter 1/2 and the input
-* of the next stage, here a whole stage at N = 40 without MIM).
-* Pulse-generator stages: N = 40 by the same five sides, each followed by pgen's squaring pair
+* of the next stage, here a whole stage at N = 20 without MIM).
+* Pulse-generator stages: N = 20 by the same five sides, each followed by pgen's squaring pair
 * (0.65/1.3, then 1/2), its NAND (2 um devices, the other input on the bench input, as the
 * pulse generator's own input a is) and the NAND's load (the 1/2 buffer inverter).
 *
@@ -37,8 +38,8 @@ Vin in 0 PWL(0 0 0.2n 0 0.25n {vdd})
 
 * The diodes' gate voltages reach the stages through ideal unity-gain buffers (E), so vbn and vbp
 * are held at their DC values while 30 stages switch: a perfectly decoupled bias. Without them the
-* starving fingers' gate-source capacitance, whose sources fall from about 0.6 V to 0 at the edge,
-* pulls the undecoupled diode node far down and the table would hold that droop.
+* starving fingers' gate-drain capacitance, whose drains jump from 0 to about 0.9 V at the edge,
+* would move the undecoupled diode node and the table would hold that movement.
 Ibn vdd vbnd 10u
 XBN vbnd vbnd 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74
 Ebn vbn 0 vbnd 0 1
@@ -47,14 +48,12 @@ XBP vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=
 Ebp vbp 0 vbpd 0 1
 
 * the stage with its squaring inverter (output sq); n fingers of 0.5 um, strips = floor(n/2)+1
-.subckt stage in o sq vdd vbn vbp n=40
+.subckt stage in o sq vdd vbn vbp n=20
 XPI o in t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR t vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
-XN0 o vbn q0 0 sky130_fd_pr__nfet_01v8 w={0.5*n} l=0.5 nf={n}
+XNI o in q 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XN0 q vbn 0 0 sky130_fd_pr__nfet_01v8 w={0.5*n} l=0.5 nf={n}
 + ad={(floor(n/2)+1)*0.145} as={(floor(n/2)+1)*0.145} pd={(floor(n/2)+1)*1.58} ps={(floor(n/2)+1)*1.58}
-XW0 q0 vdd m 0 sky130_fd_pr__nfet_01v8 w={0.5*n} l=0.15 nf={n}
-+ ad={(floor(n/2)+1)*0.145} as={(floor(n/2)+1)*0.145} pd={(floor(n/2)+1)*1.58} ps={(floor(n/2)+1)*1.58}
-XNI m in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XQN sq o 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XQP sq o vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 .ends stage
@@ -69,7 +68,7 @@ XD3P d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XTN tn d3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTP tn d3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * next stage (its input is the load)
-XL d3 lo lsq vdd vbn vbp stage n=40
+XL d3 lo lsq vdd vbn vbp stage n=20
 .ends trxtail
 
 * the rest of pgen's pulse path after the squaring inverter: 1/2 inverter, NAND, buffer inverter
@@ -157,12 +156,12 @@ XC80_2 o80_2 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 XC80_3 o80_3 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XC80_4 o80_4 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* ---- pulse-generator stages: N = 40, node g_<j>, NAND output nd_<j>
-XG0 in g_0 gsq_0 vdd vbn vbp stage n=40
-XG1 in g_1 gsq_1 vdd vbn vbp stage n=40
-XG2 in g_2 gsq_2 vdd vbn vbp stage n=40
-XG3 in g_3 gsq_3 vdd vbn vbp stage n=40
-XG4 in g_4 gsq_4 vdd vbn vbp stage n=40
+* ---- pulse-generator stages: N = 20, node g_<j>, NAND output nd_<j>
+XG0 in g_0 gsq_0 vdd vbn vbp stage n=20
+XG1 in g_1 gsq_1 vdd vbn vbp stage n=20
+XG2 in g_2 gsq_2 vdd vbn vbp stage n=20
+XG3 in g_3 gsq_3 vdd vbn vbp stage n=20
+XG4 in g_4 gsq_4 vdd vbn vbp stage n=20
 XGT0 in gsq_0 nd_0 vdd pgtail
 XGT1 in gsq_1 nd_1 vdd pgtail
 XGT2 in gsq_2 nd_2 vdd pgtail

@@ -61,6 +61,10 @@ N_DIODE = 5              # fingers in the vbn diode
 I0 = 80e-6               # stage current at code 0 (A)
 STARVE_FINGER = (0.5, 0.5)  # w, l of one starving finger (um)
 SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger at L = 0.15
+# trig_rx and pgen: the input switch sits on the starving fingers' drain, their source on vss, so
+# the drain idles at vss and every edge starts from the same state; 20 fingers (40 uA) are chosen
+# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned
+DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 20}
 # timing targets (s)
 TAU0 = 0.62e-9
 LOBE_FWHM = 0.72e-9
@@ -379,18 +383,25 @@ class Stage:
     preset: Device       # PMOS reset fingers on vbp
     nin: Device          # NMOS input switch
     sq: tuple[Device, Device]  # squaring inverter (n, p)
-    fingers: list[tuple[Device, Device]]  # (starving fingers, their switch)
+    fingers: list[tuple[Device, Device | None]]  # (starving fingers, their switch or None)
+    drain_side: bool = False  # input switch on the fingers' drain, fingers' source on vss
 
 
 def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
-    """Every MIM whose node is the drain of NMOS fingers on vbn, with the devices around it."""
+    """Every MIM whose node is the drain of NMOS fingers on vbn (source-side input switch), or of
+    an NMOS input switch over fingers on vbn (drain-side input switch), with the devices around it."""
     stages = []
     for mim in (d for d in cell.values() if d.model == MIM):
         o = mim.nodes[0]
         if "vss" not in mim.nodes:
             raise SizingError(f"{cellname} {mim.name}: MIM not to vss")
         fdevs = [d for d in cell.values() if d.model == NFET and d.nodes[0] == o and d.nodes[1] == "vbn"]
-        if not fdevs:
+        under = {d.nodes[2]: d for d in cell.values() if d.model == NFET and d.nodes[0] == o
+                 and d.nodes[1] != "vbn" and d.nodes[2] != "vss"}
+        below = {m: [f for f in cell.values() if f.model == NFET and f.nodes[0] == m
+                     and f.nodes[1] == "vbn"] for m in under}
+        below = {m: fs for m, fs in below.items() if fs}
+        if not fdevs and not below:
             continue
 
         def one(devs: list[Device], what: str) -> Device:
@@ -403,26 +414,41 @@ def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
         inp, t = pin.nodes[1], pin.nodes[2]
         preset = one([d for d in cell.values() if d.model == PFET and d.nodes[0] == t
                       and d.nodes[1] == "vbp" and d.nodes[2] == "vdd"], "PMOS reset fingers")
-        fingers = []
-        m = None
-        for f in fdevs:
-            sw = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == f.nodes[2]
-                      and d is not f], f"switch under {f.name}")
-            if m is None:
-                m = sw.nodes[2]
-            elif sw.nodes[2] != m:
-                raise SizingError(f"{cellname} stage {o}: switches end on {m} and {sw.nodes[2]}")
-            fingers.append((f, sw))
-        nin = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == m
-                   and d.nodes[1] == inp and d.nodes[2] == "vss"], "NMOS input switch")
-        sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o], "squaring NMOS")
+        fingers: list[tuple[Device, Device | None]] = []
+        drain_side = not fdevs
+        if drain_side:
+            if len(below) != 1:
+                raise SizingError(f"{cellname} stage {o}: {len(below)} switches over starving fingers")
+            m, fs = next(iter(below.items()))
+            nin = under[m]
+            if nin.nodes[1] != inp:
+                raise SizingError(f"{cellname} stage {o}: {nin.name}'s gate {nin.nodes[1]} is not the "
+                                  f"input {inp}")
+            for f in fs:
+                if f.nodes[2] != "vss":
+                    raise SizingError(f"{cellname} stage {o}: {f.name}'s source is {f.nodes[2]}, not vss")
+                fingers.append((f, None))
+        else:
+            m = None
+            for f in fdevs:
+                sw = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == f.nodes[2]
+                          and d is not f], f"switch under {f.name}")
+                if m is None:
+                    m = sw.nodes[2]
+                elif sw.nodes[2] != m:
+                    raise SizingError(f"{cellname} stage {o}: switches end on {m} and {sw.nodes[2]}")
+                fingers.append((f, sw))
+            nin = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == m
+                       and d.nodes[1] == inp and d.nodes[2] == "vss"], "NMOS input switch")
+        sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o
+                   and d is not nin], "squaring NMOS")
         sqps = [d for d in cell.values() if d.model == PFET and d.nodes[1] == o]
         if cellname == "pgen" and not sqps:
             # pgen trips at an nmos threshold against a mirror load on pm instead of an inverter
             sqps = [d for d in cell.values() if d.model == PFET and d.nodes[0] == sqn.nodes[0]
                     and d.nodes[1] == "pm"]
         sqp = one(sqps, "squaring PMOS")
-        stages.append(Stage(cellname, o, inp, mim, pin, preset, nin, (sqn, sqp), fingers))
+        stages.append(Stage(cellname, o, inp, mim, pin, preset, nin, (sqn, sqp), fingers, drain_side))
     return stages
 
 
@@ -464,58 +490,83 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
             raise SizingError(f"{cellname}: no starved stage found")
         stages[cellname] = found
         for st in found:
-            base = [(f, s) for f, s in st.fingers if s.nodes[1] == "vdd"]
-            bits = [(f, s) for f, s in st.fingers if s.nodes[1] != "vdd"]
-            if len(base) != 1:
-                raise SizingError(f"{cellname} stage {st.out}: {len(base)} always-on finger groups")
-            f, s = base[0]
-            rep.size(cellname, f.name, "fingers", f"{n0}",
-                     f"stage {st.out} base: I0 / dI = {I0 * 1e6:.0f} uA / {di * 1e6:.1f} uA, fingers "
-                     f"{wf:g}/{lf:g} ({fmt_geom(n0 * wf, lf, n0)})",
-                     f.geometry(), geom_equal(f, n0 * wf, lf, n0))
-            rep.size(cellname, s.name, "fingers", f"{n0}",
-                     f"stage {st.out} always-on switch (gate vdd): {wf:g} um of switch a finger at "
-                     f"L = {SWITCH_L:g} ({fmt_geom(n0 * wf, SWITCH_L, n0)})",
-                     s.geometry(), geom_equal(s, n0 * wf, SWITCH_L, n0))
-            if cellname == "shifter":
-                by_gate = {s.nodes[1]: (f, s) for f, s in bits}
-                if sorted(by_gate) != [f"b{j}" for j in range(4)] or len(bits) != 4:
-                    raise SizingError(f"shifter stage {st.out}: bit switches on {sorted(by_gate)}")
-                for j in range(4):
-                    f, s = by_gate[f"b{j}"]
-                    k = 2 ** j
-                    rep.size(cellname, f.name, "fingers", f"{k}",
-                             f"stage {st.out} bit {j}: 2^{j} dI with x = dI / I0 = 1/{round(1 / x)} "
-                             f"({fmt_geom(k * wf, lf, k)})",
-                             f.geometry(), geom_equal(f, k * wf, lf, k))
-                    rep.size(cellname, s.name, "fingers", f"{k}",
-                             f"stage {st.out} bit {j} switch (gate b{j}): {wf:g} um a finger "
-                             f"({fmt_geom(k * wf, SWITCH_L, k)})",
-                             s.geometry(), geom_equal(s, k * wf, SWITCH_L, k))
-            elif bits:
-                raise SizingError(f"{cellname} stage {st.out}: switched fingers in a fixed stage")
-            # the rest of the stage must be the delay table's stage
-            sq = PGEN_TRIP if cellname == "pgen" else ((0.65, 0.15, 1), (1.3, 0.15, 1))
-            want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
-                    (st.preset, 20.0, 0.5, 20, "reset fingers"),
-                    (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
-                    (st.sq[0], *sq[0], "squaring NMOS"),
-                    (st.sq[1], *sq[1], "squaring PMOS")]
-            bad = [f"{d.name} {d.geometry()}" for d, w, l, nf, _ in want if not geom_equal(d, w, l, nf)]
-            about = ("input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
-                     "0.65/1.3: the delay table's stage")
-            if cellname == "pgen":
-                about = ("input switches and reset fingers as the delay table's stage; the output trips "
-                         "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
-                         "the lobe bench so the width tracks vdd as the stage current does")
-            rep.size(cellname, f"stage_{st.out}", "stage_devices",
-                     f"{len(want) - len(bad)}/{len(want)}", about,
-                     "as wanted" if not bad else "; ".join(bad), not bad)
+            if st.drain_side:
+                n = DRAIN_SIDE_FINGERS.get(cellname)
+                if n is None:
+                    raise SizingError(f"{cellname} stage {st.out}: drain-side switch not expected here")
+                fs = [f for f, _ in st.fingers]
+                got = sum(f.nf for f in fs)
+                ok = len(fs) == 1 and geom_equal(fs[0], n * wf, lf, n)
+                rep.size(cellname, fs[0].name, "fingers", f"{n}",
+                         f"stage {st.out}: {n} x {di * 1e6:.1f} uA = {n * di * 1e6:.0f} uA (chosen, taken as "
+                         f"tuned), fingers {wf:g}/{lf:g} ({fmt_geom(n * wf, lf, n)}) with their source on "
+                         f"vss under the input switch {st.nin.name}",
+                         ", ".join(f.geometry() for f in fs) + (f" ({got} fingers)" if len(fs) > 1 else ""),
+                         ok)
+            else:
+                size_base(cellname, st, rep, n0, wf, lf, x)
+            size_rest(cellname, st, rep)
     rep.line("shifter", "DAC", "x", f"{x:.4f}", f"dI / I0 = {di * 1e6:.1f} uA / {I0 * 1e6:.0f} uA")
     rep.line("shifter", "DAC", "span", f"{15 * x:.3f}", "15 dI / I0")
     rep.line("shifter", "DAC", "dnl_lsb", f"{14 * x / (1 + x):.3f}",
              "systematic DNL of the inverse law d = d_fix + D0 / (1 + k x), 14x / (1 + x) at code 0")
     return stages
+
+
+def size_base(cellname: str, st: Stage, rep: Report, n0: int, wf: float, lf: float, x: float) -> None:
+    """A stage with the input switch under always-on and bit-switched fingers (the shifter's)."""
+    di = I_DIODE / N_DIODE
+    base = [(f, s) for f, s in st.fingers if s.nodes[1] == "vdd"]
+    bits = [(f, s) for f, s in st.fingers if s.nodes[1] != "vdd"]
+    if len(base) != 1:
+        raise SizingError(f"{cellname} stage {st.out}: {len(base)} always-on finger groups")
+    f, s = base[0]
+    rep.size(cellname, f.name, "fingers", f"{n0}",
+             f"stage {st.out} base: I0 / dI = {I0 * 1e6:.0f} uA / {di * 1e6:.1f} uA, fingers "
+             f"{wf:g}/{lf:g} ({fmt_geom(n0 * wf, lf, n0)})",
+             f.geometry(), geom_equal(f, n0 * wf, lf, n0))
+    rep.size(cellname, s.name, "fingers", f"{n0}",
+             f"stage {st.out} always-on switch (gate vdd): {wf:g} um of switch a finger at "
+             f"L = {SWITCH_L:g} ({fmt_geom(n0 * wf, SWITCH_L, n0)})",
+             s.geometry(), geom_equal(s, n0 * wf, SWITCH_L, n0))
+    if cellname == "shifter":
+        by_gate = {s.nodes[1]: (f, s) for f, s in bits}
+        if sorted(by_gate) != [f"b{j}" for j in range(4)] or len(bits) != 4:
+            raise SizingError(f"shifter stage {st.out}: bit switches on {sorted(by_gate)}")
+        for j in range(4):
+            f, s = by_gate[f"b{j}"]
+            k = 2 ** j
+            rep.size(cellname, f.name, "fingers", f"{k}",
+                     f"stage {st.out} bit {j}: 2^{j} dI with x = dI / I0 = 1/{round(1 / x)} "
+                     f"({fmt_geom(k * wf, lf, k)})",
+                     f.geometry(), geom_equal(f, k * wf, lf, k))
+            rep.size(cellname, s.name, "fingers", f"{k}",
+                     f"stage {st.out} bit {j} switch (gate b{j}): {wf:g} um a finger "
+                     f"({fmt_geom(k * wf, SWITCH_L, k)})",
+                     s.geometry(), geom_equal(s, k * wf, SWITCH_L, k))
+    elif bits:
+        raise SizingError(f"{cellname} stage {st.out}: switched fingers in a fixed stage")
+
+
+def size_rest(cellname: str, st: Stage, rep: Report) -> None:
+    """The switches, reset fingers and squaring devices must be the delay table's stage."""
+    # the rest of the stage must be the delay table's stage
+    sq = PGEN_TRIP if cellname == "pgen" else ((0.65, 0.15, 1), (1.3, 0.15, 1))
+    want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
+            (st.preset, 20.0, 0.5, 20, "reset fingers"),
+            (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
+            (st.sq[0], *sq[0], "squaring NMOS"),
+            (st.sq[1], *sq[1], "squaring PMOS")]
+    bad = [f"{d.name} {d.geometry()}" for d, w, l, nf, _ in want if not geom_equal(d, w, l, nf)]
+    about = ("input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
+             "0.65/1.3: the delay table's stage")
+    if cellname == "pgen":
+        about = ("input switches and reset fingers as the delay table's stage; the output trips "
+                 "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
+                 "the lobe bench so the width tracks vdd as the stage current does")
+    rep.size(cellname, f"stage_{st.out}", "stage_devices",
+             f"{len(want) - len(bad)}/{len(want)}", about,
+             "as wanted" if not bad else "; ".join(bad), not bad)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -554,20 +605,22 @@ def value_at(sides: np.ndarray, values: np.ndarray, side: float, ca: float, dw: 
 def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
     ca, dw = kit_mim()
     n0 = round(I0 / (I_DIODE / N_DIODE))
+    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": DRAIN_SIDE_FINGERS["pgen"], "shifter": n0}
     curves = {}
     for corner in ("tt", "ss_cold"):
-        sides, dly, inv3 = T.stage_row(n0, corner)
+        sides, dly, inv3 = T.stage_row(n_of["trig_rx"], corner)
+        s_sides, s_dly, _ = T.stage_row(n0, corner)
         pg = T.load_pgen(corner)
         curves[corner] = {
             "trig_rx": (sides, dly + inv3),
-            "shifter": (sides, dly),
+            "shifter": (s_sides, s_dly),
             "pgen": (pg["side"], pg["pw"]),
         }
     what = {
         "trig_rx": (TAU0, f"tau0 = {TAU0 * 1e9:.2f} ns = the stage plus trig_rx's three inverters"),
         "shifter": (D0 / 2, f"D0 / 2 = {D0 / 2 * 1e9:.3f} ns (D0 = {D0 * 1e9:.2f} ns), the stage "
-                            "alone (the table's stage has no bit fingers; the shifter's 15 keep "
-                            "their drains on the output)"),
+                            "alone (the table's stage has its input switch on the fingers' drain and "
+                            "no bit fingers, unlike this shifter)"),
         "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
                             "squaring pair and NAND; the buffers and driver are not in the table, "
                             "and the cell's threshold trip is slower than the table's inverter, so "
@@ -600,7 +653,7 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
                        "the block benches (the signoff tim/shifter runs)" if diff else
                        "equal within 0.05 um")
             rep.line(cellname, st.mim.name, "mim_side_um", shown,
-                     f"stage {st.out} at {n0} fingers: {about}; tt table, {note}{at_side}; netlist "
+                     f"stage {st.out} at {n_of[cellname]} fingers: {about}; tt table, {note}{at_side}; netlist "
                      f"{w:g} um, where the table gives {tt_at * 1e9:.3f} ns at tt and "
                      f"{ss_at * 1e9:.3f} ns at ss_cold: {verdict}")
             if diff:
