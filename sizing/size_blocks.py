@@ -16,7 +16,7 @@ stderr). A check that cannot run is never a pass.
 Design figures used (the architecture, sections "Timing: the doublet recipe" and "Amplitude and
 headroom"; the specification's lobe rows; the cells' comments):
   pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
-  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, I0 = 80 uA (trig_rx, pgen);
+  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, 20 fingers a stage in trig_rx and pgen;
   shifter DAC x = 1/64 with pfet units on vbp whose current error is at most 4%, local diode at
   gm/ID 8; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um;
   supply decoupling damped to Q = 2 on the 2 nH bond-wire loop.
@@ -59,9 +59,12 @@ FEED_STACK = 4           # driver feed: mirror fingers in series on vpg, about I
 # starving
 I_DIODE = 10e-6          # vbn diode branch (A)
 N_DIODE = 5              # fingers in the vbn diode
-I0 = 80e-6               # stage current at code 0 (A)
 STARVE_FINGER = (0.5, 0.5)  # w, l of one starving finger (um)
 SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger at L = 0.15
+# trig_rx and pgen: the input switch sits on the starving fingers' drain, their source on vss, so
+# the drain idles at vss and every edge starts from the same state; 20 fingers (40 uA) are chosen
+# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned
+DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 20}
 # timing targets (s)
 TAU0 = 0.62e-9
 LOBE_FWHM = 0.72e-9
@@ -387,18 +390,25 @@ class Stage:
     preset: Device       # PMOS reset fingers on vbp
     nin: Device          # NMOS input switch
     sq: tuple[Device, Device]  # squaring inverter (n, p)
-    fingers: list[tuple[Device, Device]]  # (starving fingers, their switch)
+    fingers: list[tuple[Device, Device | None]]  # (starving fingers, their switch or None)
+    drain_side: bool = False  # input switch on the fingers' drain, fingers' source on vss
 
 
 def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
-    """Every MIM whose node is the drain of NMOS fingers on vbn, with the devices around it."""
+    """Every MIM whose node is the drain of NMOS fingers on vbn (source-side input switch), or of
+    an NMOS input switch over fingers on vbn (drain-side input switch), with the devices around it."""
     stages = []
     for mim in (d for d in cell.values() if d.model == MIM):
         o = mim.nodes[0]
         if "vss" not in mim.nodes:
             raise SizingError(f"{cellname} {mim.name}: MIM not to vss")
         fdevs = [d for d in cell.values() if d.model == NFET and d.nodes[0] == o and d.nodes[1] == "vbn"]
-        if not fdevs:
+        under = {d.nodes[2]: d for d in cell.values() if d.model == NFET and d.nodes[0] == o
+                 and d.nodes[1] != "vbn" and d.nodes[2] != "vss"}
+        below = {m: [f for f in cell.values() if f.model == NFET and f.nodes[0] == m
+                     and f.nodes[1] == "vbn"] for m in under}
+        below = {m: fs for m, fs in below.items() if fs}
+        if not fdevs and not below:
             continue
 
         def one(devs: list[Device], what: str) -> Device:
@@ -411,26 +421,41 @@ def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
         inp, t = pin.nodes[1], pin.nodes[2]
         preset = one([d for d in cell.values() if d.model == PFET and d.nodes[0] == t
                       and d.nodes[1] == "vbp" and d.nodes[2] == "vdd"], "PMOS reset fingers")
-        fingers = []
-        m = None
-        for f in fdevs:
-            sw = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == f.nodes[2]
-                      and d is not f], f"switch under {f.name}")
-            if m is None:
-                m = sw.nodes[2]
-            elif sw.nodes[2] != m:
-                raise SizingError(f"{cellname} stage {o}: switches end on {m} and {sw.nodes[2]}")
-            fingers.append((f, sw))
-        nin = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == m
-                   and d.nodes[1] == inp and d.nodes[2] == "vss"], "NMOS input switch")
-        sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o], "squaring NMOS")
+        fingers: list[tuple[Device, Device | None]] = []
+        drain_side = not fdevs
+        if drain_side:
+            if len(below) != 1:
+                raise SizingError(f"{cellname} stage {o}: {len(below)} switches over starving fingers")
+            m, fs = next(iter(below.items()))
+            nin = under[m]
+            if nin.nodes[1] != inp:
+                raise SizingError(f"{cellname} stage {o}: {nin.name}'s gate {nin.nodes[1]} is not the "
+                                  f"input {inp}")
+            for f in fs:
+                if f.nodes[2] != "vss":
+                    raise SizingError(f"{cellname} stage {o}: {f.name}'s source is {f.nodes[2]}, not vss")
+                fingers.append((f, None))
+        else:
+            m = None
+            for f in fdevs:
+                sw = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == f.nodes[2]
+                          and d is not f], f"switch under {f.name}")
+                if m is None:
+                    m = sw.nodes[2]
+                elif sw.nodes[2] != m:
+                    raise SizingError(f"{cellname} stage {o}: switches end on {m} and {sw.nodes[2]}")
+                fingers.append((f, sw))
+            nin = one([d for d in cell.values() if d.model == NFET and d.nodes[0] == m
+                       and d.nodes[1] == inp and d.nodes[2] == "vss"], "NMOS input switch")
+        sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o
+                   and d is not nin], "squaring NMOS")
         sqps = [d for d in cell.values() if d.model == PFET and d.nodes[1] == o]
         if cellname == "pgen" and not sqps:
             # pgen trips at an nmos threshold against a mirror load on pm instead of an inverter
             sqps = [d for d in cell.values() if d.model == PFET and d.nodes[0] == sqn.nodes[0]
                     and d.nodes[1] == "pm"]
         sqp = one(sqps, "squaring PMOS")
-        stages.append(Stage(cellname, o, inp, mim, pin, preset, nin, (sqn, sqp), fingers))
+        stages.append(Stage(cellname, o, inp, mim, pin, preset, nin, (sqn, sqp), fingers, drain_side))
     return stages
 
 
@@ -463,8 +488,6 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
              f"{fig['ss_cold']['gm_over_id']:.1f}, ff_hot {fig['ff_hot']['gm_over_id']:.1f}; vbn "
              f"(its VGS) tt {fig['tt']['vgs']:.3f} V, ss_cold {fig['ss_cold']['vgs']:.3f} V, ff_hot "
              f"{fig['ff_hot']['vgs']:.3f} V")
-    n0 = round(I0 / di)
-    x = di / I0
     stages: dict[str, list[Stage]] = {}
     for cellname in ("trig_rx", "pgen"):
         found = find_stages(cellname, cells[cellname])
@@ -472,53 +495,22 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
             raise SizingError(f"{cellname}: no starved stage found")
         stages[cellname] = found
         for st in found:
-            base = [(f, s) for f, s in st.fingers if s.nodes[1] == "vdd"]
-            bits = [(f, s) for f, s in st.fingers if s.nodes[1] != "vdd"]
-            if len(base) != 1:
-                raise SizingError(f"{cellname} stage {st.out}: {len(base)} always-on finger groups")
-            f, s = base[0]
-            rep.size(cellname, f.name, "fingers", f"{n0}",
-                     f"stage {st.out} base: I0 / dI = {I0 * 1e6:.0f} uA / {di * 1e6:.1f} uA, fingers "
-                     f"{wf:g}/{lf:g} ({fmt_geom(n0 * wf, lf, n0)})",
-                     f.geometry(), geom_equal(f, n0 * wf, lf, n0))
-            rep.size(cellname, s.name, "fingers", f"{n0}",
-                     f"stage {st.out} always-on switch (gate vdd): {wf:g} um of switch a finger at "
-                     f"L = {SWITCH_L:g} ({fmt_geom(n0 * wf, SWITCH_L, n0)})",
-                     s.geometry(), geom_equal(s, n0 * wf, SWITCH_L, n0))
-            if cellname == "shifter":
-                by_gate = {s.nodes[1]: (f, s) for f, s in bits}
-                if sorted(by_gate) != [f"b{j}" for j in range(4)] or len(bits) != 4:
-                    raise SizingError(f"shifter stage {st.out}: bit switches on {sorted(by_gate)}")
-                for j in range(4):
-                    f, s = by_gate[f"b{j}"]
-                    k = 2 ** j
-                    rep.size(cellname, f.name, "fingers", f"{k}",
-                             f"stage {st.out} bit {j}: 2^{j} dI with x = dI / I0 = 1/{round(1 / x)} "
-                             f"({fmt_geom(k * wf, lf, k)})",
-                             f.geometry(), geom_equal(f, k * wf, lf, k))
-                    rep.size(cellname, s.name, "fingers", f"{k}",
-                             f"stage {st.out} bit {j} switch (gate b{j}): {wf:g} um a finger "
-                             f"({fmt_geom(k * wf, SWITCH_L, k)})",
-                             s.geometry(), geom_equal(s, k * wf, SWITCH_L, k))
-            elif bits:
-                raise SizingError(f"{cellname} stage {st.out}: switched fingers in a fixed stage")
-            # the rest of the stage must be the delay table's stage
-            sq = PGEN_TRIP if cellname == "pgen" else ((0.65, 0.15, 1), (1.3, 0.15, 1))
-            want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
-                    (st.preset, 20.0, 0.5, 20, "reset fingers"),
-                    (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
-                    (st.sq[0], *sq[0], "squaring NMOS"),
-                    (st.sq[1], *sq[1], "squaring PMOS")]
-            bad = [f"{d.name} {d.geometry()}" for d, w, l, nf, _ in want if not geom_equal(d, w, l, nf)]
-            about = ("input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
-                     "0.65/1.3: the delay table's stage")
-            if cellname == "pgen":
-                about = ("input switches and reset fingers as the delay table's stage; the output trips "
-                         "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
-                         "the lobe bench so the width tracks vdd as the stage current does")
-            rep.size(cellname, f"stage_{st.out}", "stage_devices",
-                     f"{len(want) - len(bad)}/{len(want)}", about,
-                     "as wanted" if not bad else "; ".join(bad), not bad)
+            if st.drain_side:
+                n = DRAIN_SIDE_FINGERS.get(cellname)
+                if n is None:
+                    raise SizingError(f"{cellname} stage {st.out}: drain-side switch not expected here")
+                fs = [f for f, _ in st.fingers]
+                got = sum(f.nf for f in fs)
+                ok = len(fs) == 1 and geom_equal(fs[0], n * wf, lf, n)
+                rep.size(cellname, fs[0].name, "fingers", f"{n}",
+                         f"stage {st.out}: {n} x {di * 1e6:.1f} uA = {n * di * 1e6:.0f} uA (chosen, taken as "
+                         f"tuned), fingers {wf:g}/{lf:g} ({fmt_geom(n * wf, lf, n)}) with their source on "
+                         f"vss under the input switch {st.nin.name}",
+                         ", ".join(f.geometry() for f in fs) + (f" ({got} fingers)" if len(fs) > 1 else ""),
+                         ok)
+            else:
+                raise SizingError(f"{cellname} stage {st.out}: input switch not on the fingers' drain")
+            size_rest(cellname, st, rep)
     return stages
 
 
@@ -649,6 +641,27 @@ def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
              f"1-sigma error of the 7 to 8 step, sqrt(15) unit errors of {sigma:.1%}")
 
 
+def size_rest(cellname: str, st: Stage, rep: Report) -> None:
+    """The switches, reset fingers and squaring devices must be the delay table's stage."""
+    # the rest of the stage must be the delay table's stage
+    sq = PGEN_TRIP if cellname == "pgen" else ((0.65, 0.15, 1), (1.3, 0.15, 1))
+    want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
+            (st.preset, 20.0, 0.5, 20, "reset fingers"),
+            (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
+            (st.sq[0], *sq[0], "squaring NMOS"),
+            (st.sq[1], *sq[1], "squaring PMOS")]
+    bad = [f"{d.name} {d.geometry()}" for d, w, l, nf, _ in want if not geom_equal(d, w, l, nf)]
+    about = ("input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
+             "0.65/1.3: the delay table's stage")
+    if cellname == "pgen":
+        about = ("input switches and reset fingers as the delay table's stage; the output trips "
+                 "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
+                 "the lobe bench so the width tracks vdd as the stage current does")
+    rep.size(cellname, f"stage_{st.out}", "stage_devices",
+             f"{len(want) - len(bad)}/{len(want)}", about,
+             "as wanted" if not bad else "; ".join(bad), not bad)
+
+
 # ---------------------------------------------------------------------------------------------
 # MIM loads
 
@@ -684,10 +697,10 @@ def value_at(sides: np.ndarray, values: np.ndarray, side: float, ca: float, dw: 
 
 def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
     ca, dw = kit_mim()
-    n0 = round(I0 / (I_DIODE / N_DIODE))
+    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": DRAIN_SIDE_FINGERS["pgen"]}
     curves = {}
     for corner in ("tt", "ss_cold"):
-        sides, dly, inv3 = T.stage_row(n0, corner)
+        sides, dly, inv3 = T.stage_row(n_of["trig_rx"], corner)
         pg = T.load_pgen(corner)
         curves[corner] = {
             "trig_rx": (sides, dly + inv3),
@@ -727,7 +740,7 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
                        "the block benches (the signoff tim/shifter runs)" if diff else
                        "equal within 0.05 um")
             rep.line(cellname, st.mim.name, "mim_side_um", shown,
-                     f"stage {st.out} at {n0} fingers: {about}; tt table, {note}{at_side}; netlist "
+                     f"stage {st.out} at {n_of[cellname]} fingers: {about}; tt table, {note}{at_side}; netlist "
                      f"{w:g} um, where the table gives {tt_at * 1e9:.3f} ns at tt and "
                      f"{ss_at * 1e9:.3f} ns at ss_cold: {verdict}")
             if diff:
