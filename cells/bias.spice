@@ -126,11 +126,14 @@ XMP5 pm5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMPC5 vgl pcas pm5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vgl: 25 switch fingers at 0.07 uA/um, where a pulser idles near 0.1% of its current
 XGL vgl vgl vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=25 ad=5.655 as=5.655 pd=46.54 ps=46.54
-XCGL vgl vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 34 pF against the keepers' charge, about 7 us to settle on 2.5 uA
+XCGL vgl vss sky130_fd_pr__cap_mim_m3_1 w=130 l=130
 * vgh source: half a finger, 2.5 uA, no cascode for headroom at 1.62 V
 XMP6 vgh pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vgh: a switch finger on a mirror finger, both diodes, just above a finger's full current
 XGH vgh vgh gy vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XGM gy gy vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCGH vss vgh vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=89.9 as=89.9 pd=638 ps=638
+* 7 pF of MIM beside it against the clamp pairs' kicks
+XMGH vgh vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends bias

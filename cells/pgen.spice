@@ -66,9 +66,9 @@ XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.77 as=3.77 pd=
 XDN out e dm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XDM dm det2 dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XDSN dn nm vss vss sky130_fd_pr__nfet_01v8 w=15.98 l=1 nf=38 ad=2.439 as=2.439 pd=28.42 ps=28.42
-* detector: a switch finger against 20 uA
+* detector: a switch finger against 30 uA, so the fall ends near vgl
 XTN det out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XT2N det2 det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2P det2 det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT3N det3 det2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

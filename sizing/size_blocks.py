@@ -364,6 +364,11 @@ def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
                  f"taken as tuned in the lobe bench ({dev.geometry()}): the pull-up and pull-down "
                  "set the gate slew for 0.24 to 0.36 ns current edges at every corner; the clamp "
                  "tail exceeds the pull-up")
+    dev = find(pg, "XTP", "pgen")
+    rep.line("pgen", "XTP", "fingers", f"{dev.nf}",
+             f"taken as tuned in the tx bench ({dev.geometry()}): the detector trips early enough "
+             "that the pull-down's overshoot ends near vgl, so the keepers draw little net charge "
+             "from vgl")
 
 
 # ---------------------------------------------------------------------------------------------
