@@ -80,6 +80,8 @@ SHIFTER_DECAP = (400.0, 2.0, 40)  # tuned: local bias decoupling, about 3 pF
 R_TERM = 50.0
 W_TERM = 12.0
 L_GRID_TERM = 0.1        # the termination's length is drawn to 0.1 um
+TAU_OUT = 0.11e-9        # output pole: about 4 dB more rejection at 2 GHz than at the peak
+C_PAD = 0.5e-12          # the bench's pad on each output, part of the pole
 # supply decoupling
 L_LOOP = 2e-9            # the vdd and vss bond wires of the benches, 1 nH each (H)
 Q_DECAP = 2.0            # quality factor aimed at for the bond-wire loop on the decoupling
@@ -771,6 +773,21 @@ def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
                  f"sheet resistance and width bias): {R_TERM:g} ohm at l = {l_exact:.3f} um, drawn to "
                  f"{L_GRID_TERM:g} um: {r_drawn:.2f} ohm at 27 C",
                  f"w={dev.num('w'):g} l={dev.num('l'):g}", ok)
+
+    # output pole: the termination in parallel with half the load, against the MIM and the pad
+    ca, cdw = kit_mim()
+    r_out = R_TERM / 2
+    c_mim = TAU_OUT / r_out - C_PAD
+    side = round(math.sqrt(c_mim / ca) - cdw)
+    for name in ("XCP", "XCN"):
+        dev = find(cells["term"], name, "term")
+        if dev.model != MIM:
+            raise SizingError(f"term {name}: model {dev.model}, expected {MIM}")
+        ok = math.isclose(dev.num("w"), side) and math.isclose(dev.num("l"), side)
+        rep.size("term", name, "side_um", f"{side:g}",
+                 f"tau {TAU_OUT * 1e9:.2f} ns on {r_out:g} ohm (the termination and half the load) "
+                 f"less the {C_PAD * 1e12:g} pF pad: {c_mim * 1e12:.2f} pF of MIM, a square of "
+                 f"{side:g} um", f"w={dev.num('w'):g} l={dev.num('l'):g}", ok)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -197,3 +197,44 @@ one is named.
 - Cause: the earlier lanes' lobes bouncing the supply while shifter 3 ramps (R11): with the bond
   wires cut to 1 pH every sample gave at most 0.341 LSB (scratch copy of the shifter bench).
 - Fix: the supply decap (above); the run with the decap is in the results.
+
+## Delays collapsed with the input switch on the drain side
+- Failed: with the input switch moved between the output and the starving fingers (to end the
+  burst drift), trig_rx's and the pulse generator's delays fell so far that the tt spectral peak
+  went to 2358 MHz (scratch tx deck).
+- Cause: the switch acts as a cascode. Its source, the fingers' drain, jumps to vdd less the
+  switch's threshold (0.87 V at tt, 0.64 V at ss_cold) and takes about 0.45 of the output's charge,
+  so with the old loads the output started near its trip point.
+- Fix: 20 fingers (40 uA) instead of 40, and loads re-sized (MIM sides 2.65 and 2.61 um in
+  trig_rx, 2.55 um in pgen). The burst drift fell to 0.17 to 0.60% at the five corners.
+
+## The drain-side stage tracks the corners less well
+- Failed: a trig_rx element at ss_cold takes about 1.43 times its tt delay (the old stage about
+  1.2), so the ss_cold spectral peak fell from 569 to 501 MHz (still inside 400 to 900).
+- Cause: once the output falls below the cascode level the fingers' drain joins the load and the
+  ramp slows; at ss_cold the squaring inverter switches only near 0.5 V, inside that slow part.
+- Tried: a high-trip squaring inverter (0.42/3), ratio unchanged (1.46); an nmos-threshold trip
+  against gated vbp fingers, which tracked (1.11) but took at least 0.76 ns an element. Not
+  adopted; the figure is inside its row.
+
+## Uneven lane spacing
+- Failed: lane spacings of 0.588 and 0.573 ns at tt (0.53 and 0.67 ns at the pulser gates at
+  ff_cold with the earlier cells).
+- Cause: the last trig_rx node drove only its tap buffer while the others also drove a stage
+  input, and the middle tap's buffer is 3 ps faster.
+- Fix: a dummy stage input on the last node and the second element's MIM 0.04 um smaller; the
+  two spacings agree within 1.4% at tt, ss_cold and ff_cold.
+
+## The lobe bench did not predict the doublet's high band
+- Failed: the lobe bench gave a 0.267 ns rise at ss_cold, the transmitter's lobes rose in
+  0.225 ns, and a doublet built from the lobe-bench current predicted 18.2 dB of hf_rej_db against
+  the transmitter's 15.5 dB.
+- Cause: the lobe bench had no on-chip supply decoupling, so the supply bounced about 90 mV during
+  the 8 mA lobe and slowed the lobe.
+- Fix: the lobe bench carries the decap block, as the transmitter does.
+
+## vgl pulled down about 5 mV a doublet
+- Failed: dv_vgl_mv 4.98 at tt.
+- Cause: the pull-down undershot vgl by about 0.1 V before the detector tripped, and the keepers
+  then drew the gates' charge out of vgl.
+- Fix: the detector against 30 uA (it trips earlier) and 34 pF on vgl; 7 pF more on vgh.
