@@ -1,11 +1,7 @@
-* mandop_tx: the MANDOP impulse-radar transmitter (top level). Instances and estimated wire
-* loads only; not a listed cell.
-* Ports: vdd vss trig iref c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 c3_0 c3_1 c3_2 c3_3 outp outn
-* Pulse combining: lanes 1 and 3 sink from outn (v(outp) - v(outn) rises), lane 2 from outp with
-* two unit pulse generators and two unit pulsers (no m=), so the 2:1 charge ratio is a device ratio.
-* Shifters 1 and 3 each drive one pulse generator and a dummy pulse generator (its output unused),
-* so all three shifters see the load of shifter 2.
 .subckt mandop_tx vdd vss trig iref c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 c3_0 c3_1 c3_2 c3_3 outp outn
+* lanes 1 and 3 sink from outn, lane 2 from outp through two unit pulse generators and pulsers
+* (no m=), so the 2:1 charge ratio is a device ratio; xg1d and xg3d are dummy loads, so every
+* shifter drives two pulse-generator inputs
 xbias vdd vss iref vbn vbp vdn vdp vpg vpc vgl vgh bias
 xrx vdd vss trig vbn vbp t1 t2 t3 trig_rx
 xs1 vdd vss t1 s1 c1_0 c1_1 c1_2 c1_3 vbn vbp shifter
@@ -23,9 +19,8 @@ xp2b vdd vss g2b outp vpg vpc pulser
 xp3 vdd vss g3 outn vpg vpc pulser
 xterm vdd outp outn term
 xdec vdd vss decap
-* estimated wire loads (not drawn yet): about 0.1 fF/um of routing on the lengths a first floor
-* plan gives. Lane taps and shifter outputs: 100 um; gate lines: 50 um; bias lines: 300 um;
-* the output nets: 200 um of wide metal.
+* estimated wire loads, about 0.1 fF/um: taps and shifter outputs 100 um, gate lines 50 um,
+* bias lines 300 um, outputs 200 um of wide metal
 cw_t1 t1 vss 10f
 cw_t2 t2 vss 10f
 cw_t3 t3 vss 10f
