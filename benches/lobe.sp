@@ -1,12 +1,6 @@
 MANDOP lobe bench: the negative lane alone, one trigger
-* Trigger (as in the tx bench) -> trig_rx -> shifter (default code 8) -> two pulse generators ->
-* two pulsers sinking from outp, with the termination, the supply decoupling, pads, bond wires and
-* the 100 ohm load of the tx bench. This lane carries the largest current (8 mA), so outp's swing
-* and the pulser's headroom are the transmitter's deepest. The current of pulser a (a 0 V source in
-* its drain) is the lobe.
-* Prints (benches/measure.py): charge_pc, peak_ma, fwhm_ns, rise_ns, fall_ns; and from .meas:
-* headroom_v (lowest drain-to-vss voltage of pulser a during the lobe) and vy_mv (its mirror drain
-* in the middle of the flat top).
+* the negative lane carries 8 mA, so outp's swing and the pulser's headroom are the deepest
+* the lobe is pulser a's drain current
 .option num_threads=1
 .param vdd=1.8
 vsup sup 0 {vdd}

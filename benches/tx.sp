@@ -1,22 +1,20 @@
 MANDOP tx bench: the whole transmitter at default codes, five triggers
-* Supply: vdd and vss reach the IP through 1 nH bond wires from the corner's supply, which also
-* feeds the 20 uA reference. Trigger: 0 to vdd at 10 MHz, 1 ns 10-90% edges (1.25 ns 0-100%),
-* from 50 ohm through 1 nH onto a 0.5 pF pad. Outputs: 0.5 pF pad, 1 nH bond wire each, then the
-* 100 ohm differential load (lp, ln) where the figures are taken. Rising edges at 10 to 410 ns
-* (50% points), run to 510 ns; figures from the last doublet (benches/measure.py).
 .include cells/mandop_tx.spice
 .option num_threads=1
 .param vdd=1.8
+* supply and reference through 1 nH bond wires
 vsup sup 0 {vdd}
 lvdd sup vddi 1n
 lvss vssi 0 1n
 iref sup irefi 20u
+* trigger, 10 MHz, 1 ns edges from 50 ohm onto a 0.5 pF pad
 vtrig tsrc 0 pulse(0 {vdd} 9.375n 1.25n 1.25n 48.75n 100n)
 rtrig tsrc tp 50
 ltrig tp trigi 1n
 ctrig trigi vssi 0.5p
-* default codes 8 (1000b): b3 high, others low, tied on chip
+* default code 8 on every shifter
 xdut vddi vssi trigi irefi vssi vssi vssi vddi vssi vssi vssi vddi vssi vssi vssi vddi outp outn mandop_tx
+* pads, bond wires and the 100 ohm load
 cpadp outp vssi 0.5p
 cpadn outn vssi 0.5p
 lbp outp lp 1n
