@@ -22,7 +22,7 @@ rload lp ln 100
 * a copy of the bias block on its own metered supply, for the block's own current
 vsupb supb 0 pwl(0 0 100n {vdd})
 irefb supb irefb pwl(0 0 100n 20u)
-xbref supb 0 irefb bn bp dn dp pg pc gl gh bias
+xbref supb 0 irefb bn bp dn pg pc gl gh bias
 * Vdsat probe: one pulser mirror finger at vpg with its drain copied from pulser 1's mirror drain
 xprb yprb xdut.vpg vssi vssi sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 eprb yprb vssi xdut.xp1.y vssi 1
@@ -32,18 +32,22 @@ eprb yprb vssi xdut.xp1.y vssi 1
 set num_threads=1
 * every measure below is used by a later line: one that finds no crossing leaves its name
 * undefined, that line fails, and the run is void (never a zero)
-save i(vsupb) v(xdut.vbn) v(xdut.vbp) v(xdut.vdn) v(xdut.vdp) v(xdut.vpg) v(xdut.vpc) v(xdut.vgl) v(xdut.vgh) v(vssi) v(vddi) i(vsup) v(xdut.xp1.y) v(xdut.g1) @m.xprb.msky130_fd_pr__nfet_01v8[vdsat]
+save i(vsupb) v(xdut.vbn) v(xdut.vbp) v(xdut.vdn) v(xdut.vpg) v(xdut.vpc) v(xdut.vgl) v(xdut.vgh) v(xdut.xs1.vbs) v(xdut.xs2.vbs) v(xdut.xs3.vbs) v(xdut.xg1.pm) v(xdut.xg1.nm) v(vssi) v(vddi) i(vsup) v(xdut.xp1.y) v(xdut.g1) @m.xprb.msky130_fd_pr__nfet_01v8[vdsat]
 run
 * settling bands: alias, node, rail, band. The quiet delay bias takes the band that moves a delay
 * by 1% (0.1% of the node), the other outputs 1%. A node is one line here.
 set band = ( vbn xdut.vbn vssi 0.001 )
 set band = ( $band vbp xdut.vbp vddi 0.001 )
 set band = ( $band vdn xdut.vdn vssi 0.01 )
-set band = ( $band vdp xdut.vdp vddi 0.01 )
 set band = ( $band vpg xdut.vpg vssi 0.01 )
 set band = ( $band vpc xdut.vpc vssi 0.01 )
 set band = ( $band vgl xdut.vgl vssi 0.01 )
 set band = ( $band vgh xdut.vgh vssi 0.01 )
+set band = ( $band vbs1 xdut.xs1.vbs vssi 0.001 )
+set band = ( $band vbs2 xdut.xs2.vbs vssi 0.001 )
+set band = ( $band vbs3 xdut.xs3.vbs vssi 0.001 )
+set band = ( $band pm xdut.xg1.pm vddi 0.01 )
+set band = ( $band nm xdut.xg1.nm vssi 0.01 )
 * last exit from each band around the value just before the first trigger. A failed measure keeps
 * the -1 set before it, and settle_us is then left undefined, so the run gives no figure.
 let settle_us = 0
@@ -81,8 +85,6 @@ meas tran hi_vbp max r_vbp from=12.4u to=12.408u
 meas tran lo_vbp min r_vbp from=12.4u to=12.408u
 meas tran hi_vdn max r_vdn from=12.4u to=12.408u
 meas tran lo_vdn min r_vdn from=12.4u to=12.408u
-meas tran hi_vdp max r_vdp from=12.4u to=12.408u
-meas tran lo_vdp min r_vdp from=12.4u to=12.408u
 meas tran hi_vpg max r_vpg from=12.4u to=12.408u
 meas tran lo_vpg min r_vpg from=12.4u to=12.408u
 meas tran hi_vpc max r_vpc from=12.4u to=12.408u
@@ -94,7 +96,6 @@ meas tran lo_vgh min r_vgh from=12.4u to=12.408u
 let dv_vbn_mv = (hi_vbn - lo_vbn) * 1000
 let dv_vbp_mv = (hi_vbp - lo_vbp) * 1000
 let dv_vdn_mv = (hi_vdn - lo_vdn) * 1000
-let dv_vdp_mv = (hi_vdp - lo_vdp) * 1000
 let dv_vpg_mv = (hi_vpg - lo_vpg) * 1000
 let dv_vpc_mv = (hi_vpc - lo_vpc) * 1000
 let dv_vgl_mv = (hi_vgl - lo_vgl) * 1000
@@ -113,6 +114,6 @@ meas tran v_y find r_y at=$&t_y
 meas tran v_dsat find @m.xprb.msky130_fd_pr__nfet_01v8[vdsat] at=$&t_y
 let vy_mv = v_y * 1000
 let y_margin_mv = (v_y - v_dsat) * 1000
-print settle_us ibias_ua iidle_ua dv_vbn_mv dv_vbp_mv dv_vdn_mv dv_vdp_mv dv_vpg_mv dv_vpc_mv dv_vgl_mv dv_vgh_mv vy_mv y_margin_mv
+print settle_us ibias_ua iidle_ua dv_vbn_mv dv_vbp_mv dv_vdn_mv dv_vpg_mv dv_vpc_mv dv_vgl_mv dv_vgh_mv vy_mv y_margin_mv
 .endc
 .end

@@ -11,11 +11,11 @@ vtrig tsrc 0 pulse(0 {vdd} 4.375n 1.25n 1.25n 8.75n 100n)
 rtrig tsrc tp 50
 ltrig tp trigi 1n
 ctrig trigi vssi 0.5p
-xbias vddi vssi irefi vbn vbp vdn vdp vpg vpc vgl vgh bias
+xbias vddi vssi irefi vbn vbp vdn vpg vpc vgl vgh bias
 xrx vddi vssi trigi vbn vbp t1 t2 t3 trig_rx
 xs vddi vssi t1 s vssi vssi vssi vddi vbn vbp shifter
-xga vddi vssi s ga vbn vbp vdn vdp vgl vgh vpg pgen
-xgb vddi vssi s gb vbn vbp vdn vdp vgl vgh vpg pgen
+xga vddi vssi s ga vbn vbp vdn vgl vgh vpg pgen
+xgb vddi vssi s gb vbn vbp vdn vgl vgh vpg pgen
 vmeas outp da 0
 xpa vddi vssi ga da vpg vpc pulser
 xpb vddi vssi gb outp vpg vpc pulser

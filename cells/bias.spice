@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vbn vbp vdn vdp vpg vpc vgl vgh
+.subckt bias vdd vss iref vbn vbp vdn vpg vpc vgl vgh
 
 * nmos master, 4 fingers of 4/2 at 5 uA: vdsat near 0.15 V
 * cascode 4 fingers of 8/1, weak inversion
@@ -9,9 +9,6 @@ XRN iref ngate sky130_fd_pr__res_generic_po w=0.5 l=62
 * vbp sink, 10 uA; its cascode holds the ratio at ss_cold, where vbp sits at 0.43 V
 XMN1 nm1 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMNC1 vbp iref nm1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-* vdp sink, 10 uA
-XMN2 nm2 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMNC2 vdp iref nm2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * pmos master sink, 10 uA
 XMN3 nm3 ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMNC3 pcas iref nm3 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
@@ -41,8 +38,6 @@ XBN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 p
 XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 * vdn, one clamp-tail finger 1/0.15 at 10 uA
 XDN vdn vdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vdp, one finger 2/0.15 at 10 uA
-XDP vdp vdp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vpg: one pulser finger of each device at 20 uA, mirror gate at the top of the stack
 * cascode finger 1.5/0.15
@@ -80,24 +75,20 @@ XCDN vss vdn vss vss sky130_fd_pr__nfet_01v8 w=5500 l=2 nf=550 ad=800.4 as=800.4
 XMDN vdn vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * vbp, 19 pF of pfet 10/2 to vdd
 XCBP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1400 l=2 nf=140 ad=205.9 as=205.9 pd=1461 ps=1461
-* vdp, 25 to 60 pF of pfet near its threshold
-XCDP vdd vdp vdd vdd sky130_fd_pr__pfet_01v8 w=6000 l=2 nf=600 ad=872.9 as=872.9 pd=6195 ps=6195
-* and 24 pF of mim, which does not depend on the bias
-XMDP vdp vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=120
 
 * replica gate levels of the pulser switch
-* vgl feed, 2.5 uA, cascoded
-XMP5 pm5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC5 vgl pcas pm5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vgl: 25 switch fingers, where a pulser idles near 0.1% of its current
-XGL vgl vgl vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=25 ad=5.655 as=5.655 pd=46.54 ps=46.54
-* 34 pF against the keepers' charge, about 7 us to settle on 2.5 uA
-XCGL vgl vss sky130_fd_pr__cap_mim_m3_1 w=130 l=130
-* vgh feed, 2.5 uA, no cascode for headroom at 1.62 V
-XMP6 vgh pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vgh: a switch finger on a mirror finger, both diodes, just above full current
-XGH vgh vgh gy vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XGM gy gy vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* vgl feed, 5 uA, cascoded
+XMP5 pm5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC5 vgl pcas pm5 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vgl: 50 switch fingers, where a pulser idles near 0.1% of its current
+XGL vgl vgl vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=50 ad=11.31 as=11.31 pd=93.1 ps=93.1
+* 50 pF against the keepers' charge, about 6 us to settle on 5 uA
+XCGL vgl vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+* vgh feed, 5 uA, no cascode for headroom at 1.62 V
+XMP6 vgh pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vgh: two switch fingers on two mirror fingers, both diodes, just above full current
+XGH vgh vgh gy vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+XGM gy gy vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
 * 10 pF of nfet
 XCGH vss vgh vss vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=89.9 as=89.9 pd=638 ps=638
 * and 7 pF of mim against the clamp pairs' kicks

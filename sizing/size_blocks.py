@@ -53,7 +53,7 @@ GMID_MODERATE = (5.0, 15.0)  # gm/ID range taken as moderate inversion (1/V)
 # pgen trip stage (tuned in the lobe bench): nmos 2/0.15, load 8 fingers 1/0.5 on pm
 PGEN_TRIP = ((2.0, 0.15, 1), (8.0, 0.5, 8))
 # replica gate levels and driver bias
-I_VGL = 2.5e-6           # vgl branch (A)
+I_VGL = 5e-6             # vgl and vgh branches (A)
 IDLE_FRACTION = 1e-3     # a pulser idles at about this fraction of I_UNIT with its gate at vgl
 FEED_STACK = 4           # driver feed: mirror fingers in series on vpg, about I_REPLICA / 4
 # starving
@@ -358,12 +358,14 @@ def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     rep.line("pulser", "XMS", "idle_ua", f"{IDLE_FRACTION * I_UNIT * 1e6:.1f}",
              f"switch current with its gate at vgl, {IDLE_FRACTION:g} of the unit current")
     wf_m, l_m = xrm.finger
-    for name, (w, l), what in (("XGH", (wf_sw, l_sw), "switch finger"),
-                               ("XGM", (wf_m, l_m), "mirror finger (bias XRM)")):
+    # vgh: the replica stack at the replica's own density, so many fingers as 2.5 uA units
+    k = round(I_VGL / 2.5e-6)
+    for name, (w, l), what in (("XGH", (wf_sw, l_sw), "switch fingers"),
+                               ("XGM", (wf_m, l_m), "mirror fingers (bias XRM)")):
         dev = find(bias, name, "bias")
-        rep.size("bias", name, "geometry", fmt_geom(w, l, 1),
-                 f"vgh stack: one pulser {what}, diode-connected", dev.geometry(),
-                 geom_equal(dev, w, l, 1))
+        rep.size("bias", name, "geometry", fmt_geom(k * w, l, k),
+                 f"vgh stack: {k} pulser {what} at {I_VGL * 1e6:.1f} uA, diode-connected",
+                 dev.geometry(), geom_equal(dev, k * w, l, k))
     feed = [d for d in pg.values() if d.model == NFET and d.nodes[1] == "vpg"]
     ok = len(feed) == FEED_STACK and all(geom_equal(d, wf_m, l_m, 1) for d in feed)
     rep.size("pgen", "XFN", "stack", f"{FEED_STACK}",

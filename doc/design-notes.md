@@ -238,3 +238,36 @@ one is named.
 - Cause: the pull-down undershot vgl by about 0.1 V before the detector tripped, and the keepers
   then drew the gates' charge out of vgl.
 - Fix: the detector against 30 uA (it trips earlier) and 34 pF on vgl; 7 pF more on vgh.
+
+## The slow corners' 1.5 to 3 GHz rejection
+- Failed: hf_rej_db 15.5 dB at ss_cold and 18.2 dB at ss_hot against the 20 dB row, with every
+  lobe row met (`signoff sim signoff/mandop.toml tx --corner C --samples 0`).
+- Cause: at the ss corners the lane spacing is about the lobe's width, so the lobe's first
+  spectral sidelobe and the doublet's second maximum both fall near 2 GHz; and the current's rise
+  is fastest in the cold, where the switch's gate window is about 17% narrower and the gate slew
+  about 14% higher than in the heat.
+- Tried: a slower fall (ff_cold fall reached 0.353 ns), a wider pull-up switch (rise worse), vgh
+  moved by 0.1 V either way (little effect), the width within its row (15.5 to 17.4 dB, reshaped
+  lobe, offline).
+- Fix: a pole of 0.11 ns at each output, 3.9 pF of MIM across each termination resistor:
+  hf_rej_db 22.0 dB at ss_cold and 25.5 dB at ss_hot, vpp 232 mV at ff_hot (tx bench, each
+  corner).
+
+## The lobe's rise cannot sit inside 0.24 to 0.36 ns at every corner
+- Failed: with the lobe bench's decap the rise runs from 0.228 ns (ss_cold) to 0.335 ns (ff_hot)
+  at 38 pull-up fingers, and no finger count puts all five corners inside the row (lobe bench,
+  each corner, pull-up of 34 to 38 fingers):
+
+  | pull-up fingers | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|
+  | 34 | 0.255 | 0.366 | 0.355 | 0.374 |
+  | 35 | 0.248 | 0.356 | 0.359 | 0.363 |
+  | 36 | 0.241 | 0.347 | 0.370 | 0.353 |
+  | 37 | 0.234 | 0.337 | 0.385 | 0.344 |
+  | 38 | 0.228 | 0.328 | 0.403 | 0.335 |
+
+- Cause: at ff_cold the rise grows with the pull-up current: the gate overshoots the clamp and the
+  current creeps up a soft top, so the 90% point comes late; everywhere else more current gives a
+  faster rise.
+- State: 35 fingers (ff_hot 0.363 ns); the row stays pending with that figure. A slew that
+  tracks the switch's gate window (from the vgh - vgl replica difference) is the next attempt.
