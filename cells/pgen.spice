@@ -50,8 +50,8 @@ XNM nm nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 XCPM pm vdd pm vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
 XCNM vss nm vss vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
 
-* pull-up, 35 fingers, about 175 uA: rise 0.25 ns at ss_cold to 0.36 ns at ff_hot
-XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.5 nf=35 ad=5.22 as=5.22 pd=46.44 ps=46.44
+* pull-up, 36 fingers of 0.986/0.5, about 178 uA: rise 0.244 ns at ss_cold to 0.354 at ff_hot
+XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=0.5 nf=36 ad=5.433 as=5.433 pd=48.49 ps=48.49
 XDP out e dp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 * cancels the kick of e through the switches
 XCMP out e1 out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -269,5 +269,7 @@ one is named.
 - Cause: at ff_cold the rise grows with the pull-up current: the gate overshoots the clamp and the
   current creeps up a soft top, so the 90% point comes late; everywhere else more current gives a
   faster rise.
-- State: 35 fingers (ff_hot 0.363 ns); the row stays pending with that figure. A slew that
-  tracks the switch's gate window (from the vgh - vgl replica difference) is the next attempt.
+- Fix: once vgh was fed 5 uA through a doubled replica (for its settling), the gate's top moved
+  and ff_cold no longer creeps; 36 fingers of 0.986/0.5 give a rise of 0.244 ns (ss_cold) to
+  0.354 ns (ff_hot), inside the row with 4 to 6 ps of margin at the two ends. A slew that tracks
+  the switch's gate window (from the vgh - vgl replica difference) would widen that margin.
