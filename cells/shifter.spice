@@ -23,8 +23,8 @@ XK2P n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.1
 XK3N n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XK3P n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * local starving bias, 4.3 to 5.3 uA
-* diode, gm/ID about 7, matched to 0.5%
-XDN vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diode, gm/ID about 8, twice the table's W and L: matched to 0.25%
+XDN vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * decoupling, 5.8 pF: a code change settles with a time constant near 0.2 us
 XCB vss vbs vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=60.9 as=60.9 pd=431.8 ps=431.8
 * stage a
@@ -34,21 +34,22 @@ XANI na in am vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.1
 * one starving device under the input switch, so its channel charge returns within the edge
 XAN am vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * load for the 30 ps mean step
-XAC na vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-* squaring inverter
-XI1N nb na vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XI1P nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XAC na vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* squaring inverter: on the slow ramp its trip is a delay, and the wide long pfet sets the trip
+XI1N nb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P nb na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * stage b
 XBPI nc nb bt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBPR bt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
 XBNI nc nb bm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBN bm vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XBC nc vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-* output buffer
-XO1N no1 nc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XO1P no1 nc vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XO2N no2 no1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XO2P no2 no1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XBC nc vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* squaring inverter, as stage a's
+XO1N no1 nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XO1P no1 nc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* output buffer, first inverter above minimum for the squaring pfet's slower edge
+XO2N no2 no1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XO2P no2 no1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XO3N out no2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XO3P out no2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends shifter

@@ -18,7 +18,7 @@ headroom"; the specification's lobe rows; the cells' comments):
   pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
   starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, I0 = 80 uA (trig_rx, pgen);
   shifter DAC x = 1/64 with pfet units on vbp whose current error is at most 4%, local diode at
-  gm/ID 8; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um;
+  gm/ID 8 drawn at twice W and L; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um;
   supply decoupling damped to Q = 2 on the 2 nH bond-wire loop.
 """
 
@@ -73,6 +73,9 @@ DIODE_GMID = 8.0          # local diode, and so the stage devices, near strong i
 SHIFTER_SWITCH = (0.5, 0.15)      # pfet bit switch a unit, on the units' sources
 SHIFTER_STAGE = (10.0, 2.0, 2)    # tuned: with the MIM it sets D0 for a 30 ps mean step
 SHIFTER_DECAP = (400.0, 2.0, 40)  # tuned: local bias decoupling, about 3 pF
+DIODE_SCALE = 2                   # local diode drawn with W and L doubled: same W/L, half the error
+SHIFTER_SQUARE = ((1.0, 0.5, 1), (8.0, 0.5, 2))  # tuned: squaring nfet, pfet on the slow ramps
+SHIFTER_BUFFER = ((1.3, 0.15, 1), (2.6, 0.15, 1), (2.0, 0.15, 1), (4.0, 0.15, 1))  # XO2 N P, XO3 N P
 # termination
 R_TERM = 50.0
 W_TERM = 12.0
@@ -598,18 +601,22 @@ def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
              "code inverters for the pfet switches, the minimum 0.65/1.3 inverter",
              "as sized" if not bad else "; ".join(bad), not bad)
 
-    # local diode at DIODE_GMID, the unit's L, fed the base current
+    # local diode at DIODE_GMID, the unit's L, fed the base current; drawn DIODE_SCALE times longer
+    # and wider, since its threshold error moves both stages of the shifter the same way
     i_base = n_base * i_unit
     idw_n = T.id_per_w("nfet", ul, DIODE_GMID)
     wd = max(1, round(i_base / idw_n))
     xdn = dev("XDN", NFET, ["vbs", "vbs", "vss", "vss"])
     fig = T.at_density("nfet", ul, i_base / wd, "tt")
-    rep.size("shifter", "XDN", "w", f"{wd:g}",
+    wdd, ldd = DIODE_SCALE * wd, DIODE_SCALE * ul
+    rep.size("shifter", "XDN", "w", f"{wdd:g}",
              f"local diode: {i_base * 1e6:.2f} uA of base at gm/ID {DIODE_GMID:g} and L = {ul:g} "
              f"({idw_n * 1e6:.2f} uA/um) takes {i_base / idw_n:.2f} um, whole um: {fmt_geom(wd, ul, 1)}, "
-             f"gm/ID {fig['gm_over_id']:.1f}, vbs {fig['vgs']:.3f} V; current error "
-             f"{fig['gm_over_id'] * avt_n / math.sqrt(wd * ul):.1%}",
-             xdn.geometry(), geom_equal(xdn, wd, ul, 1))
+             f"gm/ID {fig['gm_over_id']:.1f}, vbs {fig['vgs']:.3f} V; drawn at {DIODE_SCALE} times W and L "
+             f"(same W/L, past the table's longest L): {fmt_geom(wdd, ldd, 1)}, threshold error "
+             f"{avt_n / math.sqrt(wdd * ldd) * 1e3:.2f} mV, current error "
+             f"{fig['gm_over_id'] * avt_n / math.sqrt(wdd * ldd):.2%}",
+             xdn.geometry(), geom_equal(xdn, wdd, ldd, 1))
 
     # taken as tuned
     w, l, nf = SHIFTER_DECAP
@@ -629,16 +636,31 @@ def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
         rep.line("shifter", cname, "mim_side_um", f"{mim.num('w'):g}",
                  f"tuned: stage {out}'s load, the 30 ps mean step in the shifter bench (not from the "
                  "delay table, whose stage is trig_rx's)")
-        sq = {"na": ("XI1N", "XI1P"), "nc": ("XO1N", "XO1P")}[out]
+        sq, sqo = {"na": (("XI1N", "XI1P"), "nb"), "nc": (("XO1N", "XO1P"), "no1")}[out]
+        (qnw, qnl, qnf), (qpw, qpl, qpf) = SHIFTER_SQUARE
         want = [(dev(pname, PFET, [out, inp, pname[1].lower() + "t", "vdd"]), 2.0, 0.15, 1),
                 (dev(rname, PFET, [pname[1].lower() + "t", "vbp", "vdd", "vdd"]), 20.0, 0.5, 20),
                 (dev(sname, NFET, [out, inp, mid, "vss"]), 4.0, 0.15, 2),
-                (find(sh, sq[0], "shifter"), 0.65, 0.15, 1),
-                (find(sh, sq[1], "shifter"), 1.3, 0.15, 1)]
+                (dev(sq[0], NFET, [sqo, out, "vss", "vss"]), qnw, qnl, qnf),
+                (dev(sq[1], PFET, [sqo, out, "vdd", "vdd"]), qpw, qpl, qpf)]
         bad = [f"{d.name} {d.geometry()}" for d, w2, l2, nf2 in want if not geom_equal(d, w2, l2, nf2)]
         rep.size("shifter", f"stage_{out}", "stage_devices", f"{len(want) - len(bad)}/{len(want)}",
-                 "input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5, squaring "
-                 "0.65/1.3: the delay table's stage", "as the table's" if not bad else "; ".join(bad), not bad)
+                 f"input switches 2/0.15 P and 4/0.15 nf=2 N, 20 reset fingers 1/0.5 (the delay table's "
+                 f"stage); tuned: squaring {qnw:g}/{qnl:g} N and {qpw:g}/{qpl:g} nf={qpf} P, whose trip on "
+                 f"the ramp is a delay: threshold errors {avt_n / math.sqrt(qnw * qnl) * 1e3:.1f} and "
+                 f"{avt_p / math.sqrt(qpw * qpl) * 1e3:.1f} mV before the kit's short-device terms",
+                 "as wanted" if not bad else "; ".join(bad), not bad)
+
+    (bnw, bnl, bnf), (bpw, bpl, bpf), (onw, onl, onf), (opw, opl, opf) = SHIFTER_BUFFER
+    want = [(dev("XO2N", NFET, ["no2", "no1", "vss", "vss"]), bnw, bnl, bnf),
+            (dev("XO2P", PFET, ["no2", "no1", "vdd", "vdd"]), bpw, bpl, bpf),
+            (dev("XO3N", NFET, ["out", "no2", "vss", "vss"]), onw, onl, onf),
+            (dev("XO3P", PFET, ["out", "no2", "vdd", "vdd"]), opw, opl, opf)]
+    bad = [f"{d.name} {d.geometry()}" for d, w2, l2, nf2 in want if not geom_equal(d, w2, l2, nf2)]
+    rep.size("shifter", "XO", "output_buffer", f"{len(want) - len(bad)}/{len(want)}",
+             f"tuned: output buffer {bnw:g}/{bpw:g} then {onw:g}/{opw:g} at L = {bnl:g}; the first is twice "
+             "the minimum, as the squaring pfet's slower edge makes its threshold a delay too",
+             "as wanted" if not bad else "; ".join(bad), not bad)
 
     x = SHIFTER_X
     rep.line("shifter", "DAC", "x", f"{x:.4f}", f"dI / I0, {n_base} units of base")
