@@ -273,3 +273,25 @@ one is named.
   and ff_cold no longer creeps; 36 fingers of 0.986/0.5 give a rise of 0.244 ns (ss_cold) to
   0.354 ns (ff_hot), inside the row with 4 to 6 ps of margin at the two ends. A slew that tracks
   the switch's gate window (from the vgh - vgl replica difference) would widen that margin.
+
+## Minimum squaring inverters spread the lanes apart
+- Failed: the sigma of the difference between two shifters' code-8 delays was 27 to 40 ps over
+  10 mismatch samples at tt (4 to 6% of the 0.62 ns lane offset), each shifter's own sigma 65 to
+  81 ps (`signoff sim signoff/mandop.toml shifter --corner tt --samples 10`, and a scratch deck
+  that reproduces its samples with all three shifters at code 8).
+- Cause: a 0.65/0.15 nfet has a threshold sigma near 32 mV, and on ramps of about 0.5 mV/ps each
+  squaring inverter moved by 25 to 36 ps. On a falling ramp the pfet sets the trip, and one sigma
+  on the pfet moved the delay about ten times more than on the nfet (one-sigma gate offsets, one
+  device at a time, in nominal runs).
+- Tried: 2/0.5 and 4/0.5 inverters, which brought the difference only to 21 to 26 ps and moved
+  the trip low.
+- Fix: squaring inverters of a 1/0.5 nfet and a wide 8/0.5 pfet, the local diode at 8/16, the
+  first output inverter doubled, MIM loads retuned to 3.2 um: differences 18 to 21 ps (2.9 to
+  3.4% of tau0). About 67 ps of each shifter's sigma is common to the three and moves only the
+  latency; the bias's small vbp diode is the likely source (estimate, not simulated).
+
+## Ten mismatch samples could not judge one change
+- Failed: the larger local diode alone showed no gain over 10 samples.
+- Cause: a sigma from 10 samples is good to about 23%.
+- Fix: devices were ranked by one-sigma gate offsets in nominal runs, then the result checked on
+  the 10 fixed-seed samples.
