@@ -9,8 +9,11 @@ MANDOP shifter bench: each shifter through codes 0 to 15, one settled run a code
 .option gminsteps=100 method=gear
 .param vdd=1.8
 vsup sup 0 {vdd}
-lvdd sup vddi 1n
-lvss vssi 0 1n
+* the bond wires' own 50 mohm: without it some runs at tt stop on a time step at their first point
+lvdd sup vddr 1n
+rvdd vddr vddi 50m
+lvss vssi vssr 1n
+rvss vssr 0 50m
 iref sup irefi 20u
 vtrig tsrc 0 pulse(0 {vdd} 4.375n 1.25n 1.25n 48.75n 100n)
 rtrig tsrc tp 50

@@ -295,3 +295,13 @@ one is named.
 - Cause: a sigma from 10 samples is good to about 23%.
 - Fix: devices were ranked by one-sigma gate offsets in nominal runs, then the result checked on
   the 10 fixed-seed samples.
+
+## Shifter bench runs stopped at tt once the decap and the new stages were in
+- Failed: in the whole `signoff run`, 19 of the 48 runs of the shifter bench at tt, and runs in 5
+  of its 10 mismatch samples, stopped with "timestep too small, trouble with node vddi" at their
+  first time points; the ss_cold and ss_hot runs and every tx, lobe and bias run finished.
+- Cause: each code's run restarts from an operating point with the decap's capacitance between
+  two lossless 1 nH bond wires; the old decap's 10/10 fingers failed the same way (scratch clone).
+- Fix: the shifter bench gives each bond wire its own 50 mohm, far below the decap's 0.96 ohm
+  damping resistor; DNL 0.23 LSB and xtalk 0.13 LSB at tt
+  (`signoff sim signoff/mandop.toml shifter --corner tt --samples 0`).
