@@ -1,25 +1,206 @@
-# Review table
+Design review
+=============
 
-One row for each finding of the MANDOP design review of the architecture (title "MANDOP design
-review of the architecture", findings R1 to R7), and for each case of the second review of the
-plan, with the test or run that shows it handled and its state. Figures are schematic
-simulations; the run is named in each row.
+Every finding of the reviews of the MANDOP plan and of its first circuit, with its severity, the
+fix or the reason for none, the test or run that covers it and what that run showed. R1 to R18
+are the findings of the design review of the architecture, of the review of the first circuit and
+of the review of the revised plan; cases 1 and 2 come from the second review of the plan; A1 to A11
+come from the review of the changes made while the corners were closed. Figures are schematic.
+"The signoff run" is ``signoff run signoff/mandop.toml -j 8``
+on commit acdee76 (five corners, 40 fixed-seed samples at ss_cold for the tx rows, 10 at tt for
+the shifter rows).
 
-## Design review of the architecture
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 30 20 29
 
-| finding | what is built | test or run | what it showed | state |
-|---|---|---|---|---|
-| R1 pulser bias drained by gate switching | pulser: mirror gate at DC vpg, series switch on the drain side | `tx` bench, five triggers, `drift_pct` (row `drift`, every corner) | 0.01 to 0.26% at tt, ss_cold, ss_hot and ff_hot; 1.66% at ff_cold (run: `signoff run signoff/mandop.toml`, schematic) | partly met: ff_cold on the pending list |
-| R2 lobe set by mirror, not by Vth | pulser switch driven rail to rail by pgen's starved driver; lobe bench | `lobe` bench (rows `lobe_*`, every corner); measurement tests with a trapezoid doublet | FWHM 0.58 to 0.77 ns and charge 2.33 to 3.21 pC at the five corners (within budget); current edges 0.13 to 0.57 ns and peak 4.33 to 4.52 mA miss their budgets (same run); the trapezoid test passes | partly met: edges and peak on the pending list |
-| R3 gate drivers and delay stages share a bias | bias: separate branches vbn/vbp, vdn/vdp, vpg/vpc, each decoupled | `bias` bench on the whole transmitter: `dv_*_mv` during a doublet, `settle_us` (rows `bias_*`) | vbp, vdn, vdp under 1 mV at every corner; vbn 5.7 to 7.3 mV, vpg 1.2 to 1.9 mV, vpc 3.8 to 5.5 mV; settling 6.4 to 8.2 us (same run) | open: vbn, vpg, vpc on the pending list |
-| R4 cascoded starving devices lack headroom | single starving fingers (0.5/0.5 um NMOS), no cascode, in trig_rx, shifter and pgen | `shifter` bench at tt (locked rows); the ss_cold and ss_hot shifter runs are not made yet | see the shifter rows of the results table in the project overview | partly shown: tt only |
-| R5 termination's temperature coefficient | term: res_generic_po, the kit's own model (tc1 8.916e-4, tc2 8.44e-7 in the kit's parameters) | `lobe` bench `headroom_v` at every corner (row `pulser_headroom`) | lowest pulser drain 1.16 V at ss_hot, 1.27 V or more elsewhere (same run) | met |
-| R6 mismatch rows pass a broken doublet | project rows `mc_doublet`, `mc_lf_rejection` (40 samples, ss_cold) | `tx` bench in `signoff run`, 40 samples at ss_cold | doublet_ok 1 in all 40 samples; lf_rej_db 21.4 dB or more (same run) | met |
-| R7 shape window a little wide | no circuit: the window -32%/+53% is used where the plan states it | none needed | not applicable | no action |
-
-## Second review of the plan (cases read from the plan and the specification)
-
-| case | what held for the plan | what is built | state |
-|---|---|---|---|
-| 1. No configuration judges the transmitter with all drawn blocks extracted together | Per-block analog configurations each extract one block; losses of a few percent in each of pgen, pulser and term add up in the whole transmitter (270 mV x 0.92^3 = 210 mV at ff_cold) and no listed configuration holds that combined netlist to rows 1 to 3 and 6. | Nothing is drawn yet. The rule is written into the pending list (key `extracted_tx`): once the shifter, pgen, pulser and term are drawn, one configuration runs `tx` with all four extracted at once and judges vpp, peak, lf_rejection and doublet at every locked corner and power at tt. | not built yet (listed) |
-| 2. Shifter DNL never simulated with mismatch | The inverse law alone takes 0.34 of the 0.5 LSB, and the DAC fingers' mismatch is what the other 0.16 LSB must hold; untrimmed parts could miss row 5 while nominal runs pass. | Project rows `mc_shifter_monotonic` and `mc_shifter_dnl`: the `shifter` bench (all three shifters, schematic transistors) over 10 fixed-seed mismatch samples at tt. Run `signoff sim signoff/mandop.toml shifter --corner tt --samples 10`: monotonic in every sample, DNL up to 0.97 LSB (0.51 LSB nominal). The case held. | fixed as a check; the DNL is still open (listed) |
+   * - finding
+     - severity
+     - fix, or reason for none
+     - test or run
+     - what it showed
+   * - R1 switching the pulser at its mirror gate drains vpg
+     - serious
+     - The mirror gate stays at DC vpg; a series switch on the mirror's drain side is driven.
+     - tx bench, five triggers, ``drift_pct`` (row drift, every corner)
+     - 0.002 to 0.010% at the five corners (the signoff run).
+   * - R2 lobe set by Vth rather than by the mirror
+     - serious
+     - The switch gate swings between replica levels vgl and vgh, so the lobe is mirror-limited
+       and near-trapezoidal; the lobe bench prints charge, peak, FWHM, edges and headroom.
+     - lobe bench, rows lobe_*, every corner; trapezoid known-answer tests of the measurement
+     - FWHM 0.589 to 0.793 ns, charge 2.45 to 3.21 pC, peak 3.90 to 4.18 mA, rise 0.245 to 0.354 ns, fall 0.295 to 0.339 ns at the five corners, every lobe row met (the signoff run).
+   * - R3 gate drivers and delay stages share a bias
+     - serious
+     - Separate bias branches (vbn/vbp, vdn, vpg/vpc, vgl/vgh), each decoupled; the shifters get
+       their own local bias; the starved stages' fingers sit under the input switch, so no channel
+       charge is left on vbn.
+     - bias bench, ``dv_*_mv`` (rows bias_quiet_*), every corner
+     - vbn, vbp and vdn under 0.22 mV at every corner; vpg 1.03 to 1.68 mV and vpc 1.95 to 3.00 mV still over 1 mV after the attempts listed in the pending list (the signoff run).
+   * - R4 cascoded starving devices lack headroom at 1.62 V
+     - serious
+     - One long-L starving device a stage, no cascode.
+     - shifter bench at ss_cold and ss_hot (rows shifter_monotonic_slow, shifter_dnl_slow)
+     - monotonic, DNL 0.20 to 0.23 LSB at ss_cold and ss_hot; steps 44 ps at ss_cold and 24 ps at ss_hot (the signoff run).
+   * - R5 the termination's temperature coefficient
+     - serious
+     - The kit's res_generic_po model with its own coefficients; headroom judged at ss_hot.
+     - lobe bench ``headroom_v`` (row pulser_headroom), every corner
+     - lowest pulser drain 1.31 V (ss_cold), 1.32 V at ss_hot (the signoff run).
+   * - R6 mismatch rows pass a broken doublet
+     - serious
+     - Project rows mc_doublet and mc_lf_rejection over the same 40 samples.
+     - tx bench, 40 samples at ss_cold
+     - doublet_ok 1 in all 40 samples, lf_rej_db 19.8 dB or more (the signoff run).
+   * - R7 shape window stated a little wide
+     - minor
+     - No circuit change: the window of -32%/+53% is the one used.
+     - none needed
+     - not applicable
+   * - R8 the doublet was three rectangles
+     - serious
+     - Replica-clamped, slew-limited gate drive (lobe rows lobe_rise and lobe_fall 0.24 to
+       0.36 ns) and a 0.11 ns pole at each output (3.9 pF across each termination resistor);
+       ``hf_rej_db`` with known-answer tests on trapezoid doublets of 0.05 and 0.40 ns ramps.
+     - tx bench ``hf_rej_db`` (row hf_rejection), lobe bench, every corner
+     - hf_rej_db 22.2 dB (ss_cold) to 29.1 dB at the five corners (the signoff run); the trapezoid tests give about 12 and 27 dB for 0.05 and 0.40 ns ramps, as the closed form.
+   * - R9 the shifter missed its DNL row
+     - serious
+     - DAC in a DC branch: x = 1/64 as a finger ratio, pfet units of 8 um^2 (3.1% current error),
+       one fixed starving device a stage; long squaring inverters for lane matching.
+     - shifter bench at tt, nominal and 10 samples (rows shifter_dnl, shifter_dnl_nominal,
+       mc_shifter_dnl)
+     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (``signoff sim signoff/mandop.toml shifter --corner tt --samples 10``, commit f890bb9).
+   * - R10 the bias current figure measured the whole IP
+     - minor
+     - The bias bench meters a copy of the bias block on its own supply; the IP's idle current is
+       printed beside it as ``iidle_ua``.
+     - bias bench ``ibias_ua`` (row bias_current), every corner
+     - the bias block alone draws 108.5 to 112.3 uA; the IP idles near 210 uA at tt (the signoff run).
+   * - R11 one lane's lobes moved the other lanes' delays
+     - serious
+     - The path was the lobe current's loop through the two bond wires (scratch runs with the
+       wires cut to 1 pH); a damped on-chip decap block (590 pF behind 0.96 ohm) carries the lobe
+       charge, and the slower lobe edges cut the bounce. The top's ports are unchanged.
+     - shifter bench ``xtalk_lsb`` (row xtalk), tt
+     - xtalk_lsb 0.025 to 0.130 LSB at tt (``signoff sim signoff/mandop.toml shifter --corner tt``, commit f890bb9); 0.28 LSB at most at ss_cold and 0.09 at ss_hot (the signoff run).
+   * - R12 the doublet was still settling after five edges
+     - serious
+     - The slow state was the floating node between the starving fingers and a source-side input
+       switch (shown with .ic at the in-burst level); the input switch now sits on the fingers'
+       drain in trig_rx, the shifters and the pulse generator.
+     - tx bench ``burst_drift_pct`` (row burst_drift), every corner
+     - burst_drift_pct 0.17 to 0.34% at the five corners (the signoff run), against 3.4 to 6.0% before.
+   * - R13 tx figures depended on the time step at ff_cold
+     - serious
+     - The spike went with the slower edges; the bench's maximum step is 10 ps.
+     - tx bench at ff_cold with 10 ps and 2.5 ps steps, and 20 ps against 5 ps (scratch
+       configuration)
+     - 10 ps against 2.5 ps: vpp, peak, lf_rej_db, hf_rej_db and power within 0.4%; drift_pct
+       moved from 0.096 to 0.074% and burst_drift_pct from 4.62 to 4.47% (a difference of two
+       nearly equal figures, and one 1 MHz bin), before the burst drift was mended.
+   * - R14 a rail-to-rail slew-limited gate makes the width a difference of two times
+     - serious
+     - The gate idles at vgl and is clamped near vgh, so the width is the generator's pulse.
+     - lobe bench ``fwhm_ns`` (row lobe_fwhm), every corner
+     - FWHM 0.589 to 0.793 ns at the five corners (the signoff run).
+   * - R15 the edge rows admit edges that miss the 1.5 to 3 GHz row
+     - minor
+     - ``hf_rej_db`` judges the doublet directly; the output pole adds about 4 dB.
+     - tx bench ``hf_rej_db``, every corner
+     - see R8
+   * - R16 DAC units inside each stage would kick vbn six times harder
+     - serious
+     - The DAC is a DC branch setting each shifter's own decoupled bias vbs; the stage devices
+       are fixed.
+     - bias bench ``dv_vbn_mv``, every corner
+     - see R3 (vbn)
+   * - R17 the burst row passed its own failing case, and the settling band was loose
+     - serious
+     - ``burst_drift_pct`` compares the first doublet with the last; vbn, vbp and the shifters'
+       vbs settle to 0.1%, the other outputs (vdn, vpg, vpc, vgl, vgh and a pulse generator's
+       mirror nodes) to 1%.
+     - tx bench (row burst_drift); bias bench ``settle_us`` (row bias_settle), every corner
+     - settle_us 6.9 to 9.0 us at the five corners with the tighter bands (the signoff run).
+   * - R18 finger-by-finger extraction does not fit in CI
+     - serious
+     - One extracted tx run is to be timed before the rest is drawn, and signoff is to be given
+       the project's own folded extraction.
+     - not run: nothing is drawn yet (pending ``drawn_*``, ``extracted_tx``)
+     - not yet shown
+   * - case 1: no configuration judges all drawn blocks extracted together
+     - serious
+     - Each drawn leaf gets its layout key in mandop.toml itself, so every bench there runs with
+       all drawn blocks extracted together.
+     - not run: nothing is drawn yet (pending ``extracted_tx``)
+     - not yet shown
+   * - case 2: shifter DNL never simulated with mismatch
+     - serious
+     - Project rows mc_shifter_monotonic and mc_shifter_dnl over 10 fixed-seed samples at tt.
+     - shifter bench, 10 samples at tt
+     - see R9
+   * - A1 the lobe's rise spread was wider than its row
+     - serious
+     - At ff_cold the rise grew with the pull-up current (the gate crept up a soft top). With vgh
+       fed 5 uA through a doubled replica, 36 pull-up fingers of 0.986/0.5 put every corner
+       inside; a slew that tracks the gate window would add margin.
+     - lobe bench ``rise_ns``, every corner, pull-up of 34 to 38 fingers (design notes)
+     - rise 0.245 (ss_cold) to 0.354 ns (ff_hot), met at every corner (the signoff run).
+   * - A2 the vgh replica leaves saturation at ss_cold, and the clamp does not act at the slow
+       corners
+     - minor
+     - No change yet: the width stays inside its row, which the lobe bench judges at every corner;
+       a replica standing at the mirror drain's real level is the fix to try.
+     - lobe bench ``fwhm_ns``, every corner
+     - open; see R14
+   * - A3 the vdp branch fed nothing
+     - minor
+     - vdp removed from the bias and the pulse generator (10 uA, 600 pfet fingers and 24 pF).
+     - bias bench ``ibias_ua``, every corner
+     - see R10
+   * - A4 vgl and vgh could not hold 1 mV a doublet and settle in 10 us on 2.5 uA
+     - serious
+     - vgl and vgh fed 5 uA each through twice the replica (the same levels), 50 pF on vgl and
+       17 pF on vgh; the pulse generator's detector trips earlier, so the keepers draw less.
+     - bias bench ``dv_vgl_mv``, ``dv_vgh_mv``, ``settle_us``, every corner
+     - vgl 0.56 to 1.25 mV and vgh 0.67 to 1.10 mV: met except at ff_hot, where both stay pending with their attempts; settling met (the signoff run).
+   * - A5 the settling figure left out new nodes
+     - minor
+     - Bands added for the three shifters' vbs (0.1%) and a pulse generator's pm and nm (1%). The
+       final values are still taken 0.1 us before the first trigger.
+     - bias bench ``settle_us``, every corner
+     - see R17
+   * - A6 the DAC unit (pfet 1/8) sits in a model bin that fails its own check at ss
+     - minor
+     - Not mended yet: the shifter's ss figures rest on that bin (signoff runs with the check
+       off). A unit geometry whose bins pass at every corner is the fix; listed as pending.
+     - none yet
+     - open (pending ``dac_unit_bin``)
+   * - A7 the decap's 10 um channels add series resistance that no run shows
+     - minor
+     - The decap's MOS bank is 3000 fingers of 10/2 (the same area).
+     - shifter bench ``xtalk_lsb`` at tt
+     - see R11
+   * - A8 the power table was stale
+     - minor
+     - The README's power table is restated from the tx bench's ``power_mw`` and the bias bench's
+       ``iidle_ua``; the dummy pulse generators are kept whole, so every shifter sees the same
+       load.
+     - tx bench ``power_mw`` (row power), tt
+     - 0.652 mW at tt (the signoff run).
+   * - A9 the 10 ps step adds CPU time
+     - minor
+     - The README gives the time of a whole clean-clone CI run on 8 cores and the estimate for 2.
+     - ``.ci/run`` on a clean clone
+     - see the README
+   * - A10 a code change settles in about 0.85 us, not 0.2 us
+     - minor
+     - Stated in the README for a later code sequencer (0.17 us time constant,
+       about 0.85 us to 0.1 LSB after a 15-LSB step); nothing in the IP changes codes per pulse.
+     - none (a calculation: 5.8 pF over the diode's 34 uS)
+     - not applicable
+   * - A11 the drain-side stages cost spectral-peak margin at ss_cold
+     - minor
+     - Watched in the 40-sample run.
+     - tx bench, 40 samples at ss_cold (row mc_peak)
+     - 432 to 527 MHz over the 40 samples, 493 MHz nominal (the signoff run).

@@ -765,10 +765,10 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
                            f"{value_at(ss_sides, ss_vals, side, ca, dw) * 1e9:.3f} ns")
             verdict = (f"DIFFERS: the netlist's side is {abs(w - side):.2f} um "
                        f"{'below' if w < side else 'above'} the table's; the netlist's load was tuned "
-                       "in the block benches (the signoff tim/shifter runs), not taken from this table"
+                       "in the block benches (the signoff tx and lobe runs), not taken from this table"
                        if diff and side is not None else
                        "DIFFERS: the table has no side for the target; the netlist's load was tuned in "
-                       "the block benches (the signoff tim/shifter runs)" if diff else
+                       "the block benches (the signoff tx and lobe runs)" if diff else
                        "equal within 0.05 um")
             rep.line(cellname, st.mim.name, "mim_side_um", shown,
                      f"stage {st.out} at {n_of[cellname]} fingers: {about}; tt table, {note}{at_side}; netlist "

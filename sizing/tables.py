@@ -6,7 +6,7 @@ Tables (written by the decks in this folder, run from the project root by `make 
   delay_n[_CORNER].dat            the cells' starved stage (falling output for a rising input):
                                   50 %-to-50 % delay by finger count and MIM side, and the delay
                                   of trig_rx's three inverters after it (delay.sp, delay_ss_cold.sp)
-  delay_pgen[_CORNER].dat         the same stage at 40 fingers inside pgen's pulse path: the width
+  delay_pgen[_CORNER].dat         the same stage at 20 fingers inside pgen's pulse path: the width
                                   of the NAND's low pulse by MIM side (same decks)
   triode_nfet.dat                 on-resistance of one pulser switch finger 1.5/0.15, gate at
                                   1.8 V, against its source voltage (triode.sp, tt only)
@@ -389,7 +389,7 @@ def summary() -> str:
             out.append(f"  {n:3.0f}  " + "".join(
                 f"  {d * 1e9:5.3f}/{v * 1e9:5.3f}" for d, v in zip(t["delay"][a], t["inv3"][a])))
         g = load_pgen(corner)
-        out.append(f"delay_pgen [{corner}] (N = 40): side/um, stage delay/ns, NAND low pulse/ns")
+        out.append(f"delay_pgen [{corner}] (N = 20): side/um, stage delay/ns, NAND low pulse/ns")
         for sd, d, w in zip(g["side"], g["delay"], g["pw"]):
             out.append(f"  {sd:4.1f}  {d * 1e9:6.3f}  {w * 1e9:6.3f}")
     out.append("")
