@@ -781,6 +781,13 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
 # ---------------------------------------------------------------------------------------------
 # termination
 
+def find_model(cell: dict[str, Device], name: str, cellname: str, model: str) -> Device:
+    dev = find(cell, name, cellname)
+    if dev.model != model:
+        raise SizingError(f"{cellname} {name}: model {dev.model}, expected {model}")
+    return dev
+
+
 def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     rsh, dw = kit_term()
     w_eff = W_TERM + dw
@@ -788,9 +795,7 @@ def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     l_drawn = round(round(l_exact / L_GRID_TERM) * L_GRID_TERM, 6)
     r_drawn = rsh * l_drawn / w_eff
     for name in ("XRP", "XRN"):
-        dev = find(cells["term"], name, "term")
-        if dev.model != RES:
-            raise SizingError(f"term {name}: model {dev.model}, expected {RES}")
+        dev = find_model(cells["term"], name, "term", RES)
         ok = math.isclose(dev.num("w"), W_TERM) and math.isclose(dev.num("l"), l_drawn)
         rep.size("term", name, "l", f"{l_drawn:g}",
                  f"R = {rsh:g} ohm/sq x l / (w {dw:+.3f} um) at w = {W_TERM:g} um (the kit's nominal "
@@ -804,9 +809,7 @@ def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     c_mim = TAU_OUT / r_out - C_PAD
     side = round(math.sqrt(c_mim / ca) - cdw)
     for name in ("XCP", "XCN"):
-        dev = find(cells["term"], name, "term")
-        if dev.model != MIM:
-            raise SizingError(f"term {name}: model {dev.model}, expected {MIM}")
+        dev = find_model(cells["term"], name, "term", MIM)
         ok = math.isclose(dev.num("w"), side) and math.isclose(dev.num("l"), side)
         rep.size("term", name, "side_um", f"{side:g}",
                  f"tau {TAU_OUT * 1e9:.2f} ns on {r_out:g} ohm (the termination and half the load) "
@@ -832,9 +835,7 @@ def size_decap(rep: Report) -> None:
     z0 = math.sqrt(L_LOOP / c_all)
     r_damp = z0 / Q_DECAP
     rsh, rdw = kit_term()
-    dev = find(cell, "XRD", "decap")
-    if dev.model != RES:
-        raise SizingError(f"decap XRD: model {dev.model}, expected {RES}")
+    dev = find_model(cell, "XRD", "decap", RES)
     w = dev.num("w")
     l_exact = r_damp * (w + rdw) / rsh
     l_drawn = round(round(l_exact / L_GRID_DAMP) * L_GRID_DAMP, 6)
