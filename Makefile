@@ -27,10 +27,11 @@ sizes: tables
 
 CROSSINGS := ff_hot_low_vdd ss_cold_high_vdd ss_cold_passives_low ff_hot_passives_high
 crossings:
-	@mkdir -p build; set -eo pipefail; for c in $(CROSSINGS); do \
+	@mkdir -p build; status=0; for c in $(CROSSINGS); do \
 	  signoff sim signoff/crossings/mandop.toml tx lobe shifter bias --corner $$c --samples 0 \
-	    -j 4 --out build/crossings/$$c | tee build/crossings.$$c.log; done
-	$(PYTHON) signoff/crossings/report.py build/crossings
+	    -j 4 --out build/crossings/$$c > build/crossings.$$c.log 2>&1 || status=1; \
+	  tail -n 3 build/crossings.$$c.log; done; \
+	$(PYTHON) signoff/crossings/report.py build/crossings || status=1; exit $$status
 
 clean:
 	rm -rf build

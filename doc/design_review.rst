@@ -6,9 +6,9 @@ fix or the reason for none, the test or run that covers it and what that run sho
 are the findings of the design review of the architecture, of the review of the first circuit and
 of the review of the revised plan; cases 1 and 2 come from the second review of the plan; A1 to A11
 come from the review of the changes made while the corners were closed. Figures are schematic.
-"The signoff run" is ``signoff run signoff/mandop.toml -j 8``
-on commit acdee76 (five corners, 40 fixed-seed samples at ss_cold for the tx rows, 10 at tt for
-the shifter rows).
+"The signoff run" is the ``signoff run signoff/mandop.toml -j 8`` that ``.ci/run`` made on a clean
+clone of commit f890bb9 (five corners, 40 fixed-seed samples at ss_cold for the tx rows, 10 at tt
+for the shifter rows).
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ the shifter rows).
        one fixed starving device a stage; long squaring inverters for lane matching.
      - shifter bench at tt, nominal and 10 samples (rows shifter_dnl, shifter_dnl_nominal,
        mc_shifter_dnl)
-     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (``signoff sim signoff/mandop.toml shifter --corner tt --samples 10``, commit f890bb9).
+     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (the signoff run).
    * - R10 the bias current figure measured the whole IP
      - minor
      - The bias bench meters a copy of the bias block on its own supply; the IP's idle current is
@@ -83,7 +83,7 @@ the shifter rows).
        wires cut to 1 pH); a damped on-chip decap block (590 pF behind 0.96 ohm) carries the lobe
        charge, and the slower lobe edges cut the bounce. The top's ports are unchanged.
      - shifter bench ``xtalk_lsb`` (row xtalk), tt
-     - xtalk_lsb 0.025 to 0.130 LSB at tt (``signoff sim signoff/mandop.toml shifter --corner tt``, commit f890bb9); 0.28 LSB at most at ss_cold and 0.09 at ss_hot (the signoff run).
+     - xtalk_lsb 0.025 to 0.130 LSB at tt (the signoff run).
    * - R12 the doublet was still settling after five edges
      - serious
      - The slow state was the floating node between the starving fingers and a source-side input

@@ -54,11 +54,10 @@ after a 15-LSB step; a later per-pulse code sequencer must allow for it.
 
 ## Results
 
-Every figure is schematic, from `signoff run signoff/mandop.toml -j 8` on commit acdee76
-(five corners of the locked specification, 40 fixed-seed mismatch samples at ss_cold for the tx
-rows, 10 at tt for the shifter rows), except the shifter rows at tt: in that run the shifter bench stopped on a time step in 19 of its
-48 runs, so those rows come from `signoff sim signoff/mandop.toml shifter --corner tt --samples 10`
-on commit f890bb9, which gives the bench's bond wires 50 mohm each and changes nothing else. "Worst" is over the corners named.
+Every figure is schematic, from the `signoff run signoff/mandop.toml -j 8` that `.ci/run` made on
+a clean clone of commit f890bb9 (five corners of the locked specification, 40 fixed-seed mismatch
+samples at ss_cold for the tx rows, 10 at tt for the shifter rows). "Worst" is over the corners
+named.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
@@ -113,7 +112,12 @@ project needs: it runs the benches at the corners of the locked specification, w
 mismatch, and holds every figure to it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`. @CITIME@
+CI (`.ci/run`) installs what the project uses and runs `make test`. The last whole `.ci/run`, on a
+clean clone of commit f890bb9 with an empty HOME, took 35.7 minutes on 8 cores (231 CPU-minutes,
+most of them the 45 tx runs), with `make crossings` running beside it at low priority; it ended
+SIGNOFF OPEN with every failing item on the pending list, and the planted shifter fault caught. On
+a machine of 2 cores the same run would take about two hours, at CI's 120-minute limit, against
+an aim of 30 minutes on 8 cores: cutting the tx bench's CPU time is listed as pending.
 
 ## Layout of the repository
 
