@@ -4,12 +4,13 @@
 #   make tables  gm/ID and delay tables for sizing (build/sizing/)
 #   make sizes   the sizes that the cells carry, from the tables
 #   make crossings  each block's benches at the crossings outside the locked corners (doc/crossings.md)
+#   make layout  the drawn cells' GDS (build/gds/) and their folded extracted netlists (build/folded/)
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes crossings clean
+.PHONY: run test unit signoff sizes crossings layout clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -20,7 +21,7 @@ unit: tables
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c -j $(JOBS); done
 
-test: unit signoff
+test: unit layout signoff
 
 sizes: tables
 	$(PYTHON) sizing/size_blocks.py
@@ -32,6 +33,16 @@ crossings:
 	    -j 4 --out build/crossings/$$c > build/crossings.$$c.log 2>&1 || status=1; \
 	  tail -n 3 build/crossings.$$c.log; done; \
 	$(PYTHON) signoff/crossings/report.py build/crossings || status=1; exit $$status
+
+DRAWN := shifter pgen pulser term
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf build
