@@ -1,0 +1,75 @@
+drc off
+cellname create term
+load term
+box 0um 0um 0um 0um
+
+proc dev {name type x y args} {
+  select clear
+  box 0um 0um 0um 0um
+  magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+  select cell $name
+  if {[lindex [what -list] 2] eq ""} { error "$name was not placed" }
+  set b [box values]
+  move e [expr {round($x*200) - [lindex $b 0]}]i
+  move n [expr {round($y*200) - [lindex $b 1]}]i
+  select clear
+}
+proc rect {layer x0 y0 x1 y1} {
+  box ${x0}um ${y0}um ${x1}um ${y1}um
+  paint $layer
+}
+proc pin {name layer x0 y0 x1 y1} {
+  box ${x0}um ${y0}um ${x1}um ${y1}um
+  label $name c $layer
+  port make
+}
+
+# resistors, one square each
+dev xrp res_generic_po 3 0 w 12 l 12.4 guard 0
+dev xrn res_generic_po 16 0 w 12 l 12.4 guard 0
+# dummy strips
+rect poly 0 0.1 2 16.6
+rect poly 29 0.1 31 16.6
+
+# vdd strap, two metals
+rect metal1 3.05 14.65 27.95 16.6
+rect metal2 3.05 14.65 27.95 16.6
+rect via1 3.3 14.9 27.7 16.35
+
+# outputs, two metals
+rect via1 3.3 0.3 14.7 1.85
+rect metal2 3.05 -4 14.95 2.1
+rect metal1 3.05 -4 14.95 2.1
+rect via1 16.3 0.3 27.7 1.85
+rect metal2 16.05 -9 27.95 2.1
+rect metal1 16.05 -9 27.95 2.1
+
+# mim columns, 4 x 22 x 22 um a side
+dev xcp cap_mim_m3_1 3 20 w 22 l 22 nx 1 ny 4
+dev xcn cap_mim_m3_1 31 20 w 22 l 22 nx 1 ny 4
+
+# bottom plates to vdd on metal3
+rect metal3 3 18.2 55.3 20.7
+rect metal3 5 14.65 27 18.2
+rect via2 5.3 14.95 26.7 16.3
+
+# top plates down to the outputs on metal4
+rect metal4 0.5 -3.5 3.6 113.5
+rect metal3 0.5 -3.5 2.5 -1.5
+rect via3 0.8 -3.2 2.2 -1.8
+rect metal2 0.5 -3.5 3.2 -1.5
+rect via2 0.8 -3.2 2.2 -1.8
+rect metal2 3 -4 3.2 -1.5
+rect metal4 28.5 -9 31.6 113.5
+rect metal3 28.5 -9 31 -6.5
+rect via3 28.8 -8.7 30.7 -6.8
+rect metal2 27 -9 31 -6.5
+rect via2 28.8 -8.7 30.7 -6.8
+
+pin vdd metal2 3.05 14.65 27.95 16.6
+pin outp metal2 3.05 -4 14.95 -2
+pin outn metal2 16.05 -9 27.95 -7
+
+select top cell
+gds write build/gds/term.gds
+quit -noprompt
