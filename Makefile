@@ -37,7 +37,12 @@ crossings:
 DRAWN := shifter pgen pulser term
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/folded/%.spice)
+
+build/folded/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl layout/fold.py
+	@mkdir -p build/folded build/layout
+	CELL=$* $(MAGIC) layout/extract.tcl > build/layout/$*.extract.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) layout/fold.py $* build/layout/$*_magic.spice cells/$*.spice $@
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds build/layout

@@ -19,7 +19,7 @@ xp2b vdd vss g2b outp vpg vpc pulser
 xp3 vdd vss g3 outn vpg vpc pulser
 xterm vdd outp outn term
 xdec vdd vss decap
-* estimated wire loads, about 0.1 fF/um: taps and shifter outputs 100 um, gate lines 50 um,
+* estimated wire loads between blocks (the top is not drawn), about 0.1 fF/um: taps and shifter outputs 100 um, gate lines 50 um,
 * bias lines 300 um, outputs 200 um of wide metal
 cw_t1 t1 vss 10f
 cw_t2 t2 vss 10f
