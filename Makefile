@@ -5,12 +5,13 @@
 #   make sizes   the sizes that the cells carry, from the tables
 #   make crossings  each block's benches at the crossings outside the locked corners (doc/crossings.md)
 #   make layout  the drawn cells' GDS (build/gds/) and their folded extracted netlists (build/folded/)
+#   make png     the drawn cells' pictures in doc/ (generated from the built GDS)
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes crossings layout clean
+.PHONY: run test unit signoff sizes crossings layout png clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -38,6 +39,10 @@ DRAWN := shifter pgen pulser term
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/folded/%.spice)
+
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
+png: $(DRAWN:%=build/gds/%.gds)
+	for c in $(DRAWN); do $(KPYTHON) layout/png.py build/gds/$$c.gds doc/layout_$$c.png || exit 1; done
 
 build/folded/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl layout/fold.py
 	@mkdir -p build/folded build/layout

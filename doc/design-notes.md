@@ -305,3 +305,18 @@ one is named.
 - Fix: the shifter bench gives each bond wire its own 50 mohm, far below the decap's 0.96 ohm
   damping resistor; DNL 0.23 LSB and xtalk 0.13 LSB at tt
   (`signoff sim signoff/mandop.toml shifter --corner tt --samples 0`).
+
+## Termination layout: one resistor missing from the drawn cell
+- Failed: `signoff extract signoff/term.toml term` found one res_generic_po of two; the GDS held
+  only the first resistor's instance.
+- Cause: Magic's device generator, called while the previous instance was still selected, made
+  no second instance and raised no error.
+- Fix: the layout scripts clear the selection and the box before each generator call and stop
+  when the named instance is not there.
+
+## Termination layout: the MIM is wider than its generator draws
+- Failed: the 44 x 44 um MIM across each resistor is over the generator's 30 um limit, and a 2 x 2
+  array left its second column's top plates unreached: the column between holds the bottom plates'
+  via3 strip on metal4.
+- Fix: four 22 um units in one column a side (the same 3.9 pF), their top plates joined by a
+  metal4 strap down the column's free edge; the schematic carries the four units.
