@@ -21,7 +21,9 @@ lbp outp lp 1n
 lbn outn ln 1n
 rload lp ln 100
 .save v(lp) v(ln) v(trigi) i(vsup) v(sup)
-.tran 2p 510n 0 10p
+* the truncation error sets the step on the edges (trtol 1); 50 ps holds only between doublets
+.option trtol=1
+.tran 2p 510n 0 50p
 .control
 set num_threads=1
 run

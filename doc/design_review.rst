@@ -93,12 +93,17 @@ for the shifter rows).
      - burst_drift_pct 0.17 to 0.34% at the five corners (the signoff run), against 3.4 to 6.0% before.
    * - R13 tx figures depended on the time step at ff_cold
      - serious
-     - The spike went with the slower edges; the bench's maximum step is 10 ps.
-     - tx bench at ff_cold with 10 ps and 2.5 ps steps, and 20 ps against 5 ps (scratch
-       configuration)
-     - 10 ps against 2.5 ps: vpp, peak, lf_rej_db, hf_rej_db and power within 0.4%; drift_pct
-       moved from 0.096 to 0.074% and burst_drift_pct from 4.62 to 4.47% (a difference of two
-       nearly equal figures, and one 1 MHz bin), before the burst drift was mended.
+     - The spike went with the slower edges. The tx bench now lets the truncation error set
+       the step on the edges (trtol 1) with a 50 ps maximum between doublets.
+     - tx bench at ff_cold (schematic, scratch configuration of the final circuit): a 50 ps
+       maximum against 12.5 ps and 6.25 ps, all with trtol 1; and the earlier 10 ps against
+       2.5 ps
+     - 50 ps against 12.5 ps: vpp 240.45 against 241.10 mV (0.27%), peak 595 MHz both,
+       lf_rej_db 32.39 against 32.52 (0.39%), hf_rej_db 28.11 against 28.36 (0.89%), power
+       0.7510 against 0.7504 mW (0.08%), burst_drift_pct 0.336% both, drift_pct 0.034 against
+       0.012% (0.02 points of a 1% row); 6.25 ps gave the 12.5 ps figures within 0.4%. The run
+       takes 97 s against 206 s at the old 10 ps. With the default trtol and a 50 ps maximum,
+       drift_pct read 1.52%: the maximum alone does not hold the edges.
    * - R14 a rail-to-rail slew-limited gate makes the width a difference of two times
      - serious
      - The gate idles at vgl and is clamped near vgh, so the width is the generator's pulse.

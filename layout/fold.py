@@ -10,6 +10,7 @@ MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 def logical_lines(text):
     out = []
     for raw in text.splitlines():
+        raw = raw.split(" $ ")[0]
         if raw.startswith("+") and out:
             out[-1] += " " + raw[1:].strip()
         else:

@@ -320,3 +320,13 @@ one is named.
   via3 strip on metal4.
 - Fix: four 22 um units in one column a side (the same 3.9 pF), their top plates joined by a
   metal4 strap down the column's free edge; the schematic carries the four units.
+
+## tx bench time went to the 10 ps maximum step between doublets
+- Failed: a tx run took 206 s at ff_cold and 224 s at tt (schematic, one run alone); the 45 tx
+  runs were most of CI's 231 CPU-minutes.
+- Cause: nine tenths of each 100 ns period is idle, and the 10 ps maximum forced 10 ps steps there.
+- Tried: a 50 ps maximum with the default truncation tolerance: 83 s, but drift_pct read 1.52%
+  against 0.002% (ff_cold): the edges were under-sampled.
+- Fix: a 50 ps maximum with trtol 1, so the truncation error sets the step on the edges: 97 s at
+  ff_cold, 70 s at tt, every figure within 1% of a run at a quarter of the step (the review
+  table, R13).
