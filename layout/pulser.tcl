@@ -1,0 +1,186 @@
+drc off
+cellname create pulser
+load pulser
+
+proc g {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+
+proc place {name params x0 y0} {
+    box [g $x0]um [g $y0]um [g $x0]um [g $y0]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params guard 0
+}
+
+# two-metal strap: 2 um of metal1 and of metal2 carry the 4 mA lobe peak, which
+# lasts under 1 ns in 100 ns, at the 1 mA/um that either metal takes for dc at 85 C
+proc strap {x0 y0 x1 y1} {
+    rect metal1 $x0 $y0 $x1 $y1
+    rect metal2 $x0 $y0 $x1 $y1
+    vias via1 0.26 0.6 $x0 $y0 $x1 $y1
+}
+
+# vias of one cut each on a square pitch: a large contact area gets its cuts
+# placed twice, half a pitch apart, where it meets the devices' cells
+proc vias {layer size pitch x0 y0 x1 y1} {
+    set nx [expr {int(($x1 - $x0 - 0.2 - $size) / $pitch) + 1}]
+    set ny [expr {int(($y1 - $y0 - 0.2 - $size) / $pitch) + 1}]
+    set sx [expr {($x0 + $x1 - ($nx - 1) * $pitch - $size) / 2}]
+    set sy [expr {($y0 + $y1 - ($ny - 1) * $pitch - $size) / 2}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set vx [g [expr {$sx + $i * $pitch}]]
+            set vy [g [expr {$sy + $j * $pitch}]]
+            rect $layer $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
+        }
+    }
+}
+
+# finger stripe to the bus above (dir 1) or below (dir -1)
+proc tooth {cx yc dir} {
+    rect metal1 [expr {$cx - 0.13}] [expr {$yc - 0.5}] [expr {$cx + 0.13}] [expr {$yc + 0.5}]
+    rect via1 [expr {$cx - 0.13}] [expr {$yc - 0.43}] [expr {$cx + 0.13}] [expr {$yc - 0.17}]
+    rect via1 [expr {$cx - 0.13}] [expr {$yc + 0.17}] [expr {$cx + 0.13}] [expr {$yc + 0.43}]
+    if {$dir > 0} {
+        rect metal2 [expr {$cx - 0.13}] [expr {$yc - 0.6}] [expr {$cx + 0.13}] [expr {$yc + 1.8}]
+    } else {
+        rect metal2 [expr {$cx - 0.13}] [expr {$yc - 1.8}] [expr {$cx + 0.13}] [expr {$yc + 0.6}]
+    }
+}
+
+# gate connector: metal1 bar, via1, metal2 jog, via2 to the metal3 gate line
+proc gatevia {xc yc} {
+    rect metal1 [expr {$xc - 0.3}] [expr {$yc - 1.14}] [expr {$xc + 0.3}] [expr {$yc + 1.14}]
+    rect metal2 [expr {$xc - 0.3}] [expr {$yc - 0.9}] [expr {$xc + 0.3}] [expr {$yc + 0.9}]
+    rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.73}] [expr {$xc + 0.13}] [expr {$yc - 0.47}]
+    rect via2 [expr {$xc - 0.14}] [expr {$yc + 0.46}] [expr {$xc + 0.14}] [expr {$yc + 0.74}]
+}
+
+# one row of fingers, w 1.5 each, centred on xmid; even stripes (the row ends) go to
+# the bus on side "ends" (1 above, -1 below), odd stripes to the other bus
+# finger pitch of the generator: 0.48 um at l 0.15, 0.79 um at l 0.5
+proc row {name nf l pitch xmid yc ends xc both} {
+    set width [expr {$nf * $pitch + 0.29}]
+    set x0 [g [expr {$xmid - $width / 2}]]
+    place $name [list w 1.5 l $l nf $nf] $x0 [expr {$yc - 1.19}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x0 + 0.145 + $k * $pitch}]
+        if {$k % 2 == 0} { tooth $cx $yc $ends } else { tooth $cx $yc [expr {-$ends}] }
+    }
+    # gate straps over the poly contacts; the odd-end side stops at the row
+    if {$both} {
+        rect metal1 $x0 [expr {$yc + 0.91}] $xc [expr {$yc + 1.14}]
+        rect metal1 $x0 [expr {$yc - 1.14}] $xc [expr {$yc - 0.91}]
+    } elseif {$ends < 0} {
+        rect metal1 $x0 [expr {$yc + 0.91}] $xc [expr {$yc + 1.14}]
+        rect metal1 $x0 [expr {$yc - 1.14}] [expr {$x0 + $width}] [expr {$yc - 0.91}]
+    } else {
+        rect metal1 $x0 [expr {$yc - 1.14}] $xc [expr {$yc - 0.91}]
+        rect metal1 $x0 [expr {$yc + 0.91}] [expr {$x0 + $width}] [expr {$yc + 1.14}]
+    }
+    gatevia $xc $yc
+    return [list $x0 [expr {$x0 + $width}]]
+}
+
+# end dummy: two mirror fingers, gate contacts on the vss side only, all tied to vss
+proc dummy {name x0 yc side} {
+    if {$side < 0} {
+        place $name {w 1.5 l 0.5 nf 2 topc 0} $x0 [expr {$yc - 1.19}]
+    } else {
+        place $name {w 1.5 l 0.5 nf 2 botc 0} $x0 [expr {$yc - 0.88}]
+    }
+    for {set k 0} {$k <= 2} {incr k} {
+        tooth [expr {$x0 + 0.145 + $k * 0.79}] $yc $side
+    }
+    for {set j 0} {$j < 2} {incr j} {
+        set px [expr {$x0 + 0.145 + ($j + 0.5) * 0.79}]
+        if {$side < 0} {
+            rect metal1 [expr {$px - 0.23}] [expr {$yc - 1.5}] [expr {$px + 0.23}] [expr {$yc - 0.91}]
+        } else {
+            rect metal1 [expr {$px - 0.23}] [expr {$yc + 0.91}] [expr {$px + 0.23}] [expr {$yc + 1.5}]
+        }
+    }
+}
+
+proc mirror {name yc side xmid xc} {
+    set ends [row $name 50 0.5 0.79 $xmid $yc $side $xc 0]
+    dummy ${name}_dl [expr {[lindex $ends 0] - 0.3 - 1.87}] $yc $side
+    dummy ${name}_dr [expr {[lindex $ends 1] + 0.3}] $yc $side
+}
+
+# substrate tap strip: psubdiff, licon on its lower half, mcon on its upper half
+proc tap {x0 y0 x1 y1} {
+    rect psubdiff $x0 $y0 $x1 $y1
+    rect locali $x0 $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.12}] [expr {$y0 + 0.07}] [expr {$x1 - 0.12}] [expr {$y0 + 0.24}]
+}
+
+# column, top to bottom: bus x, cascode, bus d, cascode, bus x, switch, bus y,
+# then four mirror rows between buses y, vss, y, vss, y; buses 4.6 um apart
+set xmid 26.75
+set xc1 51.8
+set xc2 53.3
+set xbus 51.0
+for {set k 0} {$k <= 7} {incr k} { set bus($k) [expr {32.2 - 4.6 * $k}] }
+proc yrow {k} { return [expr {29.9 - 4.6 * ($k - 1)}] }
+
+# cascode, two rows of 100, sources at the row ends
+row xmc_a 100 0.15 0.48 $xmid [yrow 1] 1 $xc1 1
+row xmc_b 100 0.15 0.48 $xmid [yrow 2] -1 $xc1 1
+# switch, one row of 40, sources at the row ends
+row xms 40 0.15 0.48 $xmid [yrow 3] -1 $xc2 1
+# mirror, four rows of 50 with end dummies, sources at the row ends
+mirror xmm_a [yrow 4] -1 $xmid $xc1
+mirror xmm_b [yrow 5] 1 $xmid $xc1
+mirror xmm_c [yrow 6] -1 $xmid $xc1
+mirror xmm_d [yrow 7] 1 $xmid $xc1
+
+# buses: x and y join the left strap, d and vss leave to the right
+foreach k {0 2 3 5 7} {
+    strap 2 [expr {$bus($k) - 1}] $xbus [expr {$bus($k) + 1}]
+}
+strap 2.6 [expr {$bus(1) - 1}] 56.4 [expr {$bus(1) + 1}]
+foreach k {4 6} {
+    strap 2.6 [expr {$bus($k) - 1}] 54.4 [expr {$bus($k) + 1}]
+}
+strap 0 [expr {$bus(2) - 1}] 2 [expr {$bus(0) + 1}]
+strap 0 [expr {$bus(7) - 1}] 2 [expr {$bus(3) + 1}]
+strap 54.4 [expr {$bus(6) - 1}] 56.4 [expr {$bus(4) + 1}]
+
+# substrate taps under the vss buses
+foreach k {4 6} {
+    tap 2.6 [expr {$bus($k) - 0.4}] $xbus [expr {$bus($k) + 0.4}]
+    rect mcon 2.72 [expr {$bus($k) + 0.12}] [expr {$xbus - 0.12}] [expr {$bus($k) + 0.29}]
+}
+
+# tap ring, tied to vss where its right side runs under the vss strap
+tap -1.2 -2.2 57.6 -1.6
+tap -1.2 33.8 57.6 34.4
+tap -1.2 -2.2 -0.6 34.4
+tap 55.1 -2.2 55.7 34.4
+rect psc -1.08 -2.13 -0.91 34.04
+rect psc 55.22 -2.13 55.39 34.04
+rect mcon 55.46 [expr {$bus(6) - 0.8}] 55.63 [expr {$bus(4) + 0.8}]
+
+# gate lines on metal3
+rect metal3 [expr {$xc1 - 0.3}] [yrow 2] [expr {$xc1 + 0.3}] 34.9
+rect metal3 [expr {$xc2 - 0.3}] [yrow 3] [expr {$xc2 + 0.3}] 34.9
+rect metal3 [expr {$xc1 - 0.3}] -2.7 [expr {$xc1 + 0.3}] [expr {[yrow 4] + 0.9}]
+
+# ports, in the schematic's order
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+pin vdd metal4 -1.2 30.2 57.6 32.2
+pin vss metal2 54.4 8.2 56.4 10.2
+pin g metal3 [expr {$xc2 - 0.3}] 34.3 [expr {$xc2 + 0.3}] 34.9
+pin d metal2 54.4 26.6 56.4 28.6
+pin vpg metal3 [expr {$xc1 - 0.3}] -2.7 [expr {$xc1 + 0.3}] -2.1
+pin vpc metal3 [expr {$xc1 - 0.3}] 34.3 [expr {$xc1 + 0.3}] 34.9
+
+gds write build/gds/pulser.gds
+quit -noprompt
