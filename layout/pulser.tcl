@@ -2,15 +2,15 @@ drc off
 cellname create pulser
 load pulser
 
-proc g {v} { return [expr {round($v * 200) / 200.0}] }
+proc ongrid {v} { return [expr {round($v * 200) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    box [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
     paint $layer
 }
 
 proc place {name params x0 y0} {
-    box [g $x0]um [g $y0]um [g $x0]um [g $y0]um
+    box [ongrid $x0]um [ongrid $y0]um [ongrid $x0]um [ongrid $y0]um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params guard 0
 }
 
@@ -22,8 +22,8 @@ proc strap {x0 y0 x1 y1} {
     vias via1 0.26 0.6 $x0 $y0 $x1 $y1
 }
 
-# vias of one cut each on a square pitch: a large contact area gets its cuts
-# placed twice, half a pitch apart, where it meets the devices' cells
+# single-cut vias on a square pitch: Magic writes the cuts of one large via area
+# twice, half a pitch apart, where the area meets the devices' cells
 proc vias {layer size pitch x0 y0 x1 y1} {
     set nx [expr {int(($x1 - $x0 - 0.2 - $size) / $pitch) + 1}]
     set ny [expr {int(($y1 - $y0 - 0.2 - $size) / $pitch) + 1}]
@@ -31,22 +31,22 @@ proc vias {layer size pitch x0 y0 x1 y1} {
     set sy [expr {($y0 + $y1 - ($ny - 1) * $pitch - $size) / 2}]
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
-            set vx [g [expr {$sx + $i * $pitch}]]
-            set vy [g [expr {$sy + $j * $pitch}]]
+            set vx [ongrid [expr {$sx + $i * $pitch}]]
+            set vy [ongrid [expr {$sy + $j * $pitch}]]
             rect $layer $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
         }
     }
 }
 
 # finger stripe to the bus above (dir 1) or below (dir -1)
-proc tooth {cx yc dir} {
+proc tooth {cx yc dir {reach 1.8}} {
     rect metal1 [expr {$cx - 0.13}] [expr {$yc - 0.5}] [expr {$cx + 0.13}] [expr {$yc + 0.5}]
     rect via1 [expr {$cx - 0.13}] [expr {$yc - 0.43}] [expr {$cx + 0.13}] [expr {$yc - 0.17}]
     rect via1 [expr {$cx - 0.13}] [expr {$yc + 0.17}] [expr {$cx + 0.13}] [expr {$yc + 0.43}]
     if {$dir > 0} {
-        rect metal2 [expr {$cx - 0.13}] [expr {$yc - 0.6}] [expr {$cx + 0.13}] [expr {$yc + 1.8}]
+        rect metal2 [expr {$cx - 0.13}] [expr {$yc - 0.6}] [expr {$cx + 0.13}] [expr {$yc + $reach}]
     } else {
-        rect metal2 [expr {$cx - 0.13}] [expr {$yc - 1.8}] [expr {$cx + 0.13}] [expr {$yc + 0.6}]
+        rect metal2 [expr {$cx - 0.13}] [expr {$yc - $reach}] [expr {$cx + 0.13}] [expr {$yc + 0.6}]
     }
 }
 
@@ -61,15 +61,16 @@ proc gatevia {xc yc} {
 # one row of fingers, w 1.5 each, centred on xmid; even stripes (the row ends) go to
 # the bus on side "ends" (1 above, -1 below), odd stripes to the other bus
 # finger pitch of the generator: 0.48 um at l 0.15, 0.79 um at l 0.5
-proc row {name nf l pitch xmid yc ends xc both} {
+proc row {name nf l pitch xmid yc ends xc both {gap 0}} {
     set width [expr {$nf * $pitch + 0.29}]
-    set x0 [g [expr {$xmid - $width / 2}]]
+    set x0 [ongrid [expr {$xmid - $width / 2}]]
     place $name [list w 1.5 l $l nf $nf] $x0 [expr {$yc - 1.19}]
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$x0 + 0.145 + $k * $pitch}]
-        if {$k % 2 == 0} { tooth $cx $yc $ends } else { tooth $cx $yc [expr {-$ends}] }
+        set reach [expr {1.8 + $gap}]
+        if {$k % 2 == 0} { tooth $cx $yc $ends $reach } else { tooth $cx $yc [expr {-$ends}] $reach }
     }
-    # gate straps over the poly contacts; the odd-end side stops at the row
+    # gate straps; a mirror row's vss-side strap stops short of its dummies
     if {$both} {
         rect metal1 $x0 [expr {$yc + 0.91}] $xc [expr {$yc + 1.14}]
         rect metal1 $x0 [expr {$yc - 1.14}] $xc [expr {$yc - 0.91}]
@@ -110,7 +111,7 @@ proc mirror {name yc side xmid xc} {
     dummy ${name}_dr [expr {[lindex $ends 1] + 0.3}] $yc $side
 }
 
-# substrate tap strip: psubdiff, licon on its lower half, mcon on its upper half
+# substrate tap strip, contacts along its lower edge
 proc tap {x0 y0 x1 y1} {
     rect psubdiff $x0 $y0 $x1 $y1
     rect locali $x0 $y0 $x1 $y1
@@ -118,24 +119,31 @@ proc tap {x0 y0 x1 y1} {
 }
 
 # column, top to bottom: bus x, cascode, bus d, cascode, bus x, switch, bus y,
-# then four mirror rows between buses y, vss, y, vss, y; buses 4.6 um apart
+# then four mirror rows between buses y, vss, y, vss, y
 set xmid 26.75
 set xc1 51.8
 set xc2 53.3
 set xbus 51.0
-for {set k 0} {$k <= 7} {incr k} { set bus($k) [expr {32.2 - 4.6 * $k}] }
-proc yrow {k} { return [expr {29.9 - 4.6 * ($k - 1)}] }
+# the switch row keeps its buses 0.5 um further from its gate straps: the pulse
+# generator's slew-limited edge sees every femtofarad on g
+array set gap {1 0 2 0 3 0.5 4 0 5 0 6 0 7 0}
+set bus(0) 32.2
+for {set k 1} {$k <= 7} {incr k} {
+    set yr($k) [expr {$bus([expr {$k - 1}]) - 2.3 - $gap($k)}]
+    set bus($k) [expr {$yr($k) - 2.3 - $gap($k)}]
+}
+set ybot [expr {$bus(7) - 1}]
 
 # cascode, two rows of 100, sources at the row ends
-row xmc_a 100 0.15 0.48 $xmid [yrow 1] 1 $xc1 1
-row xmc_b 100 0.15 0.48 $xmid [yrow 2] -1 $xc1 1
-# switch, one row of 40, sources at the row ends
-row xms 40 0.15 0.48 $xmid [yrow 3] -1 $xc2 1
+row xmc_a 100 0.15 0.48 $xmid $yr(1) 1 $xc1 1
+row xmc_b 100 0.15 0.48 $xmid $yr(2) -1 $xc1 1
+# switch, one row of 40 at the right end, so its gate straps stay short
+row xms 40 0.15 0.48 41.15 $yr(3) -1 $xc2 1 $gap(3)
 # mirror, four rows of 50 with end dummies, sources at the row ends
-mirror xmm_a [yrow 4] -1 $xmid $xc1
-mirror xmm_b [yrow 5] 1 $xmid $xc1
-mirror xmm_c [yrow 6] -1 $xmid $xc1
-mirror xmm_d [yrow 7] 1 $xmid $xc1
+mirror xmm_a $yr(4) -1 $xmid $xc1
+mirror xmm_b $yr(5) 1 $xmid $xc1
+mirror xmm_c $yr(6) -1 $xmid $xc1
+mirror xmm_d $yr(7) 1 $xmid $xc1
 
 # buses: x and y join the left strap, d and vss leave to the right
 foreach k {0 2 3 5 7} {
@@ -156,18 +164,18 @@ foreach k {4 6} {
 }
 
 # tap ring, tied to vss where its right side runs under the vss strap
-tap -1.2 -2.2 57.6 -1.6
+set ringy [expr {$ybot - 1.2}]
+tap -1.2 $ringy 57.6 [expr {$ringy + 0.6}]
 tap -1.2 33.8 57.6 34.4
-tap -1.2 -2.2 -0.6 34.4
-tap 55.1 -2.2 55.7 34.4
-rect psc -1.08 -2.13 -0.91 34.04
-rect psc 55.22 -2.13 55.39 34.04
+tap -1.2 $ringy -0.6 34.4
+tap 55.1 $ringy 55.7 34.4
+rect psc -1.08 [expr {$ringy + 0.07}] -0.91 34.04
+rect psc 55.22 [expr {$ringy + 0.07}] 55.39 34.04
 rect mcon 55.46 [expr {$bus(6) - 0.8}] 55.63 [expr {$bus(4) + 0.8}]
 
 # gate lines on metal3
-rect metal3 [expr {$xc1 - 0.3}] [yrow 2] [expr {$xc1 + 0.3}] 34.9
-rect metal3 [expr {$xc2 - 0.3}] [yrow 3] [expr {$xc2 + 0.3}] 34.9
-rect metal3 [expr {$xc1 - 0.3}] -2.7 [expr {$xc1 + 0.3}] [expr {[yrow 4] + 0.9}]
+rect metal3 [expr {$xc1 - 0.3}] $yr(2) [expr {$xc1 + 0.3}] 34.9
+rect metal3 [expr {$xc1 - 0.3}] [expr {$ringy - 0.5}] [expr {$xc1 + 0.3}] [expr {$yr(4) + 0.9}]
 
 # ports, in the schematic's order
 proc pin {name layer x0 y0 x1 y1} {
@@ -175,11 +183,12 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
+# vdd runs over the cell on metal4; no device uses it
 pin vdd metal4 -1.2 30.2 57.6 32.2
-pin vss metal2 54.4 8.2 56.4 10.2
-pin g metal3 [expr {$xc2 - 0.3}] 34.3 [expr {$xc2 + 0.3}] 34.9
-pin d metal2 54.4 26.6 56.4 28.6
-pin vpg metal3 [expr {$xc1 - 0.3}] -2.7 [expr {$xc1 + 0.3}] -2.1
+pin vss metal2 54.4 [expr {$bus(5) - 1}] 56.4 [expr {$bus(5) + 1}]
+pin g metal3 [expr {$xc2 - 0.3}] [expr {$yr(3) + 0.3}] 57.6 [expr {$yr(3) + 0.9}]
+pin d metal2 54.4 [expr {$bus(1) - 1}] 56.4 [expr {$bus(1) + 1}]
+pin vpg metal3 [expr {$xc1 - 0.3}] [expr {$ringy - 0.5}] [expr {$xc1 + 0.3}] [expr {$ringy + 0.1}]
 pin vpc metal3 [expr {$xc1 - 0.3}] 34.3 [expr {$xc1 + 0.3}] 34.9
 
 gds write build/gds/pulser.gds
