@@ -14,8 +14,8 @@ proc place {name params x0 y0} {
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params guard 0
 }
 
-# two-metal strap: 2 um of metal1 and of metal2 carry the 4 mA lobe peak, which
-# lasts under 1 ns in 100 ns, at the 1 mA/um that either metal takes for dc at 85 C
+# two-metal strap sized for the 4 mA peak: 2 um each of metal1 and metal2 at the
+# 1 mA/um they take for dc at 85 C, though the lobe lasts under 1 ns in 100 ns
 proc strap {x0 y0 x1 y1} {
     rect metal1 $x0 $y0 $x1 $y1
     rect metal2 $x0 $y0 $x1 $y1
@@ -38,7 +38,7 @@ proc vias {layer size pitch x0 y0 x1 y1} {
     }
 }
 
-# finger stripe to the bus above (dir 1) or below (dir -1)
+# stripe to the bus above or below
 proc tooth {cx yc dir {reach 1.8}} {
     rect metal1 [expr {$cx - 0.13}] [expr {$yc - 0.5}] [expr {$cx + 0.13}] [expr {$yc + 0.5}]
     rect via1 [expr {$cx - 0.13}] [expr {$yc - 0.43}] [expr {$cx + 0.13}] [expr {$yc - 0.17}]
@@ -50,7 +50,7 @@ proc tooth {cx yc dir {reach 1.8}} {
     }
 }
 
-# gate connector: metal1 bar, via1, metal2 jog, via2 to the metal3 gate line
+# gate bar up to metal3
 proc gatevia {xc yc} {
     rect metal1 [expr {$xc - 0.3}] [expr {$yc - 1.14}] [expr {$xc + 0.3}] [expr {$yc + 1.14}]
     rect metal2 [expr {$xc - 0.3}] [expr {$yc - 0.9}] [expr {$xc + 0.3}] [expr {$yc + 0.9}]
@@ -58,9 +58,8 @@ proc gatevia {xc yc} {
     rect via2 [expr {$xc - 0.14}] [expr {$yc + 0.46}] [expr {$xc + 0.14}] [expr {$yc + 0.74}]
 }
 
-# one row of fingers, w 1.5 each, centred on xmid; even stripes (the row ends) go to
-# the bus on side "ends" (1 above, -1 below), odd stripes to the other bus
-# finger pitch of the generator: 0.48 um at l 0.15, 0.79 um at l 0.5
+# row of 1.5 um fingers; even stripes go to the bus on side ends
+# generator pitch 0.48 um at l 0.15, 0.79 um at l 0.5
 proc row {name nf l pitch xmid yc ends xc both {gap 0}} {
     set width [expr {$nf * $pitch + 0.29}]
     set x0 [ongrid [expr {$xmid - $width / 2}]]
@@ -85,7 +84,7 @@ proc row {name nf l pitch xmid yc ends xc both {gap 0}} {
     return [list $x0 [expr {$x0 + $width}]]
 }
 
-# end dummy: two mirror fingers, gate contacts on the vss side only, all tied to vss
+# end dummy, every terminal on vss
 proc dummy {name x0 yc side} {
     if {$side < 0} {
         place $name {w 1.5 l 0.5 nf 2 topc 0} $x0 [expr {$yc - 1.19}]
@@ -111,7 +110,7 @@ proc mirror {name yc side xmid xc} {
     dummy ${name}_dr [expr {[lindex $ends 1] + 0.3}] $yc $side
 }
 
-# substrate tap strip, contacts along its lower edge
+# substrate tap strip
 proc tap {x0 y0 x1 y1} {
     rect psubdiff $x0 $y0 $x1 $y1
     rect locali $x0 $y0 $x1 $y1
@@ -124,8 +123,8 @@ set xmid 26.75
 set xc1 51.8
 set xc2 53.3
 set xbus 51.0
-# the switch row keeps its buses 0.5 um further from its gate straps: the pulse
-# generator's slew-limited edge sees every femtofarad on g
+# switch row 0.5 um further from its buses, because g loads the pulse
+# generator's slew-limited edge
 array set gap {1 0 2 0 3 0.5 4 0 5 0 6 0 7 0}
 set bus(0) 32.2
 for {set k 1} {$k <= 7} {incr k} {
@@ -134,18 +133,18 @@ for {set k 1} {$k <= 7} {incr k} {
 }
 set ybot [expr {$bus(7) - 1}]
 
-# cascode, two rows of 100, sources at the row ends
+# cascode, two rows of 100
 row xmc_a 100 0.15 0.48 $xmid $yr(1) 1 $xc1 1
 row xmc_b 100 0.15 0.48 $xmid $yr(2) -1 $xc1 1
-# switch, one row of 40 at the right end, so its gate straps stay short
+# switch, 40 fingers beside its gate bar
 row xms 40 0.15 0.48 41.15 $yr(3) -1 $xc2 1 $gap(3)
-# mirror, four rows of 50 with end dummies, sources at the row ends
+# mirror, four rows of 50, end dummies
 mirror xmm_a $yr(4) -1 $xmid $xc1
 mirror xmm_b $yr(5) 1 $xmid $xc1
 mirror xmm_c $yr(6) -1 $xmid $xc1
 mirror xmm_d $yr(7) 1 $xmid $xc1
 
-# buses: x and y join the left strap, d and vss leave to the right
+# buses, x and y to the left strap
 foreach k {0 2 3 5 7} {
     strap 2 [expr {$bus($k) - 1}] $xbus [expr {$bus($k) + 1}]
 }
@@ -163,7 +162,7 @@ foreach k {4 6} {
     rect mcon 2.72 [expr {$bus($k) + 0.12}] [expr {$xbus - 0.12}] [expr {$bus($k) + 0.29}]
 }
 
-# tap ring, tied to vss where its right side runs under the vss strap
+# tap ring, tied under the vss strap
 set ringy [expr {$ybot - 1.2}]
 tap -1.2 $ringy 57.6 [expr {$ringy + 0.6}]
 tap -1.2 33.8 57.6 34.4
@@ -177,13 +176,13 @@ rect mcon 55.46 [expr {$bus(6) - 0.8}] 55.63 [expr {$bus(4) + 0.8}]
 rect metal3 [expr {$xc1 - 0.3}] $yr(2) [expr {$xc1 + 0.3}] 34.9
 rect metal3 [expr {$xc1 - 0.3}] [expr {$ringy - 0.5}] [expr {$xc1 + 0.3}] [expr {$yr(4) + 0.9}]
 
-# ports, in the schematic's order
+# ports in schematic order
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make
 }
-# vdd runs over the cell on metal4; no device uses it
+# vdd strap over the cell, unused
 pin vdd metal4 -1.2 30.2 57.6 32.2
 pin vss metal2 54.4 [expr {$bus(5) - 1}] 56.4 [expr {$bus(5) + 1}]
 pin g metal3 [expr {$xc2 - 0.3}] [expr {$yr(3) + 0.3}] 57.6 [expr {$yr(3) + 0.9}]
