@@ -189,6 +189,9 @@ pin g metal3 [expr {$xc2 - 0.3}] [expr {$yr(3) + 0.3}] 57.6 [expr {$yr(3) + 0.9}
 pin d metal2 54.4 [expr {$bus(1) - 1}] 56.4 [expr {$bus(1) + 1}]
 pin vpg metal3 [expr {$xc1 - 0.3}] [expr {$ringy - 0.5}] [expr {$xc1 + 0.3}] [expr {$ringy + 0.1}]
 pin vpc metal3 [expr {$xc1 - 0.3}] 34.3 [expr {$xc1 + 0.3}] 34.9
+# mirror drain, named for the benches' probes
+box 10um [expr {$bus(3) - 0.5}]um 11um [expr {$bus(3) + 0.5}]um
+label y c metal2
 
 gds write build/gds/pulser.gds
 quit -noprompt
