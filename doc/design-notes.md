@@ -330,3 +330,25 @@ one is named.
 - Fix: a 50 ps maximum with trtol 1, so the truncation error sets the step on the edges: 97 s at
   ff_cold, 70 s at tt, every figure within 1% of a run at a quarter of the step (the review
   table, R13).
+
+## Pulser layout: finger pitch, doubled via cuts, via overlap
+- Failed: the first LVS found 91 devices and 88 nets: the rows assumed a finger pitch of
+  0.33 um + l, where the generator draws 0.79 um at l 0.5. Fix: each row gives its pitch (0.48 or
+  0.79 um).
+- Failed: 1,200 KLayout via.2 errors on the buses. Cause: where one large via1 area meets a
+  generated device, Magic writes its cuts twice, half a pitch apart. Fix: single-cut vias on a
+  0.6 um pitch, and buses that abut the side straps so that no two via grids overlap.
+- Failed: Magic via.5a at 7,536 stripe vias and KLayout m2.5 at the gate vias: a 0.26 um via1 on
+  the generator's 0.23 um metal1 stripe has no full metal1 overlap. Fix: a 0.26 x 1.0 um metal1
+  pad around each stripe's vias, and single cuts at the gate bar.
+
+## Extracted pulser: 15 fF on the switch gate slows the lobe's edges
+- Failed: with the pulser extracted, the lobe bench (`signoff sim` on a scratch copy of
+  mandop.toml, the pulser alone extracted) gave lobe_fall 0.366 to 0.393 ns at tt, ss_hot, ff_cold
+  and ff_hot (row 0.36), lobe_rise 0.378 ns at ff_hot, and at ss_hot a width of 0.541 ns and
+  2.21 pC (rows 0.576 ns, 2.3 pC); the schematic meets them all.
+- Cause: about 15 fF of layout capacitance on g, most of it the generator's own switch fingers
+  (about 5 fF of poly over field, and coupling to its contacts); deleting only g's capacitors
+  from the extracted netlist gave back 2.76 pC and the schematic's edges. Moving the switch row's
+  buses 0.5 um further out gained 2 fF.
+- Fix: in the pulse generator's drive, which must slew the larger gate (see below).
