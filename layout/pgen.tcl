@@ -1,0 +1,262 @@
+drc off
+units microns
+cellname create pgen
+load pgen
+
+# rows from the bottom: {well {name model w_finger l nf d g s} ...}
+# gates and drains strap up to the channel above a row, sources and taps down to the channel below
+set rows {
+  {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
+  {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
+  {n {xdsn nfet 0.42 1 38 dn nm vss} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}}
+  {n {xcs nfet 1 0.15 24 cs vdn vss} {xce nfet 2 0.15 4 ct e1 cs} {xdm nfet 2 0.15 4 dm det2 dn}
+     {xdn nfet 2 0.15 4 out e dm} {xcmp nfet 8 0.15 1 out e1 out} {xk2 nfet 4 0.15 1 out det3 kk}
+     {xk1 nfet 4 0.15 1 kk e vgl} {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss}
+     {xt3n nfet 1 0.15 1 det3 det2 vss} {xfn nfet 1.5 0.5 1 pm vpg f1} {xfn2 nfet 1.5 0.5 1 f1 vpg f2}
+     {xfn3 nfet 1.5 0.5 1 f2 vpg f3} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xnm nfet 0.42 1 1 nm nm vss}}
+  {p {xdsp pfet 0.985 0.5 36 dp pm vdd} {xdp pfet 2 0.15 4 out e dp} {xtp pfet 1 0.5 6 det pm vdd}
+     {xt2p pfet 0.42 0.15 1 det2 det vdd} {xt3p pfet 2 0.15 1 det3 det2 vdd} {xpm pfet 1 0.5 1 pr pm vdd}
+     {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd} {xpfc pfet 1 0.5 1 nm vss pf}}
+  {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 20 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
+     {xsni nfet 2 0.15 2 s a sn} {xp1n nfet 0.65 0.15 1 a1 in vss} {xp2n nfet 1 0.15 1 a a1 vss}
+     {xp3n nfet 2 0.15 1 s1 s vss} {xp4n nfet 1 0.15 1 bd s1 vss} {xna2 nfet 2 0.15 1 nn bd vss}
+     {xna1 nfet 2 0.15 1 nd a nn} {xp5n nfet 1 0.15 1 e1 nd vss} {xp6n nfet 2 0.15 1 e e1 vss}}
+  {p {xspr pfet 1 0.5 20 st vbp vdd} {xspi pfet 2 0.15 1 s a st} {xp1p pfet 1.3 0.15 1 a1 in vdd}
+     {xp2p pfet 2 0.15 1 a a1 vdd} {xp3s pfet 2 0.15 1 sq a1 vdd} {xp3p pfet 1 0.5 8 s1 pm sq}
+     {xp4p pfet 2 0.15 1 bd s1 vdd} {xnp1 pfet 2 0.15 1 nd a vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
+     {xp5p pfet 2 0.15 1 e1 nd vdd} {xp6p pfet 4 0.15 1 e e1 vdd}}
+}
+set ports {vdd vss in out vbn vbp vdn vgl vgh vpg}
+set pitch 0.7
+set vias {}
+set stubs {}
+
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+  box [um $x0] [um $y0] [um $x1] [um $y1]
+  paint $layer
+}
+
+proc pad {layer x y w h} {
+  set x [expr {round($x * 200) / 200.0}]
+  set y [expr {round($y * 200) / 200.0}]
+  rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# cuts go in last, over all the metal
+proc via {n x y} {
+  global vias
+  switch $n {
+    1 { pad metal1 $x $y 0.32 0.32; pad metal2 $x $y 0.32 0.32 }
+    2 { pad metal2 $x $y 0.38 0.38; pad metal3 $x $y 0.38 0.38 }
+    3 { pad metal3 $x $y 0.44 0.44; pad metal4 $x $y 0.44 0.44 }
+  }
+  lappend vias [list $n $x $y]
+}
+
+proc stub {dir net x y {layer metal1}} {
+  global stubs row
+  lappend stubs [list [expr {$dir eq "up" ? $row + 1 : $row}] $dir $net $x $y $layer]
+}
+
+# one generated device with its gate, source and drain straps
+proc mos {name model w l nf d g s} {
+  global xcur y0 rowtop rowend
+  set narrow [expr {$nf > 1 && $w < 0.78}]
+  set params [list w $w l $l nf $nf guard 0]
+  if {$narrow} { lappend params topc 1 botc 0 }
+  box [um $xcur] [um $y0] [um $xcur] [um $y0]
+  magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name {*}$params
+  lassign [box values] bx0 by0 bx1 by1
+  set cx [expr {($bx0 + $bx1) / 2.0}]
+  set cy [expr {($by0 + $by1) / 2.0}]
+  set alt [expr {$nf > 1 && $l < 0.3}]
+  set p [expr {$alt ? 0.48 : $l + 0.29}]
+  # a device with top gate contacts only sits 0.155 um low in its box
+  set yd0 [expr {$cy - $w / 2.0 - ($narrow ? 0.155 : 0)}]
+  set yd1 [expr {$yd0 + $w}]
+  set gp [expr {$model eq "pfet" ? 0.32 : 0.275}]
+  set ygt [expr {$yd1 + $gp}]
+  set ygb [expr {$yd0 - $gp}]
+  set xs0 [expr {$cx - $nf * $p / 2.0}]
+  set xj [expr {$xs0 - 0.6}]
+  set xs [expr {$xs0 - 1.25}]
+  set xd [expr {$xs0 + $nf * $p + 0.6}]
+
+  # gate: top and bottom contact rows joined on the left
+  set ktop [expr {!$alt ? $nf - 1 : ($nf % 2 ? $nf - 2 : $nf - 1)}]
+  rect metal1 [expr {$xj - 0.16}] [expr {$ygt - 0.115}] [expr {$xs0 + ($ktop + 0.5) * $p + 0.1}] [expr {$ygt + 0.115}]
+  if {$narrow} {
+    stub up $g $xj $ygt
+  } else {
+    set kbot [expr {$alt ? (($nf - 1) / 2) * 2 : $nf - 1}]
+    rect metal1 [expr {$xj - 0.16}] [expr {$ygb - 0.115}] [expr {$xs0 + ($kbot + 0.5) * $p + 0.1}] [expr {$ygb + 0.115}]
+    rect metal1 [expr {$xj - 0.16}] [expr {$ygb - 0.115}] [expr {$xj + 0.16}] [expr {$ygt + 0.115}]
+    stub up $g $xj $ygb
+  }
+
+  # drain on odd stripes, a metal2 bar out to the right
+  if {$nf == 1 || $narrow} {
+    set yD [expr {($yd0 + $yd1) / 2.0}]
+    set yS $yD
+  } else {
+    set yD [expr {$yd1 - 0.16}]
+    set yS [expr {$yd0 + 0.16}]
+  }
+  for {set k 1} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yD }
+  rect metal2 [expr {$xs0 + $p - 0.16}] [expr {$yD - 0.16}] [expr {$xd + 0.16}] [expr {$yD + 0.16}]
+  via 1 $xd $yD
+  stub up $d $xd $yD
+
+  # source on even stripes, out to the left
+  set klast [expr {$nf / 2 * 2}]
+  if {$narrow} {
+    # no room for two bars: the stripes run down past the gate ends into a metal1 bar
+    for {set k 0} {$k <= $nf} {incr k 2} {
+      set x [expr {$xs0 + $k * $p}]
+      rect metal1 [expr {$x - 0.115}] [expr {$yd0 - 0.43}] [expr {$x + 0.115}] [expr {$yd0 + 0.05}]
+    }
+    rect metal1 [expr {$xs - 0.16}] [expr {$yd0 - 0.43}] [expr {$xs0 + $klast * $p + 0.115}] [expr {$yd0 - 0.17}]
+    stub down $s $xs [expr {$yd0 - 0.3}]
+  } else {
+    for {set k 0} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yS }
+    rect metal2 [expr {$xs - 0.16}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.16}] [expr {$yS + 0.16}]
+    via 1 $xs $yS
+    stub down $s $xs $yS
+  }
+
+  set xcur [expr {$xd + 1.9}]
+  if {$by1 > $rowtop} { set rowtop $by1 }
+  set rowend [expr {$xd + 0.5}]
+}
+
+# substrate or well tap strip under a row, tied at its left end
+proc tap {well net x1} {
+  global y0
+  set diff [expr {$well eq "n" ? "psubdiff" : "nsubdiff"}]
+  set cont [expr {$well eq "n" ? "psc" : "nsc"}]
+  set yt0 [expr {$y0 - 0.9}]
+  rect $diff 0 $yt0 $x1 [expr {$yt0 + 0.41}]
+  rect locali 0.1 [expr {$yt0 + 0.04}] [expr {$x1 - 0.1}] [expr {$yt0 + 0.37}]
+  rect $cont 0.2 [expr {$yt0 + 0.12}] [expr {$x1 - 0.2}] [expr {$yt0 + 0.29}]
+  pad metal1 0.4 [expr {$yt0 + 0.205}] 0.32 0.32
+  pad mcon 0.4 [expr {$yt0 + 0.205}] 0.17 0.17
+  stub down $net 0.4 [expr {$yt0 + 0.205}]
+}
+
+# channel contents, known before placement: row r's gates and drains and row r+1's sources
+set nrows [llength $rows]
+for {set c 1} {$c <= $nrows + 1} {incr c} { set lower($c) {}; set upper($c) {} }
+set r 0
+foreach rw $rows {
+  incr r
+  set well [lindex $rw 0]
+  lappend upper($r) [expr {$well eq "n" ? "vss" : "vdd"}]
+  foreach dv [lrange $rw 1 end] {
+    lassign $dv name model w l nf d g s
+    foreach n [list $g $d] { if {$n ni $lower([expr {$r + 1}])} { lappend lower([expr {$r + 1}]) $n } }
+    if {$s ni $upper($r)} { lappend upper($r) $s }
+  }
+}
+# the delay cap lands on the top channel
+foreach n {s vss} { if {$n ni $lower([expr {$nrows + 1}])} { lappend lower([expr {$nrows + 1}]) $n } }
+
+proc channel {c ybase} {
+  global lower upper track pitch
+  set y [expr {$ybase + 0.6}]
+  foreach grp {lower upper} {
+    foreach n [set ${grp}($c)] {
+      set track($c,$grp,$n) $y
+      set y [expr {$y + $pitch}]
+    }
+  }
+  return [expr {$y - $pitch + 0.6}]
+}
+
+# rows and channels
+set ytop [channel 1 0]
+set width 0
+set row 0
+foreach rw $rows {
+  incr row
+  set well [lindex $rw 0]
+  set y0 [expr {$ytop + 1.0}]
+  set xcur 2.5
+  set rowtop $y0
+  foreach dv [lrange $rw 1 end] { mos {*}$dv }
+  tap $well [expr {$well eq "n" ? "vss" : "vdd"}] $rowend
+  if {$well eq "p"} { rect nwell -0.3 [expr {$y0 - 1.1}] [expr {$rowend + 0.3}] [expr {$rowtop + 0.3}] }
+  if {$rowend > $width} { set width $rowend }
+  set ytop [channel [expr {$row + 1}] [expr {$rowtop + ($well eq "p" ? 0.3 : 0)}]]
+}
+
+# delay cap above the top channel: top plate on s, bottom plate on vss
+set row [expr {$nrows + 1}]
+box 5um [um [expr {$ytop + 0.5}]] 5um [um [expr {$ytop + 0.5}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2.55 l 2.55
+lassign [box values] bx0 by0 bx1 by1
+set cx [expr {($bx0 + $bx1) / 2.0}]
+set cy [expr {($by0 + $by1) / 2.0}]
+rect metal4 [expr {$cx - 3.42}] [expr {$cy - 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.25}]
+via 3 [expr {$cx - 3.2}] $cy
+lappend stubs [list $row up s [expr {$cx - 3.2}] $cy metal3]
+lappend stubs [list $row up vss $cx [expr {$by0 + 0.2}] metal3]
+
+# stubs into their tracks
+foreach st $stubs {
+  lassign $st c dir net x y layer
+  set grp [expr {$dir eq "up" ? "lower" : "upper"}]
+  set yt $track($c,$grp,$net)
+  lappend xs($c,$grp,$net) $x
+  set hw [expr {$layer eq "metal1" ? 0.16 : 0.2}]
+  rect $layer [expr {$x - $hw}] [expr {min($y, $yt) - 0.16}] [expr {$x + $hw}] [expr {max($y, $yt) + 0.16}]
+  via [expr {$layer eq "metal1" ? 1 : 2}] $x $yt
+}
+
+# spines on metal3 right of the rows join a net's tracks
+set xspine [expr {$width + 1.5}]
+foreach key [lsort [array names track]] {
+  lassign [split $key ,] c grp net
+  lappend keys($net) $key
+}
+foreach net [lsort [array names keys]] {
+  set ys {}
+  foreach key $keys($net) { lappend ys $track($key) }
+  if {[llength $keys($net)] > 1 || $net in $ports} {
+    set spine($net) $xspine
+    foreach key $keys($net) { lappend xs($key) $xspine; via 2 $xspine $track($key) }
+    rect metal3 [expr {$xspine - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$xspine + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    set spinetop($net) [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    set xspine [expr {$xspine + 0.9}]
+  }
+}
+foreach key [array names track] {
+  set x0 [expr {[tcl::mathfunc::min {*}$xs($key)] - 0.25}]
+  set x1 [expr {[tcl::mathfunc::max {*}$xs($key)] + 0.25}]
+  rect metal2 $x0 [expr {$track($key) - 0.19}] $x1 [expr {$track($key) + 0.19}]
+}
+
+foreach v $vias {
+  lassign $v n x y
+  switch $n {
+    1 { pad via1 $x $y 0.26 0.26 }
+    2 { pad via2 $x $y 0.28 0.28 }
+    3 { pad via3 $x $y 0.32 0.32 }
+  }
+}
+
+# ports on their spines, in the schematic's order
+set i 0
+foreach net $ports {
+  incr i
+  set x $spine($net)
+  box [um [expr {$x - 0.2}]] [um [expr {$spinetop($net) - 0.4}]] [um [expr {$x + 0.2}]] [um $spinetop($net)]
+  label $net c metal3
+  port make $i
+}
+
+select top cell
+puts "pgen bbox [select bbox]"
+gds write build/gds/pgen.gds
+quit -noprompt
