@@ -48,7 +48,7 @@ proc pad {layer x y w h} {
 proc via {n x y} {
   global vias
   switch $n {
-    1 { pad metal1 $x $y 0.32 0.32; pad metal2 $x $y 0.32 0.32 }
+    1 { pad metal1 $x $y 0.26 0.32; pad metal2 $x $y 0.26 0.32 }
     2 { pad metal2 $x $y 0.38 0.38; pad metal3 $x $y 0.38 0.38 }
     3 { pad metal3 $x $y 0.44 0.44; pad metal4 $x $y 0.44 0.44 }
   }
@@ -105,7 +105,7 @@ proc mos {name model w l nf d g s} {
     set yS [expr {$yd0 + 0.16}]
   }
   for {set k 1} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yD }
-  rect metal2 [expr {$xs0 + $p - 0.16}] [expr {$yD - 0.16}] [expr {$xd + 0.16}] [expr {$yD + 0.16}]
+  rect metal2 [expr {$xs0 + $p - 0.13}] [expr {$yD - 0.16}] [expr {$xd + 0.13}] [expr {$yD + 0.16}]
   via 1 $xd $yD
   stub up $d $xd $yD
 
@@ -121,7 +121,7 @@ proc mos {name model w l nf d g s} {
     stub down $s $xs [expr {$yd0 - 0.3}]
   } else {
     for {set k 0} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yS }
-    rect metal2 [expr {$xs - 0.16}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.16}] [expr {$yS + 0.16}]
+    rect metal2 [expr {$xs - 0.13}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.13}] [expr {$yS + 0.16}]
     via 1 $xs $yS
     stub down $s $xs $yS
   }
@@ -198,9 +198,9 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2.55 l 2.55
 lassign [box values] bx0 by0 bx1 by1
 set cx [expr {($bx0 + $bx1) / 2.0}]
 set cy [expr {($by0 + $by1) / 2.0}]
-rect metal4 [expr {$cx - 3.42}] [expr {$cy - 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.25}]
-via 3 [expr {$cx - 3.2}] $cy
-lappend stubs [list $row up s [expr {$cx - 3.2}] $cy metal3]
+rect metal4 [expr {$cx - 4.22}] [expr {$cy - 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.25}]
+via 3 [expr {$cx - 4.0}] $cy
+lappend stubs [list $row up s [expr {$cx - 4.0}] $cy metal3]
 lappend stubs [list $row up vss $cx [expr {$by0 + 0.2}] metal3]
 
 # stubs into their tracks
@@ -225,6 +225,7 @@ foreach net [lsort [array names keys]] {
   foreach key $keys($net) { lappend ys $track($key) }
   if {[llength $keys($net)] > 1 || $net in $ports} {
     set spine($net) $xspine
+    lappend ys [expr {[tcl::mathfunc::min {*}$ys] + 0.6}]
     foreach key $keys($net) { lappend xs($key) $xspine; via 2 $xspine $track($key) }
     rect metal3 [expr {$xspine - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$xspine + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
     set spinetop($net) [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
