@@ -4,26 +4,28 @@ cellname create pgen
 load pgen
 
 # rows from the bottom: {well {name model w_finger l nf d g s} ...}
-# gates and drains strap up to the channel above a row, sources and taps down to the channel below
+# an n row straps gates and drains up to the channel above it and sources and its tap down;
+# a p row is the mirror, so each inverter's gates and drains meet in the channel between its rows
 set rows {
   {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
   {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
-  {n {xdsn nfet 0.42 1 38 dn nm vss} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}}
-  {n {xcs nfet 1 0.15 24 cs vdn vss} {xce nfet 2 0.15 4 ct e1 cs} {xdm nfet 2 0.15 4 dm det2 dn}
-     {xdn nfet 2 0.15 4 out e dm} {xcmp nfet 8 0.15 1 out e1 out} {xk2 nfet 4 0.15 1 out det3 kk}
-     {xk1 nfet 4 0.15 1 kk e vgl} {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss}
-     {xt3n nfet 1 0.15 1 det3 det2 vss} {xfn nfet 1.5 0.5 1 pm vpg f1} {xfn2 nfet 1.5 0.5 1 f1 vpg f2}
-     {xfn3 nfet 1.5 0.5 1 f2 vpg f3} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xnm nfet 0.42 1 1 nm nm vss}}
-  {p {xdsp pfet 0.985 0.5 36 dp pm vdd} {xdp pfet 2 0.15 4 out e dp} {xtp pfet 1 0.5 6 det pm vdd}
-     {xt2p pfet 0.42 0.15 1 det2 det vdd} {xt3p pfet 2 0.15 1 det3 det2 vdd} {xpm pfet 1 0.5 1 pr pm vdd}
-     {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd} {xpfc pfet 1 0.5 1 nm vss pf}}
+  {n {xdsn nfet 0.42 1 38 dn nm vss} {xcs nfet 1 0.15 24 cs vdn vss}}
+  {n {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt3n nfet 1 0.15 1 det3 det2 vss}
+     {xnm nfet 0.42 1 1 nm nm vss} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xfn3 nfet 1.5 0.5 1 f2 vpg f3}
+     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xk2 nfet 4 0.15 1 out det3 kk}
+     {xk1 nfet 4 0.15 1 kk e vgl} {xdm nfet 2 0.15 4 dm det2 dn} {xdn nfet 2 0.15 4 out e dm}
+     {xcmp nfet 8 0.15 1 out e1 out} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}
+     {xce nfet 2 0.15 4 ct e1 cs}}
+  {p {xtp pfet 1 0.5 6 det pm vdd} {xt2p pfet 0.42 0.15 1 det2 det vdd} {xt3p pfet 2 0.15 1 det3 det2 vdd}
+     {xpm pfet 1 0.5 1 pr pm vdd} {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd}
+     {xpfc pfet 1 0.5 1 nm vss pf} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
   {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 20 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
-     {xsni nfet 2 0.15 2 s a sn} {xp1n nfet 0.65 0.15 1 a1 in vss} {xp2n nfet 1 0.15 1 a a1 vss}
-     {xp3n nfet 2 0.15 1 s1 s vss} {xp4n nfet 1 0.15 1 bd s1 vss} {xna2 nfet 2 0.15 1 nn bd vss}
+     {xsni nfet 2 0.15 2 s a sn} {xp3n nfet 2 0.15 1 s1 s vss} {xp4n nfet 1 0.15 1 bd s1 vss}
+     {xp1n nfet 0.65 0.15 1 a1 in vss} {xp2n nfet 1 0.15 1 a a1 vss} {xna2 nfet 2 0.15 1 nn bd vss}
      {xna1 nfet 2 0.15 1 nd a nn} {xp5n nfet 1 0.15 1 e1 nd vss} {xp6n nfet 2 0.15 1 e e1 vss}}
-  {p {xspr pfet 1 0.5 20 st vbp vdd} {xspi pfet 2 0.15 1 s a st} {xp1p pfet 1.3 0.15 1 a1 in vdd}
-     {xp2p pfet 2 0.15 1 a a1 vdd} {xp3s pfet 2 0.15 1 sq a1 vdd} {xp3p pfet 1 0.5 8 s1 pm sq}
-     {xp4p pfet 2 0.15 1 bd s1 vdd} {xnp1 pfet 2 0.15 1 nd a vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
+  {p {xspr pfet 1 0.5 20 st vbp vdd} {xspi pfet 2 0.15 1 s a st} {xp3p pfet 1 0.5 8 s1 pm sq}
+     {xp3s pfet 2 0.15 1 sq a1 vdd} {xp4p pfet 2 0.15 1 bd s1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd}
+     {xp2p pfet 2 0.15 1 a a1 vdd} {xnp2 pfet 2 0.15 1 nd bd vdd} {xnp1 pfet 2 0.15 1 nd a vdd}
      {xp5p pfet 2 0.15 1 e1 nd vdd} {xp6p pfet 4 0.15 1 e e1 vdd}}
 }
 set ports {vdd vss in out vbn vbp vdn vgl vgh vpg}
@@ -55,14 +57,16 @@ proc via {n x y} {
   lappend vias [list $n $x $y]
 }
 
-proc stub {dir net x y {layer metal1}} {
+proc stub {dir net x y} {
   global stubs row
-  lappend stubs [list [expr {$dir eq "up" ? $row + 1 : $row}] $dir $net $x $y $layer]
+  lappend stubs [list [expr {$dir eq "up" ? $row + 1 : $row}] $dir $net $x $y]
 }
 
 # one generated device with its gate, source and drain straps
 proc mos {name model w l nf d g s} {
-  global xcur y0 rowtop rowend
+  global xcur y0 rowtop rowend flip
+  set up [expr {$flip ? "down" : "up"}]
+  set down [expr {$flip ? "up" : "down"}]
   set narrow [expr {$nf > 1 && $w < 0.78}]
   set params [list w $w l $l nf $nf guard 0]
   if {$narrow} { lappend params topc 1 botc 0 }
@@ -88,12 +92,12 @@ proc mos {name model w l nf d g s} {
   set ktop [expr {!$alt ? $nf - 1 : ($nf % 2 ? $nf - 2 : $nf - 1)}]
   rect metal1 [expr {$xj - 0.16}] [expr {$ygt - 0.115}] [expr {$xs0 + ($ktop + 0.5) * $p + 0.1}] [expr {$ygt + 0.115}]
   if {$narrow} {
-    stub up $g $xj $ygt
+    stub $up $g $xj $ygt
   } else {
     set kbot [expr {$alt ? (($nf - 1) / 2) * 2 : $nf - 1}]
     rect metal1 [expr {$xj - 0.16}] [expr {$ygb - 0.115}] [expr {$xs0 + ($kbot + 0.5) * $p + 0.1}] [expr {$ygb + 0.115}]
     rect metal1 [expr {$xj - 0.16}] [expr {$ygb - 0.115}] [expr {$xj + 0.16}] [expr {$ygt + 0.115}]
-    stub up $g $xj $ygb
+    stub $up $g $xj $ygb
   }
 
   # drain on odd stripes, a metal2 bar out to the right
@@ -107,7 +111,7 @@ proc mos {name model w l nf d g s} {
   for {set k 1} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yD }
   rect metal2 [expr {$xs0 + $p - 0.13}] [expr {$yD - 0.16}] [expr {$xd + 0.13}] [expr {$yD + 0.16}]
   via 1 $xd $yD
-  stub up $d $xd $yD
+  stub $up $d $xd $yD
 
   # source on even stripes, out to the left
   set klast [expr {$nf / 2 * 2}]
@@ -118,12 +122,12 @@ proc mos {name model w l nf d g s} {
       rect metal1 [expr {$x - 0.115}] [expr {$yd0 - 0.43}] [expr {$x + 0.115}] [expr {$yd0 + 0.05}]
     }
     rect metal1 [expr {$xs - 0.16}] [expr {$yd0 - 0.43}] [expr {$xs0 + $klast * $p + 0.115}] [expr {$yd0 - 0.17}]
-    stub down $s $xs [expr {$yd0 - 0.3}]
+    stub $down $s $xs [expr {$yd0 - 0.3}]
   } else {
     for {set k 0} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yS }
     rect metal2 [expr {$xs - 0.13}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.13}] [expr {$yS + 0.16}]
     via 1 $xs $yS
-    stub down $s $xs $yS
+    stub $down $s $xs $yS
   }
 
   set xcur [expr {$xd + 1.9}]
@@ -131,36 +135,43 @@ proc mos {name model w l nf d g s} {
   set rowend [expr {$xd + 0.5}]
 }
 
-# substrate or well tap strip under a row, tied at its left end
-proc tap {well net x1} {
-  global y0
+# substrate or well tap strip along a row's outer edge, tied at its left end
+proc tap {well net x1 ya} {
+  global flip
   set diff [expr {$well eq "n" ? "psubdiff" : "nsubdiff"}]
   set cont [expr {$well eq "n" ? "psc" : "nsc"}]
-  set yt0 [expr {$y0 - 0.9}]
-  rect $diff 0 $yt0 $x1 [expr {$yt0 + 0.41}]
-  rect locali 0.1 [expr {$yt0 + 0.04}] [expr {$x1 - 0.1}] [expr {$yt0 + 0.37}]
-  rect $cont 0.2 [expr {$yt0 + 0.12}] [expr {$x1 - 0.2}] [expr {$yt0 + 0.29}]
-  pad metal1 0.4 [expr {$yt0 + 0.205}] 0.32 0.32
-  pad mcon 0.4 [expr {$yt0 + 0.205}] 0.17 0.17
-  stub down $net 0.4 [expr {$yt0 + 0.205}]
+  rect $diff 0 $ya $x1 [expr {$ya + 0.41}]
+  rect locali 0.1 [expr {$ya + 0.04}] [expr {$x1 - 0.1}] [expr {$ya + 0.37}]
+  rect $cont 0.2 [expr {$ya + 0.12}] [expr {$x1 - 0.2}] [expr {$ya + 0.29}]
+  pad metal1 0.4 [expr {$ya + 0.205}] 0.32 0.32
+  pad mcon 0.4 [expr {$ya + 0.205}] 0.17 0.17
+  stub [expr {$flip ? "up" : "down"}] $net 0.4 [expr {$ya + 0.205}]
 }
 
-# channel contents, known before placement: row r's gates and drains and row r+1's sources
+# channel contents, known before placement
 set nrows [llength $rows]
 for {set c 1} {$c <= $nrows + 1} {incr c} { set lower($c) {}; set upper($c) {} }
+proc join_net {list net} {
+  upvar $list l
+  if {$net ni $l} { lappend l $net }
+}
 set r 0
 foreach rw $rows {
   incr r
-  set well [lindex $rw 0]
-  lappend upper($r) [expr {$well eq "n" ? "vss" : "vdd"}]
+  set flip [expr {[lindex $rw 0] eq "p"}]
+  set tapnet [expr {$flip ? "vdd" : "vss"}]
+  set above lower([expr {$r + 1}])
+  set below upper($r)
+  if {$flip} { lassign [list $above $below] below above }
+  join_net $below $tapnet
   foreach dv [lrange $rw 1 end] {
     lassign $dv name model w l nf d g s
-    foreach n [list $g $d] { if {$n ni $lower([expr {$r + 1}])} { lappend lower([expr {$r + 1}]) $n } }
-    if {$s ni $upper($r)} { lappend upper($r) $s }
+    join_net $above $g
+    join_net $above $d
+    join_net $below $s
   }
 }
-# the delay cap lands on the top channel
-foreach n {s vss} { if {$n ni $lower([expr {$nrows + 1}])} { lappend lower([expr {$nrows + 1}]) $n } }
+join_net lower([expr {$nrows + 1}]) vss
 
 proc channel {c ybase} {
   global lower upper track pitch
@@ -181,56 +192,102 @@ set row 0
 foreach rw $rows {
   incr row
   set well [lindex $rw 0]
-  set y0 [expr {$ytop + 1.0}]
+  set flip [expr {$well eq "p"}]
+  set y0 [expr {$ytop + ($flip ? 0.6 : 1.0)}]
   set xcur 2.5
   set rowtop $y0
   foreach dv [lrange $rw 1 end] { mos {*}$dv }
-  tap $well [expr {$well eq "n" ? "vss" : "vdd"}] $rowend
-  if {$well eq "p"} { rect nwell -0.3 [expr {$y0 - 1.1}] [expr {$rowend + 0.3}] [expr {$rowtop + 0.3}] }
+  if {$flip} {
+    tap $well vdd $rowend [expr {$rowtop + 0.5}]
+    rect nwell -0.3 [expr {$y0 - 0.3}] [expr {$rowend + 0.3}] [expr {$rowtop + 1.1}]
+    set rowtop [expr {$rowtop + 1.1}]
+  } else {
+    tap $well vss $rowend [expr {$y0 - 0.9}]
+  }
   if {$rowend > $width} { set width $rowend }
-  set ytop [channel [expr {$row + 1}] [expr {$rowtop + ($well eq "p" ? 0.3 : 0)}]]
+  set ytop [channel [expr {$row + 1}] $rowtop]
 }
-
-# delay cap above the top channel: top plate on s, bottom plate on vss
 set row [expr {$nrows + 1}]
-box 5um [um [expr {$ytop + 0.5}]] 5um [um [expr {$ytop + 0.5}]]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2.55 l 2.55
-lassign [box values] bx0 by0 bx1 by1
-set cx [expr {($bx0 + $bx1) / 2.0}]
-set cy [expr {($by0 + $by1) / 2.0}]
-rect metal4 [expr {$cx - 4.22}] [expr {$cy - 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.25}]
-via 3 [expr {$cx - 4.0}] $cy
-lappend stubs [list $row up s [expr {$cx - 4.0}] $cy metal3]
-lappend stubs [list $row up vss $cx [expr {$by0 + 0.2}] metal3]
 
-# stubs into their tracks
+# tracks: every stub lands on its net's track in its channel
 foreach st $stubs {
-  lassign $st c dir net x y layer
-  set grp [expr {$dir eq "up" ? "lower" : "upper"}]
-  set yt $track($c,$grp,$net)
-  lappend xs($c,$grp,$net) $x
-  set hw [expr {$layer eq "metal1" ? 0.16 : 0.2}]
-  rect $layer [expr {$x - $hw}] [expr {min($y, $yt) - 0.16}] [expr {$x + $hw}] [expr {max($y, $yt) + 0.16}]
-  via [expr {$layer eq "metal1" ? 1 : 2}] $x $yt
+  lassign $st c dir net x y
+  set key $c,[expr {$dir eq "up" ? "lower" : "upper"}],$net
+  lappend xs($key) $x
+  rect metal1 [expr {$x - 0.16}] [expr {min($y, $track($key)) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $track($key)) + 0.16}]
+  via 1 $x $track($key)
 }
-
-# spines on metal3 right of the rows join a net's tracks
-set xspine [expr {$width + 1.5}]
 foreach key [lsort [array names track]] {
   lassign [split $key ,] c grp net
   lappend keys($net) $key
 }
-foreach net [lsort [array names keys]] {
-  set ys {}
-  foreach key $keys($net) { lappend ys $track($key) }
-  if {[llength $keys($net)] > 1 || $net in $ports} {
-    set spine($net) $xspine
-    lappend ys [expr {[tcl::mathfunc::min {*}$ys] + 0.6}]
-    foreach key $keys($net) { lappend xs($key) $xspine; via 2 $xspine $track($key) }
-    rect metal3 [expr {$xspine - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$xspine + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    set spinetop($net) [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    set xspine [expr {$xspine + 0.9}]
+
+# spines on metal3 join a net's tracks, each near the middle of its stubs
+set taken {}
+proc free {x y0 y1} {
+  global taken
+  foreach t $taken {
+    lassign $t tx ty0 ty1
+    if {abs($x - $tx) < 0.9 && $y0 < $ty1 + 0.5 && $y1 > $ty0 - 0.5} { return 0 }
   }
+  return 1
+}
+proc spine {net {ytop ""}} {
+  global keys track xs taken spine spinetop
+  set ys {}
+  set all {}
+  foreach key $keys($net) { lappend ys $track($key); lappend all {*}$xs($key) }
+  set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+  set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+  if {$ytop ne ""} { set y1 $ytop }
+  if {$y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
+  set all [lsort -real $all]
+  set xm [lindex $all [expr {[llength $all] / 2}]]
+  set xm [expr {round($xm / 0.05) * 0.05}]
+  for {set i 0} {1} {incr i} {
+    set x [expr {$xm + (($i % 2) ? 1 : -1) * (($i + 1) / 2) * 0.9}]
+    if {[free $x $y0 $y1]} { break }
+  }
+  lappend taken [list $x $y0 $y1]
+  foreach key $keys($net) { lappend xs($key) $x; via 2 $x $track($key) }
+  rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+  set spine($net) $x
+  set spinetop($net) $y1
+  return $x
+}
+
+# delay cap above the top channel on the spine of s; bottom plate down to vss
+set ymim [expr {$ytop + 1.5}]
+set xs_spine [spine s [expr {$ymim + 1.7}]]
+set cx [expr {$xs_spine + 4.0}]
+box [um [expr {$cx - 2.205}]] [um $ymim] [um [expr {$cx - 2.205}]] [um $ymim]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2.55 l 2.55
+lassign [box values] bx0 by0 bx1 by1
+set cx [expr {($bx0 + $bx1) / 2.0}]
+set cy [expr {($by0 + $by1) / 2.0}]
+rect metal4 [expr {$xs_spine - 0.22}] [expr {$cy - 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.25}]
+rect metal3 [expr {$xs_spine - 0.2}] [expr {$cy - 0.3}] [expr {$xs_spine + 0.2}] [expr {$cy + 0.3}]
+via 3 $xs_spine $cy
+set key $row,lower,vss
+lappend xs($key) $cx
+lappend taken [list $cx $track($key) $by0]
+rect metal3 [expr {$cx - 0.2}] [expr {$track($key) - 0.25}] [expr {$cx + 0.2}] [expr {$by0 + 0.3}]
+via 2 $cx $track($key)
+
+# supplies run up the right edge, the other nets locally
+set x [expr {$width + 1.5}]
+foreach net {vdd vss} {
+  lappend taken [list $x -1 1000]
+  set ys {}
+  foreach key $keys($net) { lappend ys $track($key); lappend xs($key) $x; via 2 $x $track($key) }
+  rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+  set spine($net) $x
+  set spinetop($net) [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+  set x [expr {$x + 0.9}]
+}
+foreach net [lsort [array names keys]] {
+  if {$net in {s vdd vss}} continue
+  if {[llength $keys($net)] > 1 || $net in $ports} { spine $net }
 }
 foreach key [array names track] {
   set x0 [expr {[tcl::mathfunc::min {*}$xs($key)] - 0.25}]
