@@ -21,12 +21,12 @@ set rows {
      {xpfc pfet 1 0.5 1 nm vss pf} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
   {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 20 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
      {xsni nfet 2 0.15 2 s a sn} {xp3n nfet 2 0.15 1 s1 s vss} {xp4n nfet 1 0.15 1 bd s1 vss}
-     {xp1n nfet 0.65 0.15 1 a1 in vss} {xp2n nfet 1 0.15 1 a a1 vss} {xna2 nfet 2 0.15 1 nn bd vss}
-     {xna1 nfet 2 0.15 1 nd a nn} {xp5n nfet 1 0.15 1 e1 nd vss} {xp6n nfet 2 0.15 1 e e1 vss}}
-  {p {xspr pfet 1 0.5 20 st vbp vdd} {xspi pfet 2 0.15 1 s a st} {xp3p pfet 1 0.5 8 s1 pm sq}
-     {xp3s pfet 2 0.15 1 sq a1 vdd} {xp4p pfet 2 0.15 1 bd s1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd}
-     {xp2p pfet 2 0.15 1 a a1 vdd} {xnp2 pfet 2 0.15 1 nd bd vdd} {xnp1 pfet 2 0.15 1 nd a vdd}
-     {xp5p pfet 2 0.15 1 e1 nd vdd} {xp6p pfet 4 0.15 1 e e1 vdd}}
+     {xna2 nfet 2 0.15 1 nn bd vss} {xna1 nfet 2 0.15 1 nd a nn} {xp5n nfet 1 0.15 1 e1 nd vss}
+     {xp6n nfet 2 0.15 1 e e1 vss} {xp2n nfet 1 0.15 1 a a1 vss} {xp1n nfet 0.65 0.15 1 a1 in vss}}
+  {p {xspr pfet 1 0.5 20 st vbp vdd} {gap 6.4} {xspi pfet 2 0.15 1 s a st} {xp3p pfet 1 0.5 8 s1 pm sq}
+     {xp4p pfet 2 0.15 1 bd s1 vdd} {xp3s pfet 2 0.15 1 sq a1 vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
+     {xnp1 pfet 2 0.15 1 nd a vdd} {xp5p pfet 2 0.15 1 e1 nd vdd} {xp6p pfet 4 0.15 1 e e1 vdd}
+     {xp2p pfet 2 0.15 1 a a1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd}}
 }
 set ports {vdd vss in out vbn vbp vdn vgl vgh vpg}
 set pitch 0.7
@@ -166,12 +166,22 @@ foreach rw $rows {
   join_net $below $tapnet
   foreach dv [lrange $rw 1 end] {
     lassign $dv name model w l nf d g s
+    if {$name eq "gap"} continue
     join_net $above $g
     join_net $above $d
     join_net $below $s
   }
 }
 join_net lower([expr {$nrows + 1}]) vss
+
+# the delay nodes take the tracks nearest their rows and cross the channel on metal3, which
+# loads them less than long metal1 stubs would
+foreach c [array names lower] {
+  set crit {}
+  foreach n {s1 s sn bd} { if {$n in $lower($c) || $n in $upper($c)} { lappend crit $n } }
+  set lower($c) [concat [lmap n $crit { if {$n in $lower($c)} { set n } else continue }] [lmap n $lower($c) { if {$n in $crit} continue else { set n } }]]
+  set upper($c) [concat [lmap n $upper($c) { if {$n in $crit} continue else { set n } }] [lreverse [lmap n $crit { if {$n in $upper($c)} { set n } else continue }]]]
+}
 
 proc channel {c ybase} {
   global lower upper track pitch
@@ -196,7 +206,15 @@ foreach rw $rows {
   set y0 [expr {$ytop + ($flip ? 0.6 : 1.0)}]
   set xcur 2.5
   set rowtop $y0
-  foreach dv [lrange $rw 1 end] { mos {*}$dv }
+  foreach dv [lrange $rw 1 end] {
+    if {[lindex $dv 0] eq "gap"} {
+      set xcur [expr {$xcur + [lindex $dv 1]}]
+    } else {
+      mos {*}$dv
+    }
+  }
+  set rowy0($row) $y0
+  set rowy1($row) $rowtop
   if {$flip} {
     tap $well vdd $rowend [expr {$rowtop + 0.5}]
     rect nwell -0.3 [expr {$y0 - 0.3}] [expr {$rowend + 0.3}] [expr {$rowtop + 1.1}]
@@ -224,22 +242,26 @@ foreach key [lsort [array names track]] {
 
 # spines on metal3 join a net's tracks, each near the middle of its stubs
 set taken {}
+set keepout {}
 proc free {x y0 y1} {
-  global taken
+  global taken keepout
+  foreach k $keepout {
+    lassign $k kx0 ky0 kx1 ky1
+    if {$x + 0.2 > $kx0 && $x - 0.2 < $kx1 && $y0 < $ky1 && $y1 > $ky0} { return 0 }
+  }
   foreach t $taken {
     lassign $t tx ty0 ty1
     if {abs($x - $tx) < 0.9 && $y0 < $ty1 + 0.5 && $y1 > $ty0 - 0.5} { return 0 }
   }
   return 1
 }
-proc spine {net {ytop ""}} {
+proc spine {net args} {
   global keys track xs taken spine spinetop
-  set ys {}
+  set ys $args
   set all {}
   foreach key $keys($net) { lappend ys $track($key); lappend all {*}$xs($key) }
   set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
   set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-  if {$ytop ne ""} { set y1 $ytop }
   if {$y1 - $y0 < 1.0} { set y1 [expr {$y0 + 1.0}] }
   set all [lsort -real $all]
   set xm [lindex $all [expr {[llength $all] / 2}]]
@@ -256,21 +278,27 @@ proc spine {net {ytop ""}} {
   return $x
 }
 
-# delay cap above the top channel on the spine of s; bottom plate down to vss
-set ymim [expr {$ytop + 1.5}]
-set xs_spine [spine s [expr {$ymim + 1.7}]]
-set cx [expr {$xs_spine + 4.0}]
-box [um [expr {$cx - 2.205}]] [um $ymim] [um [expr {$cx - 2.205}]] [um $ymim]
+# delay cap over the starving row, left of the spine of s; its top plate reaches the spine over
+# the plate's upper edge, clear of the bottom plate's own metal4
+set r 0
+foreach rw $rows {
+  incr r
+  if {[lsearch -index 0 [lrange $rw 1 end] xsni] >= 0} { set rd $r }
+}
+set cy [expr {($rowy0($rd) + $rowy1($rd)) / 2.0}]
+set yvia [expr {$cy + 2.0}]
+set xs_spine [spine s $yvia]
+set cx [expr {$xs_spine - 4.0}]
+lappend keepout [list [expr {$cx - 2.205 - 1.6}] [expr {$cy - 1.475 - 1.6}] [expr {$cx + 2.205 + 1.6}] [expr {$cy + 1.475 + 1.6}]]
+box [um [expr {$cx - 2.205}]] [um [expr {$cy - 1.475}]] [um [expr {$cx - 2.205}]] [um [expr {$cy - 1.475}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2.55 l 2.55
 lassign [box values] bx0 by0 bx1 by1
 set cx [expr {($bx0 + $bx1) / 2.0}]
-set cy [expr {($by0 + $by1) / 2.0}]
-rect metal4 [expr {$xs_spine - 0.22}] [expr {$cy - 0.25}] [expr {$cx - 0.73}] [expr {$cy + 0.25}]
-rect metal3 [expr {$xs_spine - 0.2}] [expr {$cy - 0.3}] [expr {$xs_spine + 0.2}] [expr {$cy + 0.3}]
-via 3 $xs_spine $cy
-set key $row,lower,vss
+rect metal4 [expr {$cx - 0.98}] [expr {$cy - 0.5}] [expr {$cx - 0.48}] [expr {$yvia + 0.25}]
+rect metal4 [expr {$cx - 0.98}] [expr {$yvia - 0.25}] [expr {$xs_spine + 0.22}] [expr {$yvia + 0.25}]
+via 3 $xs_spine $yvia
+set key $rd,upper,vss
 lappend xs($key) $cx
-lappend taken [list $cx $track($key) $by0]
 rect metal3 [expr {$cx - 0.2}] [expr {$track($key) - 0.25}] [expr {$cx + 0.2}] [expr {$by0 + 0.3}]
 via 2 $cx $track($key)
 
