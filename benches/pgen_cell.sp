@@ -17,7 +17,7 @@ cw_in in 0 10f
 
 xdut vddi 0 in out vbn vbp vdn vgl vgh vpg pgen
 
-* load: one pulser, its drain on a 50 ohm termination
+* load: one pulser, its drain on a 50 ohm termination; the lobe is its current
 cw_out out 0 5f
 xp vddi 0 out d vpg vpc pulser
 vlobe vddi dt 0
@@ -34,7 +34,6 @@ let vmid = (vlo + vhi) / 2
 meas tran t_on when v(out)=$&vmid rise=1
 meas tran t_off when v(out)=$&vmid fall=1
 meas tran t_in when v(in)=$&vmid rise=1
-meas tran v_top max v(out) from=2n to=8n
 meas tran i_idle avg i(vlobe) from=0.5n to=1.5n
 meas tran i_peak max i(vlobe) from=2n to=8n
 let i_half = (i_idle + i_peak) / 2
@@ -43,7 +42,6 @@ meas tran t_down when i(vlobe)=$&i_half fall=1
 let lobe_fwhm_ns = (t_down - t_up) * 1e9
 let gate_width_ns = (t_off - t_on) * 1e9
 let gate_delay_ns = (t_on - t_in) * 1e9
-let gate_top_mv = (v_top - vhi) * 1e3
-print gate_width_ns lobe_fwhm_ns gate_delay_ns gate_top_mv
+print lobe_fwhm_ns gate_width_ns gate_delay_ns
 .endc
 .end
