@@ -3,30 +3,34 @@ units microns
 cellname create pgen
 load pgen
 
-# rows from the bottom: {well {name model w_finger l nf d g s} ...}
+# rows from the bottom: {well {name model w_finger l nf d g s ?options?} ...}
 # an n row straps gates and drains up to the channel above it and sources and its tap down;
-# a p row is the mirror, so each inverter's gates and drains meet in the channel between its rows
+# a p row is the mirror, so each inverter's gates and drains meet in the channel between its rows;
+# the delay stage's row keeps its pfets in wells of their own, so its delay nodes stay on one
+# short track; option m puts a device's drain on its left, t its gate contacts on top only and
+# its source on a metal1 bar below, away from the drain bar
 set rows {
   {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
   {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
   {n {xdsn nfet 0.42 1 38 dn nm vss} {xcs nfet 1 0.15 24 cs vdn vss}}
-  {n {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt3n nfet 1 0.15 1 det3 det2 vss}
-     {xnm nfet 0.42 1 1 nm nm vss} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xfn3 nfet 1.5 0.5 1 f2 vpg f3}
-     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xk2 nfet 4 0.15 1 out det3 kk}
-     {xk1 nfet 4 0.15 1 kk e vgl} {xdm nfet 2 0.15 4 dm det2 dn} {xdn nfet 2 0.15 4 out e dm}
+  {n {xnm nfet 0.42 1 1 nm nm vss} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xfn3 nfet 1.5 0.5 1 f2 vpg f3}
+     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xk1 nfet 4 0.15 1 kk e vgl}
+     {xk2 nfet 4 0.15 1 out det3 kk} {xt3n nfet 1 0.15 1 det3 det2 vss} {xtn nfet 1.5 0.15 1 det out vss}
+     {xt2n nfet 1 0.15 1 det2 det vss} {xdm nfet 2 0.15 4 dm det2 dn} {xdn nfet 2 0.15 4 out e dm}
      {xcmp nfet 8 0.15 1 out e1 out} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}
      {xce nfet 2 0.15 4 ct e1 cs}}
-  {p {xtp pfet 1 0.5 6 det pm vdd} {xt2p pfet 0.42 0.15 1 det2 det vdd} {xt3p pfet 2 0.15 1 det3 det2 vdd}
-     {xpm pfet 1 0.5 1 pr pm vdd} {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd}
-     {xpfc pfet 1 0.5 1 nm vss pf} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
+  {p {xpm pfet 1 0.5 1 pr pm vdd} {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd}
+     {xpfc pfet 1 0.5 1 nm vss pf} {gap 4.5} {xt3p pfet 2 0.15 1 det3 det2 vdd} {xtp pfet 1 0.5 6 det pm vdd}
+     {xt2p pfet 0.42 0.15 1 det2 det vdd} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
+  {n {xp2n nfet 1 0.15 1 a a1 vss} {xp1n nfet 0.65 0.15 1 a1 in vss} {xp5n nfet 1 0.15 1 e1 nd vss}
+     {xp6n nfet 2 0.15 1 e e1 vss} {xna1 nfet 2 0.15 1 nd a nn} {xna2 nfet 2 0.15 1 nn bd vss}}
+  {p {xp2p pfet 2 0.15 1 a a1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd} {xp5p pfet 2 0.15 1 e1 nd vdd}
+     {xp6p pfet 4 0.15 1 e e1 vdd} {xnp1 pfet 2 0.15 1 nd a vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
+     {gap 4.0} {xspr pfet 1 0.5 20 vdd vbp st}}
   {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 20 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
-     {xsni nfet 2 0.15 2 s a sn} {xp3n nfet 2 0.15 1 s1 s vss} {xp4n nfet 1 0.15 1 bd s1 vss}
-     {xna2 nfet 2 0.15 1 nn bd vss} {xna1 nfet 2 0.15 1 nd a nn} {xp5n nfet 1 0.15 1 e1 nd vss}
-     {xp6n nfet 2 0.15 1 e e1 vss} {xp2n nfet 1 0.15 1 a a1 vss} {xp1n nfet 0.65 0.15 1 a1 in vss}}
-  {p {xspr pfet 1 0.5 20 st vbp vdd} {gap 6.4} {xspi pfet 2 0.15 1 s a st} {xp3p pfet 1 0.5 8 s1 pm sq}
-     {xp4p pfet 2 0.15 1 bd s1 vdd} {xp3s pfet 2 0.15 1 sq a1 vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
-     {xnp1 pfet 2 0.15 1 nd a vdd} {xp5p pfet 2 0.15 1 e1 nd vdd} {xp6p pfet 4 0.15 1 e e1 vdd}
-     {xp2p pfet 2 0.15 1 a a1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd}}
+     {xspi pfet 2 0.15 1 s a st} {xsni nfet 2 0.15 2 s a sn} {xp3n nfet 2 0.15 1 s1 s vss}
+     {xp4n nfet 1 0.15 1 bd s1 vss} {xp4p pfet 2 0.15 1 bd s1 vdd} {xp3p pfet 1 0.5 8 s1 pm sq mt}
+     {xp3s pfet 2 0.15 1 sq a1 vdd}}
 }
 set ports {vdd vss in out vbn vbp vdn vgl vgh vpg}
 set pitch 0.7
@@ -63,11 +67,12 @@ proc stub {dir net x y} {
 }
 
 # one generated device with its gate, source and drain straps
-proc mos {name model w l nf d g s} {
-  global xcur y0 rowtop rowend flip
+proc mos {name model w l nf d g s {opts ""}} {
+  global xcur y0 rowtop rowend flip lastx
+  set m [string match *m* $opts]
   set up [expr {$flip ? "down" : "up"}]
   set down [expr {$flip ? "up" : "down"}]
-  set narrow [expr {$nf > 1 && $w < 0.78}]
+  set narrow [expr {($nf > 1 && $w < 0.78) || [string match *t* $opts]}]
   set params [list w $w l $l nf $nf guard 0]
   if {$narrow} { lappend params topc 1 botc 0 }
   box [um $xcur] [um $y0] [um $xcur] [um $y0]
@@ -77,25 +82,43 @@ proc mos {name model w l nf d g s} {
   set cy [expr {($by0 + $by1) / 2.0}]
   set alt [expr {$nf > 1 && $l < 0.3}]
   set p [expr {$alt ? 0.48 : $l + 0.29}]
-  # a device with top gate contacts only sits 0.155 um low in its box
-  set yd0 [expr {$cy - $w / 2.0 - ($narrow ? 0.155 : 0)}]
+  # a device with top gate contacts only sits low in its box
+  set yd0 [expr {$cy - $w / 2.0 - ($narrow ? ($model eq "pfet" ? 0.095 : 0.155) : 0)}]
   set yd1 [expr {$yd0 + $w}]
   set gp [expr {$model eq "pfet" ? 0.32 : 0.275}]
   set ygt [expr {$yd1 + $gp}]
   set ygb [expr {$yd0 - $gp}]
   set xs0 [expr {$cx - $nf * $p / 2.0}]
-  set xj [expr {$xs0 - 0.6}]
-  set xs [expr {$xs0 - 1.25}]
-  set xd [expr {$xs0 + $nf * $p + 0.6}]
+  set xsn [expr {$xs0 + $nf * $p}]
+  if {$m} {
+    set xj [expr {$xsn + 0.6}]
+    set xs [expr {$xsn + 1.25}]
+    set xd [expr {$xs0 - 0.6}]
+  } else {
+    set xj [expr {$xs0 - 0.6}]
+    set xs [expr {$xs0 - 1.25}]
+    set xd [expr {$xsn + 0.6}]
+  }
 
-  # gate: top and bottom contact rows joined on the left
+  # gate: top and bottom contact rows joined beside the device
   set ktop [expr {!$alt ? $nf - 1 : ($nf % 2 ? $nf - 2 : $nf - 1)}]
-  rect metal1 [expr {$xj - 0.16}] [expr {$ygt - 0.115}] [expr {$xs0 + ($ktop + 0.5) * $p + 0.1}] [expr {$ygt + 0.115}]
+  set kbot [expr {$alt ? (($nf - 1) / 2) * 2 : $nf - 1}]
+  if {$m} {
+    set gt0 [expr {$xs0 + ($alt ? 1.5 : 0.5) * $p - 0.1}]
+    set gb0 [expr {$xs0 + 0.5 * $p - 0.1}]
+    set gt1 [expr {$xj + 0.16}]
+    set gb1 $gt1
+  } else {
+    set gt0 [expr {$xj - 0.16}]
+    set gb0 $gt0
+    set gt1 [expr {$xs0 + ($ktop + 0.5) * $p + 0.1}]
+    set gb1 [expr {$xs0 + ($kbot + 0.5) * $p + 0.1}]
+  }
+  rect metal1 $gt0 [expr {$ygt - 0.115}] $gt1 [expr {$ygt + 0.115}]
   if {$narrow} {
     stub $up $g $xj $ygt
   } else {
-    set kbot [expr {$alt ? (($nf - 1) / 2) * 2 : $nf - 1}]
-    rect metal1 [expr {$xj - 0.16}] [expr {$ygb - 0.115}] [expr {$xs0 + ($kbot + 0.5) * $p + 0.1}] [expr {$ygb + 0.115}]
+    rect metal1 $gb0 [expr {$ygb - 0.115}] $gb1 [expr {$ygb + 0.115}]
     rect metal1 [expr {$xj - 0.16}] [expr {$ygb - 0.115}] [expr {$xj + 0.16}] [expr {$ygt + 0.115}]
     stub $up $g $xj $ygb
   }
@@ -108,8 +131,13 @@ proc mos {name model w l nf d g s} {
     set yD [expr {$yd1 - 0.16}]
     set yS [expr {$yd0 + 0.16}]
   }
+  set kodd [expr {$nf % 2 ? $nf : $nf - 1}]
   for {set k 1} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yD }
-  rect metal2 [expr {$xs0 + $p - 0.13}] [expr {$yD - 0.16}] [expr {$xd + 0.13}] [expr {$yD + 0.16}]
+  if {$m} {
+    rect metal2 [expr {$xd - 0.13}] [expr {$yD - 0.16}] [expr {$xs0 + $kodd * $p + 0.13}] [expr {$yD + 0.16}]
+  } else {
+    rect metal2 [expr {$xs0 + $p - 0.13}] [expr {$yD - 0.16}] [expr {$xd + 0.13}] [expr {$yD + 0.16}]
+  }
   via 1 $xd $yD
   stub $up $d $xd $yD
 
@@ -121,31 +149,41 @@ proc mos {name model w l nf d g s} {
       set x [expr {$xs0 + $k * $p}]
       rect metal1 [expr {$x - 0.115}] [expr {$yd0 - 0.43}] [expr {$x + 0.115}] [expr {$yd0 + 0.05}]
     }
-    rect metal1 [expr {$xs - 0.16}] [expr {$yd0 - 0.43}] [expr {$xs0 + $klast * $p + 0.115}] [expr {$yd0 - 0.17}]
+    if {$m} {
+      rect metal1 [expr {$xs0 - 0.115}] [expr {$yd0 - 0.43}] [expr {$xs + 0.16}] [expr {$yd0 - 0.17}]
+    } else {
+      rect metal1 [expr {$xs - 0.16}] [expr {$yd0 - 0.43}] [expr {$xs0 + $klast * $p + 0.115}] [expr {$yd0 - 0.17}]
+    }
     stub $down $s $xs [expr {$yd0 - 0.3}]
   } else {
     for {set k 0} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yS }
-    rect metal2 [expr {$xs - 0.13}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.13}] [expr {$yS + 0.16}]
+    if {$m} {
+      rect metal2 [expr {$xs0 - 0.13}] [expr {$yS - 0.16}] [expr {$xs + 0.13}] [expr {$yS + 0.16}]
+    } else {
+      rect metal2 [expr {$xs - 0.13}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.13}] [expr {$yS + 0.16}]
+    }
     via 1 $xs $yS
     stub $down $s $xs $yS
   }
 
-  set xcur [expr {$xd + 1.9}]
+  set right [expr {$m ? $xsn + 1.3 : $xd}]
+  set xcur [expr {$right + 1.9}]
+  set lastx $right
   if {$by1 > $rowtop} { set rowtop $by1 }
-  set rowend [expr {$xd + 0.5}]
+  set rowend [expr {$right + 0.5}]
 }
 
-# substrate or well tap strip along a row's outer edge, tied at its left end
-proc tap {well net x1 ya} {
+# one piece of a row's tap strip along its outer edge, tied where a down strap is free
+proc tap {kind net x0 x1 ya xt} {
   global flip
-  set diff [expr {$well eq "n" ? "psubdiff" : "nsubdiff"}]
-  set cont [expr {$well eq "n" ? "psc" : "nsc"}]
-  rect $diff 0 $ya $x1 [expr {$ya + 0.41}]
-  rect locali 0.1 [expr {$ya + 0.04}] [expr {$x1 - 0.1}] [expr {$ya + 0.37}]
-  rect $cont 0.2 [expr {$ya + 0.12}] [expr {$x1 - 0.2}] [expr {$ya + 0.29}]
-  pad metal1 0.4 [expr {$ya + 0.205}] 0.32 0.32
-  pad mcon 0.4 [expr {$ya + 0.205}] 0.17 0.17
-  stub [expr {$flip ? "up" : "down"}] $net 0.4 [expr {$ya + 0.205}]
+  set diff [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
+  set cont [expr {$kind eq "n" ? "psc" : "nsc"}]
+  rect $diff $x0 $ya $x1 [expr {$ya + 0.41}]
+  rect locali [expr {$x0 + 0.1}] [expr {$ya + 0.04}] [expr {$x1 - 0.1}] [expr {$ya + 0.37}]
+  rect $cont [expr {$x0 + 0.2}] [expr {$ya + 0.12}] [expr {$x1 - 0.2}] [expr {$ya + 0.29}]
+  pad metal1 $xt [expr {$ya + 0.205}] 0.32 0.32
+  pad mcon $xt [expr {$ya + 0.205}] 0.17 0.17
+  stub [expr {$flip ? "up" : "down"}] $net $xt [expr {$ya + 0.205}]
 }
 
 # channel contents, known before placement
@@ -167,6 +205,7 @@ foreach rw $rows {
   foreach dv [lrange $rw 1 end] {
     lassign $dv name model w l nf d g s
     if {$name eq "gap"} continue
+    if {$model eq "pfet" && !$flip} { join_net $below vdd }
     join_net $above $g
     join_net $above $d
     join_net $below $s
@@ -178,7 +217,7 @@ join_net lower([expr {$nrows + 1}]) vss
 # loads them less than long metal1 stubs would
 foreach c [array names lower] {
   set crit {}
-  foreach n {s1 s sn bd} { if {$n in $lower($c) || $n in $upper($c)} { lappend crit $n } }
+  foreach n {s1 s bd} { if {$n in $lower($c) || $n in $upper($c)} { lappend crit $n } }
   set lower($c) [concat [lmap n $crit { if {$n in $lower($c)} { set n } else continue }] [lmap n $lower($c) { if {$n in $crit} continue else { set n } }]]
   set upper($c) [concat [lmap n $upper($c) { if {$n in $crit} continue else { set n } }] [lreverse [lmap n $crit { if {$n in $upper($c)} { set n } else continue }]]]
 }
@@ -206,21 +245,43 @@ foreach rw $rows {
   set y0 [expr {$ytop + ($flip ? 0.6 : 1.0)}]
   set xcur 2.5
   set rowtop $y0
+  set lastx 0.4
+  set inwell $well
+  set edges {}
   foreach dv [lrange $rw 1 end] {
     if {[lindex $dv 0] eq "gap"} {
       set xcur [expr {$xcur + [lindex $dv 1]}]
-    } else {
-      mos {*}$dv
+      continue
     }
+    # a well edge: its tap piece is tied just past the last strap of the devices before it
+    set dwell [expr {[lindex $dv 1] eq "pfet" ? "p" : "n"}]
+    if {$dwell ne $inwell} {
+      lappend edges [expr {$lastx + ($dwell eq "p" ? -0.1 : -0.25)}] [expr {$lastx + 0.4}]
+      set xcur [expr {$xcur + 0.3}]
+      set inwell $dwell
+    }
+    mos {*}$dv
   }
   set rowy0($row) $y0
   set rowy1($row) $rowtop
+  if {$inwell ne $well} { lappend edges [expr {$lastx - 0.25}] $rowend }
+  set ya [expr {$flip ? $rowtop + 0.5 : $y0 - 0.9}]
+  set x0 0
+  set xt 0.4
+  set kind $well
+  foreach {edge next} [concat $edges [list $rowend {}]] {
+    set x1 [expr {$edge eq $rowend ? $rowend : $edge - 0.2}]
+    if {$x1 - $x0 > 0.8} { tap $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $x0 $x1 $ya $xt }
+    if {$kind ne $well} {
+      rect nwell [expr {$x0 - 0.2}] [expr {$y0 - 1.1}] [expr {$x1 + 0.2}] [expr {$rowtop + 0.3}]
+    }
+    set x0 [expr {$edge + 0.2}]
+    set xt $next
+    set kind [expr {$kind eq "n" ? "p" : "n"}]
+  }
   if {$flip} {
-    tap $well vdd $rowend [expr {$rowtop + 0.5}]
     rect nwell -0.3 [expr {$y0 - 0.3}] [expr {$rowend + 0.3}] [expr {$rowtop + 1.1}]
     set rowtop [expr {$rowtop + 1.1}]
-  } else {
-    tap $well vss $rowend [expr {$y0 - 0.9}]
   }
   if {$rowend > $width} { set width $rowend }
   set ytop [channel [expr {$row + 1}] $rowtop]
