@@ -1,7 +1,6 @@
 drc off
 units microns
 cellname create pgen
-load pgen
 
 # rows from the bottom: {well {name model w_finger l nf d g s ?options?} ...}
 # an n row straps gates and drains up to the channel above it and sources and its tap down;
@@ -211,7 +210,6 @@ foreach rw $rows {
     join_net $below $s
   }
 }
-join_net lower([expr {$nrows + 1}]) vss
 
 # the delay nodes take the tracks nearest their rows and cross the channel on metal3, which
 # loads them less than long metal1 stubs would
@@ -223,9 +221,9 @@ foreach c [array names lower] {
 }
 
 proc channel {c ybase} {
-  global lower upper track pitch
+  global lower mid upper track pitch
   set y [expr {$ybase + 0.6}]
-  foreach grp {lower upper} {
+  foreach grp {lower mid upper} {
     foreach n [set ${grp}($c)] {
       set track($c,$grp,$n) $y
       set y [expr {$y + $pitch}]
@@ -234,67 +232,136 @@ proc channel {c ybase} {
   return [expr {$y - $pitch + 0.6}]
 }
 
-# rows and channels
-set ytop [channel 1 0]
-set width 0
-set row 0
-foreach rw $rows {
-  incr row
-  set well [lindex $rw 0]
-  set flip [expr {$well eq "p"}]
-  set y0 [expr {$ytop + ($flip ? 0.6 : 1.0)}]
-  set xcur 2.5
-  set rowtop $y0
-  set lastx 0.4
-  set inwell $well
-  set edges {}
-  foreach dv [lrange $rw 1 end] {
-    if {[lindex $dv 0] eq "gap"} {
-      set xcur [expr {$xcur + [lindex $dv 1]}]
-      continue
+# a shared net's strap from below must stay under every other shared net's strap from above
+# beside it; a net that closes a loop of such orders stays split
+proc share {} {
+  global stubs lower mid upper
+  foreach c [array names lower] {
+    set ups {}
+    set downs {}
+    foreach st $stubs {
+      lassign $st sc dir net x y
+      if {$sc != $c} continue
+      if {$dir eq "up"} { lappend ups $net $x } else { lappend downs $net $x }
     }
-    # a well edge: its tap piece is tied just past the last strap of the devices before it
-    set dwell [expr {[lindex $dv 1] eq "pfet" ? "p" : "n"}]
-    if {$dwell ne $inwell} {
-      lappend edges [expr {$lastx + ($dwell eq "p" ? -0.1 : -0.25)}] [expr {$lastx + 0.4}]
-      set xcur [expr {$xcur + 0.3}]
-      set inwell $dwell
+    set cand [lmap n $lower($c) { if {$n in $upper($c)} { set n } else continue }]
+    set below {}
+    foreach {nu xu} $ups {
+      foreach {nd xd} $downs {
+        if {abs($xu - $xd) >= 0.7} continue
+        if {$nu ne $nd} { lappend below $nu $nd }
+      }
     }
-    mos {*}$dv
-  }
-  set rowy0($row) $y0
-  set rowy1($row) $rowtop
-  if {$inwell ne $well} { lappend edges [expr {$lastx - 0.25}] $rowend }
-  set ya [expr {$flip ? $rowtop + 0.5 : $y0 - 0.9}]
-  set x0 0
-  set xt 0.4
-  set kind $well
-  foreach {edge next} [concat $edges [list $rowend {}]] {
-    set x1 [expr {$edge eq $rowend ? $rowend : $edge - 0.2}]
-    if {$x1 - $x0 > 0.8} { tap $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $x0 $x1 $ya $xt }
-    if {$kind ne $well} {
-      rect nwell [expr {$x0 - 0.2}] [expr {$y0 - 1.1}] [expr {$x1 + 0.2}] [expr {$rowtop + 0.3}]
+    set order {}
+    while {[llength $cand]} {
+      set ready [lmap n $cand {
+        set free 1
+        foreach {a b} $below { if {$b eq $n && $a ne $n && $a in $cand} { set free 0 } }
+        if {$free} { set n } else continue
+      }]
+      if {![llength $ready]} { set cand [lrange $cand 1 end]; continue }
+      lappend order {*}$ready
+      set cand [lmap n $cand { if {$n in $ready} continue else { set n } }]
     }
-    set x0 [expr {$edge + 0.2}]
-    set xt $next
-    set kind [expr {$kind eq "n" ? "p" : "n"}]
+    set mid($c) $order
+    set lower($c) [lmap n $lower($c) { if {$n in $order} continue else { set n } }]
+    set upper($c) [lmap n $upper($c) { if {$n in $order} continue else { set n } }]
   }
-  if {$flip} {
-    rect nwell -0.3 [expr {$y0 - 0.3}] [expr {$rowend + 0.3}] [expr {$rowtop + 1.1}]
-    set rowtop [expr {$rowtop + 1.1}]
-  }
-  if {$rowend > $width} { set width $rowend }
-  set ytop [channel [expr {$row + 1}] $rowtop]
 }
+
+# rows and channels, twice: the first pass only finds where every strap lands, so that a net
+# strapped from both sides of a channel can share one track wherever no straps cross
+for {set c 1} {$c <= $nrows + 1} {incr c} { set mid($c) {} }
+foreach pass {plan draw} {
+  if {$pass eq "plan"} {
+    cellname create pgen_plan
+    load pgen_plan
+  } else {
+    load pgen
+  }
+  set stubs {}
+  set vias {}
+  array unset track
+  set ytop [channel 1 0]
+  set width 0
+  set row 0
+  foreach rw $rows {
+    incr row
+    set well [lindex $rw 0]
+    set flip [expr {$well eq "p"}]
+    set y0 [expr {$ytop + ($flip ? 0.6 : 1.0)}]
+    set xcur 2.5
+    set rowtop $y0
+    set lastx 0.4
+    set inwell $well
+    set edges {}
+    foreach dv [lrange $rw 1 end] {
+      if {[lindex $dv 0] eq "gap"} {
+        set xcur [expr {$xcur + [lindex $dv 1]}]
+        continue
+      }
+      # a well edge: its tap piece is tied just past the last strap of the devices before it
+      set dwell [expr {[lindex $dv 1] eq "pfet" ? "p" : "n"}]
+      if {$dwell ne $inwell} {
+        lappend edges [expr {$lastx + ($dwell eq "p" ? -0.1 : -0.25)}] [expr {$lastx + 0.4}]
+        set xcur [expr {$xcur + 0.3}]
+        set inwell $dwell
+      }
+      mos {*}$dv
+    }
+    set rowy0($row) $y0
+    set rowy1($row) $rowtop
+    if {$inwell ne $well} { lappend edges [expr {$lastx - 0.25}] $rowend }
+    set ya [expr {$flip ? $rowtop + 0.5 : $y0 - 0.9}]
+    set x0 0
+    set xt 0.4
+    set kind $well
+    foreach {edge next} [concat $edges [list $rowend {}]] {
+      set x1 [expr {$edge eq $rowend ? $rowend : $edge - 0.2}]
+      if {$x1 - $x0 > 0.8} { tap $kind [expr {$kind eq "n" ? "vss" : "vdd"}] $x0 $x1 $ya $xt }
+      if {$kind ne $well} {
+        rect nwell [expr {$x0 - 0.2}] [expr {$y0 - 1.1}] [expr {$x1 + 0.2}] [expr {$rowtop + 0.3}]
+      }
+      set x0 [expr {$edge + 0.2}]
+      set xt $next
+      set kind [expr {$kind eq "n" ? "p" : "n"}]
+    }
+    if {$flip} {
+      rect nwell -0.3 [expr {$y0 - 0.3}] [expr {$rowend + 0.3}] [expr {$rowtop + 1.1}]
+      set rowtop [expr {$rowtop + 1.1}]
+    }
+    if {$rowend > $width} { set width $rowend }
+    set ytop [channel [expr {$row + 1}] $rowtop]
+  }
+  if {$pass eq "plan"} { share }
+}
+
 set row [expr {$nrows + 1}]
+
+proc keyof {c dir net} {
+  global mid
+  if {$net in $mid($c)} { return $c,mid,$net }
+  return $c,[expr {$dir eq "up" ? "lower" : "upper"}],$net
+}
 
 # tracks: every stub lands on its net's track in its channel
 foreach st $stubs {
   lassign $st c dir net x y
-  set key $c,[expr {$dir eq "up" ? "lower" : "upper"}],$net
+  set key [keyof $c $dir $net]
   lappend xs($key) $x
+  lappend ends($key) $dir $x
   rect metal1 [expr {$x - 0.16}] [expr {min($y, $track($key)) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $track($key)) + 0.16}]
   via 1 $x $track($key)
+}
+# straps of one net that meet a shared track from both sides close together are bridged
+foreach key [array names ends] {
+  foreach {d1 x1} $ends($key) {
+    foreach {d2 x2} $ends($key) {
+      if {$d1 eq "up" && $d2 eq "down" && abs($x1 - $x2) < 0.7} {
+        rect metal1 [expr {min($x1, $x2) - 0.16}] [expr {$track($key) - 0.16}] [expr {max($x1, $x2) + 0.16}] [expr {$track($key) + 0.16}]
+      }
+    }
+  }
 }
 foreach key [lsort [array names track]] {
   lassign [split $key ,] c grp net
@@ -358,7 +425,7 @@ set cx [expr {($bx0 + $bx1) / 2.0}]
 rect metal4 [expr {$cx - 0.98}] [expr {$cy - 0.5}] [expr {$cx - 0.48}] [expr {$yvia + 0.25}]
 rect metal4 [expr {$cx - 0.98}] [expr {$yvia - 0.25}] [expr {$xs_spine + 0.22}] [expr {$yvia + 0.25}]
 via 3 $xs_spine $yvia
-set key $rd,upper,vss
+set key [keyof $rd down vss]
 lappend xs($key) $cx
 rect metal3 [expr {$cx - 0.2}] [expr {$track($key) - 0.25}] [expr {$cx + 0.2}] [expr {$by0 + 0.3}]
 via 2 $cx $track($key)
