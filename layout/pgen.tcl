@@ -5,22 +5,22 @@ cellname create pgen
 # rows from the bottom: {well {name model w_finger l nf d g s ?options?} ...}
 # an n row straps gates and drains up to the channel above it and sources and its tap down;
 # a p row is the mirror, so each inverter's gates and drains meet in the channel between its rows;
-# the delay stage's row keeps its pfets in wells of their own, so its delay nodes stay on one
-# short track; option m puts a device's drain on its left, t its gate contacts on top only and
+# the delay stage's and the detector's pfets sit in wells of their own among the nfets, so their
+# slow nodes stay on one short track; option m puts a device's drain on its left, t its gate contacts on top only and
 # its source on a metal1 bar below, away from the drain bar
 set rows {
   {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
   {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
   {n {xdsn nfet 0.42 1 38 dn nm vss} {xcs nfet 1 0.15 24 cs vdn vss}}
   {n {xnm nfet 0.42 1 1 nm nm vss} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xfn3 nfet 1.5 0.5 1 f2 vpg f3}
-     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xk1 nfet 4 0.15 1 kk e vgl}
-     {xk2 nfet 4 0.15 1 out det3 kk} {xt3n nfet 1 0.15 1 det3 det2 vss} {xtn nfet 1.5 0.15 1 det out vss}
-     {xt2n nfet 1 0.15 1 det2 det vss} {xdm nfet 2 0.15 4 dm det2 dn} {xdn nfet 2 0.15 4 out e dm}
+     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xtp pfet 1 0.5 6 det pm vdd}
+     {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt2p pfet 0.42 0.15 1 det2 det vdd}
+     {xt3p pfet 2 0.15 1 det3 det2 vdd} {xt3n nfet 1 0.15 1 det3 det2 vss} {xdm nfet 2 0.15 4 dm det2 dn}
+     {xk2 nfet 4 0.15 1 out det3 kk} {xk1 nfet 4 0.15 1 kk e vgl} {xdn nfet 2 0.15 4 out e dm}
      {xcmp nfet 8 0.15 1 out e1 out} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}
      {xce nfet 2 0.15 4 ct e1 cs}}
   {p {xpm pfet 1 0.5 1 pr pm vdd} {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd}
-     {xpfc pfet 1 0.5 1 nm vss pf} {gap 4.5} {xt3p pfet 2 0.15 1 det3 det2 vdd} {xtp pfet 1 0.5 6 det pm vdd}
-     {xt2p pfet 0.42 0.15 1 det2 det vdd} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
+     {xpfc pfet 1 0.5 1 nm vss pf} {gap 20} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
   {n {xp2n nfet 1 0.15 1 a a1 vss} {xp1n nfet 0.65 0.15 1 a1 in vss} {xp5n nfet 1 0.15 1 e1 nd vss}
      {xp6n nfet 2 0.15 1 e e1 vss} {xna1 nfet 2 0.15 1 nd a nn} {xna2 nfet 2 0.15 1 nn bd vss}}
   {p {xp2p pfet 2 0.15 1 a a1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd} {xp5p pfet 2 0.15 1 e1 nd vdd}
@@ -67,16 +67,20 @@ proc stub {dir net x y} {
 
 # one generated device with its gate, source and drain straps
 proc mos {name model w l nf d g s {opts ""}} {
-  global xcur y0 rowtop rowend flip lastx
+  global xcur y0 rowtop rowend flip lastx height rowh row
   set m [string match *m* $opts]
   set up [expr {$flip ? "down" : "up"}]
   set down [expr {$flip ? "up" : "down"}]
   set narrow [expr {($nf > 1 && $w < 0.78) || [string match *t* $opts]}]
   set params [list w $w l $l nf $nf guard 0]
   if {$narrow} { lappend params topc 1 botc 0 }
-  box [um $xcur] [um $y0] [um $xcur] [um $y0]
+  # an n row's devices hang from its top edge, so every gate and drain strap is short
+  set yb $y0
+  if {!$flip && [info exists height($name)]} { set yb [expr {$y0 + $rowh($row) - $height($name)}] }
+  box [um $xcur] [um $yb] [um $xcur] [um $yb]
   magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name {*}$params
   lassign [box values] bx0 by0 bx1 by1
+  set height($name) [expr {$by1 - $by0}]
   set cx [expr {($bx0 + $bx1) / 2.0}]
   set cy [expr {($by0 + $by1) / 2.0}]
   set alt [expr {$nf > 1 && $l < 0.3}]
@@ -215,7 +219,7 @@ foreach rw $rows {
 # loads them less than long metal1 stubs would
 foreach c [array names lower] {
   set crit {}
-  foreach n {s1 s bd} { if {$n in $lower($c) || $n in $upper($c)} { lappend crit $n } }
+  foreach n {s1 s det2 det bd} { if {$n in $lower($c) || $n in $upper($c)} { lappend crit $n } }
   set lower($c) [concat [lmap n $crit { if {$n in $lower($c)} { set n } else continue }] [lmap n $lower($c) { if {$n in $crit} continue else { set n } }]]
   set upper($c) [concat [lmap n $upper($c) { if {$n in $crit} continue else { set n } }] [lreverse [lmap n $crit { if {$n in $upper($c)} { set n } else continue }]]]
 }
@@ -311,6 +315,7 @@ foreach pass {plan draw} {
     }
     set rowy0($row) $y0
     set rowy1($row) $rowtop
+    set rowh($row) [expr {$rowtop - $y0}]
     if {$inwell ne $well} { lappend edges [expr {$lastx - 0.25}] $rowend }
     set ya [expr {$flip ? $rowtop + 0.5 : $y0 - 0.9}]
     set x0 0
