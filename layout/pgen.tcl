@@ -16,7 +16,7 @@ set rows {
      {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xtp pfet 1 0.5 6 det pm vdd}
      {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt2p pfet 0.42 0.15 1 det2 det vdd}
      {xt3p pfet 2 0.15 1 det3 det2 vdd} {xt3n nfet 1 0.15 1 det3 det2 vss} {xdm nfet 2 0.15 4 dm det2 dn}
-     {xk2 nfet 4 0.15 1 out det3 kk} {xk1 nfet 4 0.15 1 kk e vgl} {xdn nfet 2 0.15 4 out e dm}
+     {xk2 nfet 4 0.15 1 out det3 kk} {xk1 nfet 4 0.15 1 vgl e kk} {xdn nfet 2 0.15 4 out e dm}
      {xcmp nfet 8 0.15 1 out e1 out} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}
      {xce nfet 2 0.15 4 ct e1 cs}}
   {p {xpm pfet 1 0.5 1 pr pm vdd} {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd}
