@@ -3,11 +3,11 @@ units microns
 cellname create pgen
 
 # rows from the bottom: {well {name model w_finger l nf d g s ?options?} ...}
-# an n row straps gates and drains up to the channel above it and sources and its tap down;
-# a p row is the mirror, so each inverter's gates and drains meet in the channel between its rows;
-# the delay stage's and the detector's pfets sit in wells of their own among the nfets, so their
-# slow nodes stay on one short track; option m puts a device's drain on its left, t its gate contacts on top only and
-# its source on a metal1 bar below, away from the drain bar
+# n rows strap gates and drains up and sources down, p rows the reverse, so an inverter meets
+# in the channel between its rows
+# the delay stage and the detector keep their pfets in wells among their nfets, so their slow
+# nodes stay on one short track
+# options: m drain strap on the left; t gate contacts on top only, source on a metal1 bar below
 set rows {
   {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
   {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
