@@ -475,6 +475,13 @@ foreach net $ports {
   port make $i
 }
 
+# driver bias nodes, named for the benches' probes
+foreach net {pm nm} {
+  set x $spine($net)
+  box [um [expr {$x - 0.2}]] [um [expr {$spinetop($net) - 0.4}]] [um [expr {$x + 0.2}]] [um $spinetop($net)]
+  label $net c metal3
+}
+
 select top cell
 puts "pgen bbox [select bbox]"
 gds write build/gds/pgen.gds

@@ -352,3 +352,23 @@ one is named.
   from the extracted netlist gave back 2.76 pC and the schematic's edges. Moving the switch row's
   buses 0.5 um further out gained 2 fF.
 - Fix: in the pulse generator's drive, which must slew the larger gate (see below).
+
+## Pulse generator layout: opens, spacing and the first extracted width
+- Failed: fingers open in LVS: each edge of a 0.26 um via box was rounded on its own, so at
+  half-grid centres the box shrank to 0.255 um and Magic wrote no cut. Fix: the centre is snapped
+  to the grid first.
+- Failed: met1.2 and met2.2 at 0.12 um between the source and drain via pads of single 0.15 um
+  fingers (0.44 um stripe pitch). Fix: 0.26 x 0.32 um pads, the straps ending 0.13 um past the
+  stripe.
+- Failed: capm.2b and capm.11: the via3 on the MIM's top-plate strap sat 0.8 um from the bottom
+  plate. Fix: 1.6 um of clearance and a keep-out for other metal3.
+- Failed: met3.6 minimum area on port spines that touch one track. Fix: spines at least 1 um long.
+- Failed: the first extracted pulse was 3.1 ns wide at tt: every net ran to a spine column at the
+  cell's right edge, 20 to 60 fF a net (37 fF on s). Fix: spines beside their straps, mirrored p
+  rows, the delay stage and the detector in rows of mixed wells, shared tracks: 0.93 ns at tt
+  (pgen_cell bench, extracted).
+- Open: the width still misses extracted (0.91 to 1.08 ns against 0.576 to 0.864 at tt, ss_cold
+  and ff_hot, `signoff run signoff/pgen.toml`): added capacitance in the schematic moves it by
+  37 ps/fF on s1 (the trip node, pulled up by XP3P), 27 ps/fF on s, 26 ps/fF on det2 (ss_cold,
+  pulled up by the 0.42 um XT2P) and -22 ps/fF on sn; the layout leaves 6.2, 5.8 and 5.9 fF on
+  s1, s and det2. The circuit is re-centred on its extracted netlist (below).
