@@ -103,141 +103,328 @@ proc sdx {cfg ox i} {
   return [expr {$ox + ($x0 + $i*$p)/200.0}]
 }
 
-# channel B (sources and drains of the lower row), bottom up
+# device with its gate pad's outer edge on yr, gate up (s = 1) or flipped, gate down (s = -1)
+proc place {name cfg xl yr s} {
+  global geo gen
+  lassign $geo($cfg) bx1 by1 bx2 by2 - - - - - - - - gy2
+  lassign $gen($cfg) type w l nf
+  if {$s > 0} {
+    set ly [expr {$yr - ($gy2 - $by1)/200.0}]
+  } else {
+    set ly [expr {$yr - ($by2 - $gy2)/200.0}]
+  }
+  box [g $xl]um [g $ly]um [g $xl]um [g $ly]um
+  magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 0
+  if {$s < 0} { select cell $name; upsidedown }
+  return [list $cfg [expr {$xl - $bx1/200.0}] $ly $s]
+}
+proc Y {d yrel} {
+  global geo
+  lassign $d cfg ox ly s
+  lassign $geo($cfg) bx1 by1 bx2 by2
+  if {$s > 0} { return [expr {$ly + ($yrel - $by1)/200.0}] }
+  return [expr {$ly + ($by2 - $yrel)/200.0}]
+}
+proc CX {d i} {
+  global geo
+  lassign $geo([lindex $d 0]) - - - - x0 p
+  return [expr {[lindex $d 1] + ($x0 + $i*$p)/200.0}]
+}
+proc right {d} {
+  global geo
+  return [expr {[lindex $d 1] + [lindex $geo([lindex $d 0]) 2]/200.0}]
+}
+# gate strap over the contacts; returns the pad's x range and centre y
+proc gate {d} {
+  global geo
+  lassign $geo([lindex $d 0]) - - - - - - - - - gx1 gx2 gy1 gy2
+  set ox [lindex $d 1]
+  set y1 [Y $d $gy1]
+  set y2 [Y $d $gy2]
+  R m1 [expr {$ox + $gx1/200.0}] [expr {min($y1,$y2)}] [expr {$ox + $gx2/200.0}] [expr {max($y1,$y2)}]
+  return [list [expr {$ox + $gx1/200.0}] [expr {$ox + $gx2/200.0}] [expr {($y1+$y2)/2}]]
+}
+# source/drain contacts: a net name takes a stub to its track, =net a via to that net's band
+proc sd {d nets} {
+  global geo band
+  lassign $geo([lindex $d 0]) - - - - - - - - sy2
+  set i 0
+  foreach net $nets {
+    set x [CX $d $i]
+    if {[string index $net 0] eq "="} {
+      set b [string range $net 1 end]
+      lassign $band($b) y
+      via1 $x $y
+      bgrow $b $x
+    } elseif {$net ne "-"} {
+      stub $x [Y $d $sy2] $net
+    }
+    incr i
+  }
+}
+# bands: metal2 rows through the devices' contacts, one net a stretch
+proc bgrow {b x} {
+  global band
+  lassign $band($b) y a c
+  if {$a eq ""} { set band($b) [list $y $x $x]; return }
+  set band($b) [list $y [expr {min($a,$x)}] [expr {max($c,$x)}]]
+}
+proc bdraw {} {
+  global band
+  foreach b [array names band] {
+    lassign $band($b) y a c
+    R m2 [expr {$a-0.16}] [expr {$y-0.14}] [expr {$c+0.16}] [expr {$y+0.14}]
+  }
+}
+# gate bar across a group's pads, with a via at xv for the net that drives it
+proc gbar {ds xv} {
+  set x1 $xv
+  set x2 $xv
+  foreach d $ds {
+    lassign [gate $d] a b y
+    set x1 [expr {min($x1,$a)}]
+    set x2 [expr {max($x2,$b)}]
+  }
+  R m1 [expr {$x1-0.13}] [expr {$y-0.115}] $x2 [expr {$y+0.115}]
+  via1 $xv $y
+  return $y
+}
+proc tapcol {kind x yr s net} {
+  set y1 [expr {$yr - $s*0.3}]
+  set y2 [expr {$yr - $s*2.0}]
+  tap $kind $x [expr {min($y1,$y2)}] [expr {$x + 0.5}] [expr {max($y1,$y2)}]
+  stub [expr {$x + 0.25}] [expr {($y1+$y2)/2}] $net
+}
+proc mim {name xl yr s net vss} {
+  global band
+  if {$s > 0} { set ly [expr {$yr - 6.0}] } else { set ly [expr {$yr + 2.4}] }
+  box [g $xl]um [g $ly]um [g $xl]um [g $ly]um
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 3.2 l 3.2
+  set cx [expr {$xl + 2.53}]
+  set cy [expr {$ly + 1.8}]
+  set b [lindex $band($net) 0]
+  set tx [expr {$cx - 1.1}]
+  # top plate on metal4 to an island of metal3 over the band, clear of the bottom plate
+  R m4 [expr {$cx-1.6}] [expr {min($cy, $b + $s*0.62)}] [expr {$cx-0.6}] [expr {max($cy, $b + $s*0.62)}]
+  R m3 [expr {$tx-0.2}] [expr {min($b - $s*0.2, $b + $s*0.6)}] [expr {$tx+0.2}] [expr {max($b - $s*0.2, $b + $s*0.6)}]
+  R via3 [expr {$tx-0.16}] [expr {$b + $s*0.4 - 0.16}] [expr {$tx+0.16}] [expr {$b + $s*0.4 + 0.16}]
+  via2 $tx $b
+  bgrow $net $tx
+  # bottom plate to the ground track
+  set ye [expr {$cy - $s*1.7}]
+  set yt [ty $vss]
+  R m3 [expr {$cx+0.2}] [expr {min($ye,$yt)}] [expr {$cx+0.6}] [expr {max($ye,$yt)}]
+  via2 [expr {$cx+0.4}] $yt
+  use $vss [expr {$cx+0.4}]
+  return [expr {$xl + 5.06}]
+}
+proc m3v {x y1 y2} {
+  R m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
+}
+
+# one starved stage and its squaring inverter; s = 1 above the middle channel, -1 below it
+# n: gate side tracks (vbs, in or none), mid, out, t, m, vss, vdd, vbp tracks
+proc stage {p x0 yr s vbs mid out t m vss vdd vbp} {
+  global band xin xout
+  set x $x0
+  tapcol p $x $yr $s $vss
+  set x [expr {$x + 1.0}]
+  # starving device, one gate stub to the vbs track
+  set an [place ${p}n N5 $x $yr $s]
+  sd $an [list $vss $m $vss]
+  lassign [gate $an] - - gy
+  stub [lindex $an 1] $gy $vbs
+  set x [expr {[right $an] + 0.45}]
+  set xin($p) $x
+  set x [expr {$x + 0.55}]
+  set band($mid) [list [expr {$yr - $s*0.62}]]
+  set band($out) [list [expr {$yr - $s*0.62}]]
+  # input switches
+  set ni1 [place ${p}ni1 N4 $x $yr $s]
+  sd $ni1 [list $m =$mid]
+  set x [expr {[right $ni1] + 0.5}]
+  set ni2 [place ${p}ni2 N4 $x $yr $s]
+  sd $ni2 [list =$mid $m]
+  set x [expr {[right $ni2] + 0.57}]
+  set xt [expr {$x - 0.285}]
+  set pi [place ${p}pi P4 $x $yr $s]
+  sd $pi [list =$mid $t]
+  set gyin [gbar [list $ni1 $ni2 $pi] $xin($p)]
+  set x [expr {[right $pi] + 0.7}]
+  # load
+  set x [mim ${p}c $x $yr $s $mid $vss]
+  set x [expr {$x + 0.24}]
+  tapcol p $x $yr $s $vss
+  set x [expr {$x + 0.95}]
+  set xr $x
+  set x [expr {$x + 0.5}]
+  # squaring inverter
+  set qn [place ${p}qn N6 $x $yr $s]
+  sd $qn [list $vss =$out]
+  set x [expr {[right $qn] + 0.62}]
+  set qp [place ${p}qp P6 $x $yr $s]
+  sd $qp [list $vdd =$out $vdd]
+  set gy [gbar [list $qn $qp] $xr]
+  R m2 [expr {$xr-0.13}] [expr {min($gy, $yr - $s*0.62)}] [expr {$xr+0.13}] [expr {max($gy, $yr - $s*0.62)}]
+  bgrow $mid $xr
+  set xout($p) [expr {[right $qp] + 0.6}]
+  bgrow $out $xout($p)
+  # starving pfet beside the row, its two lines over it, its tap row beyond
+  set xl [expr {$xin($p) - 0.32}]
+  set pr [place ${p}pr P5 $xl [expr {$yr + $s*2.645}] $s]
+  set yt [expr {$yr + $s*1.39}]
+  set yv [expr {$yr + $s*2.03}]
+  for {set i 0} {$i < 21} {incr i} {
+    set cx [CX $pr $i]
+    if {$i % 2} { via1 $cx $yt } else { via1 $cx $yv }
+  }
+  R m2 [expr {[CX $pr 0]-0.16}] [expr {$yt-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yt+0.14}]
+  R m2 [expr {[CX $pr 0]-0.16}] [expr {$yv-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yv+0.14}]
+  set cr [lindex $pr 1]
+  lassign [gate $pr] - - gy
+  stub $cr $gy $vbp
+  set ys [expr {$yr + $s*3.45}]
+  tap n $xl [expr {$ys-0.25}] [expr {$cr-0.6}] [expr {$ys+0.25}]
+  tap n [expr {$cr+0.6}] [expr {$ys-0.25}] [expr {$xl+16.45}] [expr {$ys+0.25}]
+  foreach xv [list [expr {$xl+0.4}] [expr {$xl+16.05}]] {
+    via1 $xv $ys
+    R m2 [expr {$xv-0.13}] [expr {min($ys,$yv)}] [expr {$xv+0.13}] [expr {max($ys,$yv)}]
+  }
+  set y1 [expr {$yr + $s*0.9}]
+  set y2 [expr {$yr + $s*3.9}]
+  R nwell [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+16.65}] [expr {max($y1,$y2)}]
+  foreach d [list $pi $qp] {
+    set y1 [expr {$yr + $s*0.0}]
+    R nwell [expr {2*[lindex $d 1] - [right $d]}] [expr {min($y1, $yr+$s*1.0)}] [expr {[right $d]}] [expr {max($y1, $yr+$s*1.0)}]
+  }
+  # pfet lines down to the channel: drain line at xt, supply line beside the input
+  via2 $xt $yt
+  m3v $xt $yt [ty $t]
+  via2 $xt [ty $t]
+  use $t $xt
+  set xv [expr {$xin($p) + 0.8}]
+  via2 $xv $yv
+  m3v $xv $yv [ty $vdd]
+  via2 $xv [ty $vdd]
+  use $vdd $xv
+  return $gyin
+}
+
+# vertical plan: row D and its rail at the bottom, channel C, the lower pfet row, row b,
+# channel B, row a, the upper pfet row, channel A, the dac
+set yD 12.02
+set trk(vbsc) [expr {$yD + 0.9}]
+set trk(vbpc) [expr {$yD + 1.5}]
+set yrb 17.95
+set yra 34.4
 set i 0
-foreach t {vss vdd B2 B3 B4 B5 B6 s1b s2b s3b} {
-  set trk($t) [expr {1.0 + 0.6*$i}]; incr i
+foreach t {vssa vdda_b atb amb btb bmb vddb vssb s2b s3b} {
+  set trk($t) [expr {28.3 - 0.6*$i}]; incr i
 }
-foreach {t k} {n0b B2 atb B2 btb B2 no1b B2 n1b B3 amb B3 bmb B3 no2b B3
-               n2b B4 nab B4 ncb B4 outb B4 n3b B5 nbb B5 vbsb B6 s0b B6} {
-  set trk($t) $trk($k)
-}
-# lower row: gate metal tops at yr
-set yr 17.6
-# channel A: gate nets of the lower row, then the dac's nets
+foreach {t k} {n0b atb n1b amb n2b btb n3b bmb s0b vddb s1b vssb} { set trk($t) $trk($k) }
 set i 0
 foreach t {A0 A1 A2 A3 n0a n1a n2a n3a vbsl s0a s1a s2a s3a vdda vbsa} {
-  set trk($t) [expr {$yr + 0.9 + 0.6*$i}]; incr i
+  set trk($t) [expr {38.9 + 0.6*$i}]; incr i
 }
-foreach {t k} {b0 A0 ina A0 nba A0 no1a A0 b1 A1 naa A1 nca A1 b2 A2 no2a A2 b3 A3 vbpa n0a} {
-  set trk($t) $trk($k)
-}
+foreach {t k} {b0 A0 ina A0 b1 A1 vbpa A1 b2 A2 b3 A3} { set trk($t) $trk($k) }
 
-# lower row, left to right: cfg gate source/drain nets (t: tap, m: mim, gap: well change)
+# stage a above the middle channel, stage b mirrored below it, its input under stage a's output
+set gya [stage xa 2.0 $yra 1 vbsl na nb atb amb vssa vdda_b vbpa]
+via2 $xout(xa) [lindex $band(nb) 0]
+set dx [expr {$xout(xa) - $xin(xa)}]
+set gyb [stage xb [expr {2.0 + $dx}] $yrb -1 vbsc nc no1 btb bmb vssb vddb vbpc]
+# stage a's input from channel A
+set x $xin(xa)
+R m2 [expr {$x-0.13}] $gya [expr {$x+0.13}] [expr {$yra + 0.5}]
+via2 $x [expr {$yra + 0.5}]
+m3v $x [expr {$yra + 0.5}] [ty ina]
+via2 $x [ty ina]
+use ina $x
+# stage b's input from stage a's squaring inverter
+set x $xin(xb)
+R m2 [expr {$x-0.13}] $gyb [expr {$x+0.13}] [expr {$yrb + 1.1}]
+via2 $x [expr {$yrb + 1.1}]
+m3v $x [expr {$yrb + 1.1}] [lindex $band(nb) 0]
+
+# output buffer after stage b
+set s -1
+set x [expr {$xout(xb) + 0.5}]
+set band(no2) [list [expr {$yrb + 0.62}]]
+set band(out) [list [expr {$yrb + 0.62}]]
+set o2n [place xo2n N7 $x $yrb $s]
+sd $o2n {vssb =no2}
+set x [expr {[right $o2n] + 0.62}]
+set o2p [place xo2p P7 $x $yrb $s]
+sd $o2p {=no2 vddb}
+gbar [list $o2n $o2p] $xout(xb)
+set yg [expr {$yrb + 0.62}]
+R m2 [expr {$xout(xb)-0.13}] [expr {$yrb+0.115}] [expr {$xout(xb)+0.13}] $yg
+set x [expr {[right $o2p] + 0.5}]
+tapcol n $x $yrb $s vddb
+R nwell [expr {[lindex $o2p 1]-0.6}] [expr {$yrb-0.1}] [expr {$x+0.8}] [expr {$yrb+3.0}]
+set x [expr {$x + 1.3}]
+set xr3 $x
+bgrow no2 $xr3
+set x [expr {$x + 0.5}]
+set o3n [place xo3n N4 $x $yrb $s]
+sd $o3n {vssb =out}
+set x [expr {[right $o3n] + 0.62}]
+set o3p [place xo3p P8 $x $yrb $s]
+sd $o3p {=out vddb}
+gbar [list $o3n $o3p] $xr3
+R m2 [expr {$xr3-0.13}] [expr {$yrb+0.115}] [expr {$xr3+0.13}] $yg
+set x [expr {[right $o3p] + 0.5}]
+tapcol n $x $yrb $s vddb
+R nwell [expr {[lindex $o3p 1]-0.6}] [expr {$yrb-0.1}] [expr {$x+0.8}] [expr {$yrb+5.0}]
+set x [expr {$x + 1.3}]
+tapcol p $x $yrb $s vssb
+bgrow out [expr {$x + 1.0}]
+set xend [expr {$x + 1.5}]
+bdraw
+
+# codes: inverters and bit switches in row a, beyond the stages
 set row {
-  {t p} {N3 vbsl vss*41 xcb} {t p} {N2 vbsl {vss vbsb} xdn} {t p}
-  {N1 b0 {vss n0b} xk0n} {N1 b1 {vss n1b} xk1n} {N1 b2 {vss n2b} xk2n} {N1 b3 {vss n3b} xk3n} {t p}
+  {t p} {N1 b0 {vssa n0b} xk0n} {N1 b1 {vssa n1b} xk1n} {N1 b2 {vssa n2b} xk2n} {N1 b3 {vssa n3b} xk3n} {t p}
   gap {t n}
-  {P3 b0 {vdd n0b} xk0p} {P3 b1 {vdd n1b} xk1p} {P3 b2 {vdd n2b} xk2p} {P3 b3 {vdd n3b} xk3p}
-  {t n} {P2 n0a {vdd s0b} xs0}
-  {P2 n1a {vdd s1b} xs1a} {P2 n1a {s1b vdd} xs1b}
-  {P2 n2a {vdd s2b} xs2a} {P2 n2a {s2b vdd} xs2b} {P2 n2a {vdd s2b} xs2c} {P2 n2a {s2b vdd} xs2d}
+  {P3 b0 {vdda_b n0b} xk0p} {P3 b1 {vdda_b n1b} xk1p} {P3 b2 {vdda_b n2b} xk2p} {P3 b3 {vdda_b n3b} xk3p}
+  {t n} {P2 n0a {vdda_b s0b} xs0}
+  {P2 n1a {vdda_b s1b} xs1a} {P2 n1a {s1b vdda_b} xs1b}
+  {P2 n2a {vdda_b s2b} xs2a} {P2 n2a {s2b vdda_b} xs2b} {P2 n2a {vdda_b s2b} xs2c} {P2 n2a {s2b vdda_b} xs2d}
   {t n}
-  {P2 n3a {vdd s3b} xs3a} {P2 n3a {s3b vdd} xs3b} {P2 n3a {vdd s3b} xs3c} {P2 n3a {s3b vdd} xs3d}
-  {P2 n3a {vdd s3b} xs3e} {P2 n3a {s3b vdd} xs3f} {P2 n3a {vdd s3b} xs3g} {P2 n3a {s3b vdd} xs3h}
+  {P2 n3a {vdda_b s3b} xs3a} {P2 n3a {s3b vdda_b} xs3b} {P2 n3a {vdda_b s3b} xs3c} {P2 n3a {s3b vdda_b} xs3d}
+  {P2 n3a {vdda_b s3b} xs3e} {P2 n3a {s3b vdda_b} xs3f} {P2 n3a {vdda_b s3b} xs3g} {P2 n3a {s3b vdda_b} xs3h}
   {t n}
-  {P5 vbpa vdd/atb xapr} {t n} {P4 ina {atb nab} xapi}
-  gap
-  {N4 ina {amb nab} xani1} {N4 ina {nab amb} xani2} {N5 vbsl {vss amb vss} xan} {t p}
-  {m naa xac}
-  {N6 naa {vss nbb} xi1n}
-  gap
-  {P6 naa {vdd nbb vdd} xi1p} {t n}
-  gap
-  {m nca xbc}
-  {t p} {N5 vbsl {vss bmb vss} xbn} {N4 nba {bmb ncb} xbni2} {N4 nba {ncb bmb} xbni1}
-  gap
-  {P4 nba {ncb btb} xbpi} {t n} {P5 vbpa vdd/btb xbpr} {t n}
-  {P6 nca {vdd no1b vdd} xo1p} {P7 no1a {vdd no2b} xo2p} {P8 no2a {vdd outb} xo3p} {t n}
-  gap
-  {N6 nca {vss no1b} xo1n} {N7 no1a {vss no2b} xo2n} {N4 no2a {vss outb} xo3n} {t p}
 }
-
-set x 2.0
-set wells {}
+set xj [expr {$xend + 0.5}]
+set x [expr {$xj + 3.5}]
 set wstart {}
-set mims {}
+set wells {}
 foreach e $row {
   set k [lindex $e 0]
-  if {$e eq "gap"} {
-    set x [expr {$x + 0.8}]
-    continue
-  }
+  if {$e eq "gap"} { set x [expr {$x + 0.8}]; continue }
   if {$k eq "t"} {
     set kind [lindex $e 1]
-    if {$kind eq "n" && $wstart eq ""} { set wstart [expr {$x - 0.3}]; set wy [expr {$yr - 2.3}] }
-    tap $kind $x [expr {$yr - 2.0}] [expr {$x + 0.5}] [expr {$yr - 0.3}]
-    stub [expr {$x + 0.25}] [expr {$yr - 1.0}] [expr {$kind eq "n" ? "vdd" : "vss"}]
+    if {$kind eq "n" && $wstart eq ""} { set wstart [expr {$x - 0.3}] }
+    tapcol $kind $x $yra 1 [expr {$kind eq "n" ? "vdda_b" : "vssa"}]
     set x [expr {$x + 0.5}]
     if {$kind eq "n"} { set wend [expr {$x + 0.3}] }
     set x [expr {$x + 0.5}]
     continue
   }
-  if {$k eq "m"} {
-    lassign $e - net name
-    set x [expr {$x + 1.1}]
-    box [g $x]um [g [expr {$yr - 4.8}]]um [g $x]um [g [expr {$yr - 4.8}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 3.2 l 3.2
-    set cx [expr {$x + 2.53}]
-    set cy [expr {$yr - 3.0}]
-    # top plate out on metal4, down to metal3 above the bottom plate
-    R m4 [expr {$cx-1.6}] [expr {$cy+1.0}] [expr {$cx-0.6}] [expr {$cy+3.7}]
-    R via3 [expr {$cx-1.26}] [expr {$cy+3.3}] [expr {$cx-0.94}] [expr {$cy+3.62}]
-    R m3 [expr {$cx-1.3}] [expr {$cy+3.26}] [expr {$cx-0.9}] [expr {$cy+3.66}]
-    set tx [expr {$cx-1.1}]
-    via2 $tx [ty $net]
-    R m3 [expr {$tx-0.17}] [expr {$cy+3.3}] [expr {$tx+0.17}] [ty $net]
-    use $net $tx
-    # bottom plate down to vss
-    R m3 [expr {$cx+0.2}] [ty vss] [expr {$cx+0.6}] [expr {$cy-1.7}]
-    via2 [expr {$cx+0.4}] [ty vss]
-    use vss [expr {$cx+0.4}]
-    set x [expr {$x + 5.06 + 1.6}]
-    continue
-  }
   lassign $e cfg gnet sdnets name
-  lassign $geo($cfg) bx1 by1 bx2 by2 - - n - sy2 gx1 gx2 gy1 gy2
-  if {[string index $cfg 0] eq "P" && $wstart eq ""} { set wstart [expr {$x - 0.2}]; set wy [expr {$yr - 2.3}] }
-  set o [dev $name $cfg $x [expr {$yr - ($gy2 - $by1)/200.0}]]
-  if {[string index $cfg 0] eq "P"} { set wy [expr {min($wy, $yr - ($gy2 - $by1)/200.0)}] }
-  lassign $o ox oy
-  set dev($name) $o
-  if {[string match "*\\**" $sdnets]} {
-    lassign [split $sdnets *] a c
-    set sdnets [lrepeat $c $a]
-  } elseif {[string match "*/*" $sdnets]} {
-    lassign [split $sdnets /] a b
-    set sdnets {}
-    for {set i 0} {$i < $n} {incr i} { lappend sdnets [expr {$i % 2 ? $b : $a}] }
-  }
-  # gate strap along the contacts, one stub up
-  R m1 [expr {$ox + $gx1/200.0}] [expr {$oy + $gy1/200.0}] [expr {$ox + $gx2/200.0}] [expr {$oy + $gy2/200.0}]
-  stub $ox [expr {$oy + $gy2/200.0}] $gnet
-  set i 0
-  foreach net $sdnets {
-    stub [sdx $cfg $ox $i] [expr {$oy + $sy2/200.0}] $net
-    incr i
-  }
-  set x [expr {$ox + $bx2/200.0 + 0.5}]
+  if {[string index $cfg 0] eq "P" && $wstart eq ""} { set wstart [expr {$x - 0.2}] }
+  set d [place $name $cfg $x $yra 1]
+  set dev($name) $d
+  sd $d $sdnets
+  lassign [gate $d] - - gy
+  stub [lindex $d 1] $gy $gnet
+  set x [expr {[right $d] + 0.5}]
   if {[string index $cfg 0] eq "P"} { set wend [expr {$x - 0.3}] }
-  if {[string index $cfg 0] eq "N" && $wstart ne ""} {
-    lappend wells $wstart $wend $wy
-    set wstart {}
-  }
+  if {[string index $cfg 0] eq "N" && $wstart ne ""} { lappend wells $wstart $wend; set wstart {} }
 }
-if {$wstart ne ""} { lappend wells $wstart $wend $wy }
-foreach {a b y} $wells {
-  R nwell $a $y $b [expr {$yr + 0.2}]
-}
-
-# substrate taps under the decoupling device
-lassign $dev(xcb) ox oy
-tap p [expr {$ox-45.9}] [expr {$oy-6.2}] [expr {$ox+45.9}] [expr {$oy-5.7}]
-
-# jumpers between channel B and channel A
-proc cx {name} { global dev; return [lindex $dev($name) 0] }
-jump [cx xdn] vbsb vbsl vbsa
-jump [expr {[cx xk0p] + 0.3}] vdd vdda
+if {$wstart ne ""} { lappend wells $wstart $wend }
+foreach {a b} $wells { R nwell $a [expr {$yra - 2.3}] $b [expr {$yra + 0.2}] }
+proc cx {name} { global dev; return [lindex $dev($name) 1] }
 jump [cx xk0n] n0b n0a
 jump [cx xk1n] n1b n1a
 jump [cx xk2n] n2b n2a
@@ -246,11 +433,33 @@ jump [cx xs0] s0b s0a
 jump [cx xs1a] s1b s1a
 jump [cx xs2a] s2b s2a
 jump [cx xs3a] s3b s3a
-jump [cx xi1n] nab naa
-jump [cx xi1p] nbb nba
-jump [cx xbpi] ncb nca
-jump [cx xo1n] no1b no1a
-jump [cx xo2n] no2b no2a
+
+# row D: decoupling device and diode under channel C, on a ground rail with its taps
+set trk(rail) 0.8
+set x [expr {$xj + 3.5}]
+set cb [place xcb N3 $x $yD 1]
+sd $cb [lrepeat 41 rail]
+lassign [gate $cb] - - gy
+stub [lindex $cb 1] $gy vbsc
+set x [expr {[right $cb] + 1.0}]
+set dn [place xdn N2 $x $yD 1]
+sd $dn {rail -}
+lassign [gate $dn] - - gy
+stub [lindex $dn 1] $gy vbsc
+set xdd [CX $dn 1]
+via1 $xdd [expr {$yD - 1.5}]
+R m2 [expr {$xdd-0.13}] [expr {$yD - 1.5}] [expr {$xdd+0.13}] [ty vbsc]
+use vbsc $xdd
+set xr2 [expr {[right $dn] + 0.5}]
+tap p [expr {$xj - 0.5}] 0.55 $xr2 1.05
+use rail [expr {$xj - 0.3}]
+use rail $xr2
+
+# joins between the channels
+jump $xj rail vssb vssa
+jump [expr {$xj + 0.8}] vddb vdda_b vdda
+jump [expr {$xj + 1.6}] vbsc vbsl vbsa
+jump [expr {$xj + 2.4}] vbpc vbpa
 
 # dac row: 64 base and 1+2+4+8 bit units of w=1 l=8 on a 9 um pitch, a dummy at each end;
 # each bit's units sit in mirrored pairs about the centre unit, which is bit 0
@@ -286,8 +495,8 @@ R m1 $xd1 [expr {$oy + 0.525}] $xd2 [expr {$oy + 0.875}]
 set xt2 [expr {$dx0 + ($nslot-1)*$pitch + 4.3}]
 tap n [expr {$dx0 - 4.3}] [expr {$oy + 1.05}] $xt2 [expr {$oy + 1.55}]
 R nwell [expr {$dx0 - 4.7}] [expr {$oy - 0.99}] [expr {$xt2 + 0.4}] [expr {$oy + 1.8}]
-# vbp down over unit 17's gate to the lower row's vbp track
-set vx [expr {$dx0 + 17*$pitch}]
+# vbp down over unit 2's gate to the lower row's vbp track
+set vx [expr {$dx0 + 2*$pitch}]
 via1 $vx [expr {$oy + 0.7}]
 set yv [expr {[ty vbsa] + 0.55}]
 R m2 [expr {$vx-0.15}] $yv [expr {$vx+0.15}] [expr {$oy + 0.83}]
@@ -315,9 +524,10 @@ proc tpin {name t idx} {
   pin $name m2 [expr {$x-0.3}] [expr {[ty $t]-0.16}] [expr {$x+0.2}] [expr {[ty $t]+0.16}] $idx
 }
 pin vdd m1 [expr {$dx0 - 4.0}] [expr {$oy + 1.185}] [expr {$dx0 - 3.0}] [expr {$oy + 1.415}] 1
-tpin vss vss 2
+tpin vss vssa 2
 tpin in ina 3
-tpin out outb 4
+lassign $band(out) yo xo1 xo2
+pin out m2 [expr {$xo2-0.5}] [expr {$yo-0.14}] [expr {$xo2+0.16}] [expr {$yo+0.14}] 4
 tpin b0 b0 5
 tpin b1 b1 6
 tpin b2 b2 7
