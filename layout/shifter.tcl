@@ -66,7 +66,6 @@ proc tap {kind x1 y1 x2 y2} {
 }
 
 # tracks: metal2 rows in the channels, spans grown by each stub or jumper
-set tracks {}
 proc use {t x} {
   global span
   if {![info exists span($t)]} { set span($t) [list $x $x]; return }
@@ -86,21 +85,6 @@ proc jump {x args} {
   set ys {}
   foreach t $args { lappend ys [ty $t]; via2 $x [ty $t]; use $t $x }
   R m3 [expr {$x-0.17}] [expr {[tcl::mathfunc::min {*}$ys]-0.17}] [expr {$x+0.17}] [expr {[tcl::mathfunc::max {*}$ys]+0.17}]
-}
-
-# device: lower-left of its bbox at (x, y); returns its origin
-proc dev {name cfg x y} {
-  global geo gen
-  lassign $geo($cfg) bx1 by1
-  lassign $gen($cfg) type w l nf
-  box [g $x]um [g $y]um [g $x]um [g $y]um
-  magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 0
-  return [list [expr {$x - $bx1/200.0}] [expr {$y - $by1/200.0}]]
-}
-proc sdx {cfg ox i} {
-  global geo
-  lassign $geo($cfg) - - - - x0 p
-  return [expr {$ox + ($x0 + $i*$p)/200.0}]
 }
 
 # device with its gate pad's outer edge on yr, gate up (s = 1) or flipped, gate down (s = -1)
@@ -195,69 +179,74 @@ proc tapcol {kind x yr s net} {
   tap $kind $x [expr {min($y1,$y2)}] [expr {$x + 0.5}] [expr {max($y1,$y2)}]
   stub [expr {$x + 0.25}] [expr {($y1+$y2)/2}] $net
 }
-proc mim {name xl yr s net vss} {
-  global band
-  if {$s > 0} { set ly [expr {$yr - 6.0}] } else { set ly [expr {$yr + 2.4}] }
+# load mim over the starving device, clear of the input's via column; its top plate leaves on metal4 above the bottom plate's
+# own metal4 strip, to an island of metal3 at least 1.34 um from the bottom plate
+proc mim {name xc yr s xi net vss} {
+  global band mimw miml
+  set bw [expr {$mimw + 1.86}]
+  set bh [expr {$miml + 0.4}]
+  if {$s > 0} { set ly [expr {$yr - 2.4 - $bh}] } else { set ly [expr {$yr + 2.4}] }
+  set xl [expr {$xc - $bw/2}]
   box [g $xl]um [g $ly]um [g $xl]um [g $ly]um
-  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 3.2 l 3.2
-  set cx [expr {$xl + 2.53}]
-  set cy [expr {$ly + 1.8}]
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $mimw l $miml
+  set cy [expr {$ly + $bh/2}]
   set b [lindex $band($net) 0]
-  set tx [expr {$cx - 1.1}]
-  # top plate on metal4 to an island of metal3 over the band, clear of the bottom plate
-  R m4 [expr {$cx-1.6}] [expr {min($cy, $b + $s*0.62)}] [expr {$cx-0.6}] [expr {max($cy, $b + $s*0.62)}]
-  R m3 [expr {$tx-0.2}] [expr {min($b - $s*0.2, $b + $s*0.6)}] [expr {$tx+0.2}] [expr {max($b - $s*0.2, $b + $s*0.6)}]
-  R via3 [expr {$tx-0.16}] [expr {$b + $s*0.4 - 0.16}] [expr {$tx+0.16}] [expr {$b + $s*0.4 + 0.16}]
-  via2 $tx $b
-  bgrow $net $tx
+  set x1 [expr {$xc + $mimw/2 - 1.93}]
+  set yo [expr {$b + $s*0.65}]
+  R m4 $x1 [expr {min($cy,$yo)}] [expr {$x1 + 1.0}] [expr {max($cy,$yo)}]
+  R m4 $x1 [expr {min($b - $s*0.2, $yo)}] [expr {$xi + 0.2}] [expr {max($b - $s*0.2, $yo)}]
+  R m3 [expr {$xi-0.2}] [expr {min($b - $s*0.2, $b + $s*0.6)}] [expr {$xi+0.2}] [expr {max($b - $s*0.2, $b + $s*0.6)}]
+  R via3 [expr {$xi-0.16}] [expr {$b + $s*0.4 - 0.16}] [expr {$xi+0.16}] [expr {$b + $s*0.4 + 0.16}]
+  via2 $xi $b
+  bgrow $net $xi
   # bottom plate to the ground track
-  set ye [expr {$cy - $s*1.7}]
+  set ye [expr {$cy - $s*($bh/2 - 0.1)}]
   set yt [ty $vss]
-  R m3 [expr {$cx+0.2}] [expr {min($ye,$yt)}] [expr {$cx+0.6}] [expr {max($ye,$yt)}]
-  via2 [expr {$cx+0.4}] $yt
-  use $vss [expr {$cx+0.4}]
-  return [expr {$xl + 5.06}]
+  R m3 [expr {$xc-0.2}] [expr {min($ye,$yt)}] [expr {$xc+0.2}] [expr {max($ye,$yt)}]
+  via2 $xc $yt
+  use $vss $xc
 }
 proc m3v {x y1 y2} {
   R m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
 }
 
-# one starved stage and its squaring inverter; s = 1 above the middle channel, -1 below it
-# n: gate side tracks (vbs, in or none), mid, out, t, m, vss, vdd, vbp tracks
-proc stage {p x0 yr s vbs mid out t m vss vdd vbp} {
+# one starved stage and its squaring inverter; s = 1 above the middle channel, -1 below it.
+# bands: level 1 (0.62 um in from the gate line) carries the starved source node and the
+# inverter's output, level 2 (1.1 um) the stage's output node
+proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   global band xin xout
+  set l1 [expr {$yr - $s*0.62}]
+  set l2 [expr {$yr - $s*1.1}]
+  set band($m) [list $l1]
+  set band($out) [list $l1]
+  set band($mid) [list $l2]
+  set band(${p}t) [list $l1]
   set x $x0
   tapcol p $x $yr $s $vss
   set x [expr {$x + 1.0}]
   # starving device, one gate stub to the vbs track
   set an [place ${p}n N5 $x $yr $s]
-  sd $an [list $vss $m $vss]
+  sd $an [list $vss =$m $vss]
   lassign [gate $an] - - gy
   stub [lindex $an 1] $gy $vbs
   set x [expr {[right $an] + 0.45}]
   set xin($p) $x
   set x [expr {$x + 0.55}]
-  set band($mid) [list [expr {$yr - $s*0.62}]]
-  set band($out) [list [expr {$yr - $s*0.62}]]
   # input switches
   set ni1 [place ${p}ni1 N4 $x $yr $s]
-  sd $ni1 [list $m =$mid]
+  sd $ni1 [list =$m =$mid]
   set x [expr {[right $ni1] + 0.5}]
   set ni2 [place ${p}ni2 N4 $x $yr $s]
-  sd $ni2 [list =$mid $m]
+  sd $ni2 [list =$mid =$m]
   set x [expr {[right $ni2] + 0.57}]
-  set xt [expr {$x - 0.285}]
   set pi [place ${p}pi P4 $x $yr $s]
-  sd $pi [list =$mid $t]
+  sd $pi [list =${p}t =$mid]
+  set xa [CX $pi 0]
   set gyin [gbar [list $ni1 $ni2 $pi] $xin($p)]
-  set x [expr {[right $pi] + 0.7}]
-  # load
-  set x [mim ${p}c $x $yr $s $mid $vss]
-  set x [expr {$x + 0.24}]
-  tapcol p $x $yr $s $vss
-  set x [expr {$x + 0.95}]
-  set xr $x
-  set x [expr {$x + 0.5}]
+  mim ${p}c [expr {[lindex $an 1] - 1.3}] $yr $s [expr {([right $ni1] + [lindex $ni2 1] - 0.365)/2}] $mid $vss
+  set xv [expr {[right $pi] + 0.4}]
+  set xr [expr {[right $pi] + 0.9}]
+  set x [expr {$xr + 0.5}]
   # squaring inverter
   set qn [place ${p}qn N6 $x $yr $s]
   sd $qn [list $vss =$out]
@@ -265,7 +254,7 @@ proc stage {p x0 yr s vbs mid out t m vss vdd vbp} {
   set qp [place ${p}qp P6 $x $yr $s]
   sd $qp [list $vdd =$out $vdd]
   set gy [gbar [list $qn $qp] $xr]
-  R m2 [expr {$xr-0.13}] [expr {min($gy, $yr - $s*0.62)}] [expr {$xr+0.13}] [expr {max($gy, $yr - $s*0.62)}]
+  R m2 [expr {$xr-0.13}] [expr {min($gy, $l2)}] [expr {$xr+0.13}] [expr {max($gy, $l2)}]
   bgrow $mid $xr
   set xout($p) [expr {[right $qp] + 0.6}]
   bgrow $out $xout($p)
@@ -280,71 +269,67 @@ proc stage {p x0 yr s vbs mid out t m vss vdd vbp} {
   }
   R m2 [expr {[CX $pr 0]-0.16}] [expr {$yt-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yt+0.14}]
   R m2 [expr {[CX $pr 0]-0.16}] [expr {$yv-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yv+0.14}]
+  # its drain line straight to the input pfet's source
+  R m2 [expr {$xa-0.13}] [expr {min($l1,$yt)}] [expr {$xa+0.13}] [expr {max($l1,$yt)}]
   set cr [lindex $pr 1]
   lassign [gate $pr] - - gy
   stub $cr $gy $vbp
   set ys [expr {$yr + $s*3.45}]
   tap n $xl [expr {$ys-0.25}] [expr {$cr-0.6}] [expr {$ys+0.25}]
   tap n [expr {$cr+0.6}] [expr {$ys-0.25}] [expr {$xl+16.45}] [expr {$ys+0.25}]
-  foreach xv [list [expr {$xl+0.4}] [expr {$xl+16.05}]] {
-    via1 $xv $ys
-    R m2 [expr {$xv-0.13}] [expr {min($ys,$yv)}] [expr {$xv+0.13}] [expr {max($ys,$yv)}]
+  foreach x1 [list [expr {$xl+0.4}] [expr {$xl+16.05}]] {
+    via1 $x1 $ys
+    R m2 [expr {$x1-0.13}] [expr {min($ys,$yv)}] [expr {$x1+0.13}] [expr {max($ys,$yv)}]
   }
   set y1 [expr {$yr + $s*0.9}]
   set y2 [expr {$yr + $s*3.9}]
   R nwell [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+16.65}] [expr {max($y1,$y2)}]
   foreach d [list $pi $qp] {
-    set y1 [expr {$yr + $s*0.0}]
-    R nwell [expr {2*[lindex $d 1] - [right $d]}] [expr {min($y1, $yr+$s*1.0)}] [expr {[right $d]}] [expr {max($y1, $yr+$s*1.0)}]
+    R nwell [expr {2*[lindex $d 1] - [right $d]}] [expr {min($yr, $yr+$s*1.0)}] [expr {[right $d]}] [expr {max($yr, $yr+$s*1.0)}]
   }
-  # pfet lines down to the channel: drain line at xt, supply line beside the input
-  via2 $xt $yt
-  m3v $xt $yt [ty $t]
-  via2 $xt [ty $t]
-  use $t $xt
-  set xv [expr {$xin($p) + 0.8}]
+  # supply line down to the channel beside the input pfet
   via2 $xv $yv
   m3v $xv $yv [ty $vdd]
   via2 $xv [ty $vdd]
   use $vdd $xv
-  return $gyin
+  # the input's via pair, outside the row
+  set yi [expr {$yr + $s*0.5}]
+  R m2 [expr {$xin($p)-0.13}] [expr {min($gyin,$yi)}] [expr {$xin($p)+0.13}] [expr {max($gyin,$yi)}]
+  via2 $xin($p) $yi
+  return $yi
 }
 
+# load mims, as the schematic's XAC and XBC
+set mimw 3.2
+set miml 3.2
 # vertical plan: row D and its rail at the bottom, channel C, the lower pfet row, row b,
 # channel B, row a, the upper pfet row, channel A, the dac
 set yD 12.02
 set trk(vbsc) [expr {$yD + 0.9}]
 set trk(vbpc) [expr {$yD + 1.5}]
 set yrb 17.95
-set yra 34.4
+set yra 32.0
 set i 0
-foreach t {vssa vdda_b atb amb btb bmb vddb vssb s2b s3b} {
-  set trk($t) [expr {28.3 - 0.6*$i}]; incr i
+foreach t {vssa vdda_b vddb vssb n2b n3b s0b s1b s2b s3b} {
+  set trk($t) [expr {25.9 - 0.6*$i}]; incr i
 }
-foreach {t k} {n0b atb n1b amb n2b btb n3b bmb s0b vddb s1b vssb} { set trk($t) $trk($k) }
+foreach {t k} {n0b vddb n1b vssb} { set trk($t) $trk($k) }
 set i 0
 foreach t {A0 A1 A2 A3 n0a n1a n2a n3a vbsl s0a s1a s2a s3a vdda vbsa} {
-  set trk($t) [expr {38.9 + 0.6*$i}]; incr i
+  set trk($t) [expr {$yra + 4.5 + 0.6*$i}]; incr i
 }
 foreach {t k} {b0 A0 ina A0 b1 A1 vbpa A1 b2 A2 b3 A3} { set trk($t) $trk($k) }
 
 # stage a above the middle channel, stage b mirrored below it, its input under stage a's output
-set gya [stage xa 2.0 $yra 1 vbsl na nb atb amb vssa vdda_b vbpa]
+set yia [stage xa 2.0 $yra 1 vbsl na nb am vssa vdda_b vbpa]
 via2 $xout(xa) [lindex $band(nb) 0]
 set dx [expr {$xout(xa) - $xin(xa)}]
-set gyb [stage xb [expr {2.0 + $dx}] $yrb -1 vbsc nc no1 btb bmb vssb vddb vbpc]
-# stage a's input from channel A
-set x $xin(xa)
-R m2 [expr {$x-0.13}] $gya [expr {$x+0.13}] [expr {$yra + 0.5}]
-via2 $x [expr {$yra + 0.5}]
-m3v $x [expr {$yra + 0.5}] [ty ina]
-via2 $x [ty ina]
-use ina $x
-# stage b's input from stage a's squaring inverter
-set x $xin(xb)
-R m2 [expr {$x-0.13}] $gyb [expr {$x+0.13}] [expr {$yrb + 1.1}]
-via2 $x [expr {$yrb + 1.1}]
-m3v $x [expr {$yrb + 1.1}] [lindex $band(nb) 0]
+set yib [stage xb [expr {2.0 + $dx}] $yrb -1 vbsc nc no1 bm vssb vddb vbpc]
+# stage a's input from channel A, stage b's from stage a's squaring inverter
+m3v $xin(xa) $yia [ty ina]
+via2 $xin(xa) [ty ina]
+use ina $xin(xa)
+m3v $xin(xb) $yib [lindex $band(nb) 0]
 
 # output buffer after stage b
 set s -1
@@ -361,7 +346,7 @@ set yg [expr {$yrb + 0.62}]
 R m2 [expr {$xout(xb)-0.13}] [expr {$yrb+0.115}] [expr {$xout(xb)+0.13}] $yg
 set x [expr {[right $o2p] + 0.5}]
 tapcol n $x $yrb $s vddb
-R nwell [expr {[lindex $o2p 1]-0.6}] [expr {$yrb-0.1}] [expr {$x+0.8}] [expr {$yrb+3.0}]
+R nwell [expr {[lindex $o2p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+3.0}]
 set x [expr {$x + 1.3}]
 set xr3 $x
 bgrow no2 $xr3
@@ -375,7 +360,8 @@ gbar [list $o3n $o3p] $xr3
 R m2 [expr {$xr3-0.13}] [expr {$yrb+0.115}] [expr {$xr3+0.13}] $yg
 set x [expr {[right $o3p] + 0.5}]
 tapcol n $x $yrb $s vddb
-R nwell [expr {[lindex $o3p 1]-0.6}] [expr {$yrb-0.1}] [expr {$x+0.8}] [expr {$yrb+5.0}]
+R nwell [expr {[lindex $o3p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+5.0}]
+R nwell [expr {[right $o2p] - 0.3}] [expr {$yrb-1.0}] [expr {[lindex $o3p 1] - 0.6}] [expr {$yrb-0.16}]
 set x [expr {$x + 1.3}]
 tapcol p $x $yrb $s vssb
 bgrow out [expr {$x + 1.0}]
@@ -472,7 +458,7 @@ array set bit {0 s0a 20 s1a -20 s1a 10 s2a -10 s2a 30 s2a -30 s2a
 lassign $geo(P1) - - - - - - - sy1 sy2 gx1 gx2 gy1 gy2
 for {set s 0} {$s < $nslot} {incr s} {
   set ox [expr {$dx0 + $s*$pitch}]
-  dev xd$s P1 [expr {$ox - 4.47}] [expr {$oy - 0.99}]
+  place xd$s P1 [expr {$ox - 4.47}] [expr {$oy + 0.755}] 1
   set k [expr {$s - 40}]
   if {$s == 0 || $s == $nslot - 1} {
     # dummy: gate, source and drain on the tap row
