@@ -3,8 +3,8 @@ cellname create shifter
 load shifter
 snap internal
 
-# generator geometry, in units of 5 nm from each device's origin:
-# bbox, first s/d contact x, contact pitch, contact count, contact y, gate metal x and y
+# generator geometry, 5 nm units from the origin
+# bbox, contact x0 pitch count, contact y, gate metal x y
 array set geo {
   P1 {-894 -198 894 164 -829 1658 2 -124 52 -796 796 105 151}
   P2 {-109 -148 109 114 -44 88 2 -74 2 -29 29 55 101}
@@ -45,7 +45,7 @@ proc via2 {x y} {
   R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
-# taps: diffusion, contact row, local interconnect, mcon, metal1
+# tap: diffusion, contacts, li, mcon, metal1
 proc tap {kind x1 y1 x2 y2} {
   set dif [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
   set con [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -65,7 +65,7 @@ proc tap {kind x1 y1 x2 y2} {
   }
 }
 
-# tracks: metal2 rows in the channels, spans grown by each stub or jumper
+# channel tracks, spans grown by use
 proc use {t x} {
   global span
   if {![info exists span($t)]} { set span($t) [list $x $x]; return }
@@ -73,21 +73,21 @@ proc use {t x} {
   set span($t) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
 }
 proc ty {t} { global trk; return $trk($t) }
-# metal1 stub from y0 to a track, via at the track
+# metal1 stub to a track
 proc stub {x y0 t} {
   set y [ty $t]
   R m1 [expr {$x-0.115}] [expr {min($y0,$y-0.16)}] [expr {$x+0.115}] [expr {max($y0,$y+0.16)}]
   via1 $x $y
   use $t $x
 }
-# metal3 jumper joining tracks at one x
+# metal3 jumper across tracks
 proc jump {x args} {
   set ys {}
   foreach t $args { lappend ys [ty $t]; via2 $x [ty $t]; use $t $x }
   R m3 [expr {$x-0.17}] [expr {[tcl::mathfunc::min {*}$ys]-0.17}] [expr {$x+0.17}] [expr {[tcl::mathfunc::max {*}$ys]+0.17}]
 }
 
-# device with its gate pad's outer edge on yr, gate up (s = 1) or flipped, gate down (s = -1)
+# device, gate edge on yr, flipped for s = -1
 proc place {name cfg xl yr s} {
   global geo gen
   lassign $geo($cfg) bx1 by1 bx2 by2 - - - - - - - - gy2
@@ -118,7 +118,7 @@ proc right {d} {
   global geo
   return [expr {[lindex $d 1] + [lindex $geo([lindex $d 0]) 2]/200.0}]
 }
-# gate strap over the contacts; returns the pad's x range and centre y
+# gate strap, returns pad x range and y
 proc gate {d} {
   global geo
   lassign $geo([lindex $d 0]) - - - - - - - - - gx1 gx2 gy1 gy2
@@ -128,7 +128,7 @@ proc gate {d} {
   R m1 [expr {$ox + $gx1/200.0}] [expr {min($y1,$y2)}] [expr {$ox + $gx2/200.0}] [expr {max($y1,$y2)}]
   return [list [expr {$ox + $gx1/200.0}] [expr {$ox + $gx2/200.0}] [expr {($y1+$y2)/2}]]
 }
-# source/drain contacts: a net name takes a stub to its track, =net a via to that net's band
+# contacts: net for a stub, =net for a band via
 proc sd {d nets} {
   global geo band
   lassign $geo([lindex $d 0]) - - - - - - - - sy2
@@ -146,7 +146,7 @@ proc sd {d nets} {
     incr i
   }
 }
-# bands: metal2 rows through the devices' contacts, one net a stretch
+# bands, metal2 across the contacts
 proc bgrow {b x} {
   global band
   lassign $band($b) y a c
@@ -160,7 +160,7 @@ proc bdraw {} {
     R m2 [expr {$a-0.16}] [expr {$y-0.14}] [expr {$c+0.16}] [expr {$y+0.14}]
   }
 }
-# gate bar across a group's pads, with a via at xv for the net that drives it
+# gate bar, via for the driving net
 proc gbar {ds xv} {
   set x1 $xv
   set x2 $xv
@@ -179,8 +179,8 @@ proc tapcol {kind x yr s net} {
   tap $kind $x [expr {min($y1,$y2)}] [expr {$x + 0.5}] [expr {max($y1,$y2)}]
   stub [expr {$x + 0.25}] [expr {($y1+$y2)/2}] $net
 }
-# load mim over the starving device, clear of the input's via column; its top plate leaves on metal4 above the bottom plate's
-# own metal4 strip, to an island of metal3 at least 1.34 um from the bottom plate
+# load mim over the starving device
+# the top plate leaves on metal4 to a metal3 island 1.34 um clear of the bottom plate
 proc mim {name xc yr s xi net vss} {
   global band mimw miml
   set bw [expr {$mimw + 1.86}]
@@ -199,7 +199,7 @@ proc mim {name xc yr s xi net vss} {
   R via3 [expr {$xi-0.16}] [expr {$b + $s*0.4 - 0.16}] [expr {$xi+0.16}] [expr {$b + $s*0.4 + 0.16}]
   via2 $xi $b
   bgrow $net $xi
-  # bottom plate to the ground track
+  # bottom plate to ground
   set ye [expr {$cy - $s*($bh/2 - 0.1)}]
   set yt [ty $vss]
   R m3 [expr {$xc-0.2}] [expr {min($ye,$yt)}] [expr {$xc+0.2}] [expr {max($ye,$yt)}]
@@ -210,9 +210,8 @@ proc m3v {x y1 y2} {
   R m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
 }
 
-# one starved stage and its squaring inverter; s = 1 above the middle channel, -1 below it.
-# bands: level 1 (0.62 um in from the gate line) carries the starved source node and the
-# inverter's output, level 2 (1.1 um) the stage's output node
+# starved stage and squaring inverter, s = -1 mirrored
+# band 1: starved source, inverter output; band 2: stage output
 proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   global band xin xout
   set l1 [expr {$yr - $s*0.62}]
@@ -224,7 +223,7 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   set x $x0
   tapcol p $x $yr $s $vss
   set x [expr {$x + 1.0}]
-  # starving device, one gate stub to the vbs track
+  # starving device
   set an [place ${p}n N5 $x $yr $s]
   sd $an [list $vss =$m $vss]
   lassign [gate $an] - - gy
@@ -258,7 +257,7 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   bgrow $mid $xr
   set xout($p) [expr {[right $qp] + 0.6}]
   bgrow $out $xout($p)
-  # starving pfet beside the row, its two lines over it, its tap row beyond
+  # starving pfet, lines over it, tap row
   set xl [expr {$xin($p) - 0.32}]
   set pr [place ${p}pr P5 $xl [expr {$yr + $s*2.645}] $s]
   set yt [expr {$yr + $s*1.39}]
@@ -269,7 +268,7 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   }
   R m2 [expr {[CX $pr 0]-0.16}] [expr {$yt-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yt+0.14}]
   R m2 [expr {[CX $pr 0]-0.16}] [expr {$yv-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yv+0.14}]
-  # its drain line straight to the input pfet's source
+  # pfet drain to input source
   R m2 [expr {$xa-0.13}] [expr {min($l1,$yt)}] [expr {$xa+0.13}] [expr {max($l1,$yt)}]
   set cr [lindex $pr 1]
   lassign [gate $pr] - - gy
@@ -287,98 +286,95 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   foreach d [list $pi $qp] {
     R nwell [expr {2*[lindex $d 1] - [right $d]}] [expr {min($yr, $yr+$s*1.0)}] [expr {[right $d]}] [expr {max($yr, $yr+$s*1.0)}]
   }
-  # supply line down to the channel beside the input pfet
+  # supply line to the channel
   via2 $xv $yv
   m3v $xv $yv [ty $vdd]
   via2 $xv [ty $vdd]
   use $vdd $xv
-  # the input's via pair, outside the row
+  # input via pair, outside the row
   set yi [expr {$yr + $s*0.5}]
   R m2 [expr {$xin($p)-0.13}] [expr {min($gyin,$yi)}] [expr {$xin($p)+0.13}] [expr {max($gyin,$yi)}]
   via2 $xin($p) $yi
   return $yi
 }
 
-# load mims, as the schematic's XAC and XBC
+# load mims, as XAC and XBC
 set mimw 3.2
 set miml 3.2
-# vertical plan: row D and its rail at the bottom, channel C, the lower pfet row, row b,
-# channel B, row a, the upper pfet row, channel A, the dac
-set yD 12.02
-set trk(vbsc) [expr {$yD + 0.9}]
-set trk(vbpc) [expr {$yD + 1.5}]
-set yrb 17.95
-set yra 32.0
+# bottom up: channel C, pfet row b, row b, channel B, row a, pfet row a, channel A, dac
+set trk(vbsc) 0.9
+set trk(vbpc) 1.5
+set yrb 5.93
+set yra 19.98
 set i 0
-foreach t {vssa vdda_b vddb vssb n2b n3b s0b s1b s2b s3b} {
-  set trk($t) [expr {25.9 - 0.6*$i}]; incr i
+foreach t {vssra vddra vddrb vssrb n2b n3b s0b s1b s2b s3b} {
+  set trk($t) [expr {13.88 - 0.6*$i}]; incr i
 }
-foreach {t k} {n0b vddb n1b vssb} { set trk($t) $trk($k) }
+foreach {t k} {n0b vddrb n1b vssrb} { set trk($t) $trk($k) }
 set i 0
 foreach t {A0 A1 A2 A3 n0a n1a n2a n3a vbsl s0a s1a s2a s3a vdda vbsa} {
   set trk($t) [expr {$yra + 4.5 + 0.6*$i}]; incr i
 }
 foreach {t k} {b0 A0 ina A0 b1 A1 vbpa A1 b2 A2 b3 A3} { set trk($t) $trk($k) }
 
-# stage a above the middle channel, stage b mirrored below it, its input under stage a's output
-set yia [stage xa 2.0 $yra 1 vbsl na nb am vssa vdda_b vbpa]
+# stage b mirrored under stage a, input under a's output
+set yia [stage xa 2.0 $yra 1 vbsl na nb am vssra vddra vbpa]
 via2 $xout(xa) [lindex $band(nb) 0]
 set dx [expr {$xout(xa) - $xin(xa)}]
-set yib [stage xb [expr {2.0 + $dx}] $yrb -1 vbsc nc no1 bm vssb vddb vbpc]
-# stage a's input from channel A, stage b's from stage a's squaring inverter
+set yib [stage xb [expr {2.0 + $dx}] $yrb -1 vbsc nc no1 bm vssrb vddrb vbpc]
+# stage inputs
 m3v $xin(xa) $yia [ty ina]
 via2 $xin(xa) [ty ina]
 use ina $xin(xa)
 m3v $xin(xb) $yib [lindex $band(nb) 0]
 
-# output buffer after stage b
+# output buffer
 set s -1
 set x [expr {$xout(xb) + 0.5}]
 set band(no2) [list [expr {$yrb + 0.62}]]
 set band(out) [list [expr {$yrb + 0.62}]]
 set o2n [place xo2n N7 $x $yrb $s]
-sd $o2n {vssb =no2}
+sd $o2n {vssrb =no2}
 set x [expr {[right $o2n] + 0.62}]
 set o2p [place xo2p P7 $x $yrb $s]
-sd $o2p {=no2 vddb}
+sd $o2p {=no2 vddrb}
 gbar [list $o2n $o2p] $xout(xb)
 set yg [expr {$yrb + 0.62}]
 R m2 [expr {$xout(xb)-0.13}] [expr {$yrb+0.115}] [expr {$xout(xb)+0.13}] $yg
 set x [expr {[right $o2p] + 0.5}]
-tapcol n $x $yrb $s vddb
+tapcol n $x $yrb $s vddrb
 R nwell [expr {[lindex $o2p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+3.0}]
 set x [expr {$x + 1.3}]
 set xr3 $x
 bgrow no2 $xr3
 set x [expr {$x + 0.5}]
 set o3n [place xo3n N4 $x $yrb $s]
-sd $o3n {vssb =out}
+sd $o3n {vssrb =out}
 set x [expr {[right $o3n] + 0.62}]
 set o3p [place xo3p P8 $x $yrb $s]
-sd $o3p {=out vddb}
+sd $o3p {=out vddrb}
 gbar [list $o3n $o3p] $xr3
 R m2 [expr {$xr3-0.13}] [expr {$yrb+0.115}] [expr {$xr3+0.13}] $yg
 set x [expr {[right $o3p] + 0.5}]
-tapcol n $x $yrb $s vddb
+tapcol n $x $yrb $s vddrb
 R nwell [expr {[lindex $o3p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+5.0}]
 R nwell [expr {[right $o2p] - 0.3}] [expr {$yrb-1.0}] [expr {[lindex $o3p 1] - 0.6}] [expr {$yrb-0.16}]
 set x [expr {$x + 1.3}]
-tapcol p $x $yrb $s vssb
+tapcol p $x $yrb $s vssrb
 bgrow out [expr {$x + 1.0}]
 set xend [expr {$x + 1.5}]
-bdraw
 
-# codes: inverters and bit switches in row a, beyond the stages
+# code inverters and bit switches
 set row {
-  {t p} {N1 b0 {vssa n0b} xk0n} {N1 b1 {vssa n1b} xk1n} {N1 b2 {vssa n2b} xk2n} {N1 b3 {vssa n3b} xk3n} {t p}
+  {t p} {N1 b0 {vssra n0b} xk0n} {N1 b1 {vssra n1b} xk1n} {N1 b2 {vssra n2b} xk2n} {N1 b3 {vssra n3b} xk3n} {t p}
   gap {t n}
-  {P3 b0 {vdda_b n0b} xk0p} {P3 b1 {vdda_b n1b} xk1p} {P3 b2 {vdda_b n2b} xk2p} {P3 b3 {vdda_b n3b} xk3p}
-  {t n} {P2 n0a {vdda_b s0b} xs0}
-  {P2 n1a {vdda_b s1b} xs1a} {P2 n1a {s1b vdda_b} xs1b}
-  {P2 n2a {vdda_b s2b} xs2a} {P2 n2a {s2b vdda_b} xs2b} {P2 n2a {vdda_b s2b} xs2c} {P2 n2a {s2b vdda_b} xs2d}
+  {P3 b0 {vddra n0b} xk0p} {P3 b1 {vddra n1b} xk1p} {P3 b2 {vddra n2b} xk2p} {P3 b3 {vddra n3b} xk3p}
+  {t n} {P2 n0a {vddra s0b} xs0}
+  {P2 n1a {vddra s1b} xs1a} {P2 n1a {s1b vddra} xs1b}
+  {P2 n2a {vddra s2b} xs2a} {P2 n2a {s2b vddra} xs2b} {P2 n2a {vddra s2b} xs2c} {P2 n2a {s2b vddra} xs2d}
   {t n}
-  {P2 n3a {vdda_b s3b} xs3a} {P2 n3a {s3b vdda_b} xs3b} {P2 n3a {vdda_b s3b} xs3c} {P2 n3a {s3b vdda_b} xs3d}
-  {P2 n3a {vdda_b s3b} xs3e} {P2 n3a {s3b vdda_b} xs3f} {P2 n3a {vdda_b s3b} xs3g} {P2 n3a {s3b vdda_b} xs3h}
+  {P2 n3a {vddra s3b} xs3a} {P2 n3a {s3b vddra} xs3b} {P2 n3a {vddra s3b} xs3c} {P2 n3a {s3b vddra} xs3d}
+  {P2 n3a {vddra s3b} xs3e} {P2 n3a {s3b vddra} xs3f} {P2 n3a {vddra s3b} xs3g} {P2 n3a {s3b vddra} xs3h}
   {t n}
 }
 set xj [expr {$xend + 0.5}]
@@ -391,7 +387,7 @@ foreach e $row {
   if {$k eq "t"} {
     set kind [lindex $e 1]
     if {$kind eq "n" && $wstart eq ""} { set wstart [expr {$x - 0.3}] }
-    tapcol $kind $x $yra 1 [expr {$kind eq "n" ? "vdda_b" : "vssa"}]
+    tapcol $kind $x $yra 1 [expr {$kind eq "n" ? "vddra" : "vssra"}]
     set x [expr {$x + 0.5}]
     if {$kind eq "n"} { set wend [expr {$x + 0.3}] }
     set x [expr {$x + 0.5}]
@@ -420,35 +416,44 @@ jump [cx xs1a] s1b s1a
 jump [cx xs2a] s2b s2a
 jump [cx xs3a] s3b s3a
 
-# row D: decoupling device and diode under channel C, on a ground rail with its taps
-set trk(rail) 0.8
-set x [expr {$xj + 3.5}]
-set cb [place xcb N3 $x $yD 1]
-sd $cb [lrepeat 41 rail]
+# decoupling and diode beyond the codes, ground taps under them
+set x [expr {$x + 2.0}]
+set x1 $x
+set cb [place xcb N3 $x $yra 1]
+sd $cb [lrepeat 41 vssra]
 lassign [gate $cb] - - gy
-stub [lindex $cb 1] $gy vbsc
+stub [lindex $cb 1] $gy vbsl
 set x [expr {[right $cb] + 1.0}]
-set dn [place xdn N2 $x $yD 1]
-sd $dn {rail -}
+set dn [place xdn N2 $x $yra 1]
+set band(vbsd) [list [expr {$yra - 4.0}]]
+sd $dn {vssra =vbsd}
 lassign [gate $dn] - - gy
-stub [lindex $dn 1] $gy vbsc
-set xdd [CX $dn 1]
-via1 $xdd [expr {$yD - 1.5}]
-R m2 [expr {$xdd-0.13}] [expr {$yD - 1.5}] [expr {$xdd+0.13}] [ty vbsc]
-use vbsc $xdd
-set xr2 [expr {[right $dn] + 0.5}]
-tap p [expr {$xj - 0.5}] 0.55 $xr2 1.05
-use rail [expr {$xj - 0.3}]
-use rail $xr2
+stub [lindex $dn 1] $gy vbsl
+set xd [expr {[right $dn] + 0.8}]
+bgrow vbsd $xd
+R m2 [expr {$xd-0.16}] [expr {$yra-4.14}] [expr {$xd+0.16}] [expr {$yra-3.86}]
+via2 $xd [expr {$yra - 4.0}]
+m3v $xd [expr {$yra - 4.0}] [ty vbsl]
+via2 $xd [ty vbsl]
+use vbsl $xd
+set yt [expr {$yra - 10.52 - 0.65}]
+tap p $x1 [expr {$yt-0.25}] [expr {[right $dn] + 0.3}] [expr {$yt+0.25}]
+foreach d [list $cb $dn] n {41 1} {
+  lassign $geo([lindex $d 0]) - - - - - - - sy1
+  for {set i 0} {$i < $n} {incr i} {
+    set cx [CX $d $i]
+    R m1 [expr {$cx-0.115}] $yt [expr {$cx+0.115}] [Y $d $sy1]
+  }
+}
 
-# joins between the channels
-jump $xj rail vssb vssa
-jump [expr {$xj + 0.8}] vddb vdda_b vdda
+# channel joins
+jump $xj vssrb vssra
+jump [expr {$xj + 0.8}] vddrb vddra vdda
 jump [expr {$xj + 1.6}] vbsc vbsl vbsa
 jump [expr {$xj + 2.4}] vbpc vbpa
 
-# dac row: 64 base and 1+2+4+8 bit units of w=1 l=8 on a 9 um pitch, a dummy at each end;
-# each bit's units sit in mirrored pairs about the centre unit, which is bit 0
+# dac row, w=1 l=8 units on 9 um, end dummies
+# each bit's units in mirrored pairs about the centre unit, bit 0
 set nslot 81
 set pitch 9.0
 set oy [expr {[ty vbsa] + 1.6}]
@@ -461,7 +466,7 @@ for {set s 0} {$s < $nslot} {incr s} {
   place xd$s P1 [expr {$ox - 4.47}] [expr {$oy + 0.755}] 1
   set k [expr {$s - 40}]
   if {$s == 0 || $s == $nslot - 1} {
-    # dummy: gate, source and drain on the tap row
+    # dummy tied to the tap row
     R m1 [expr {$ox-4.26}] [expr {$oy-0.68}] [expr {$ox+4.26}] [expr {$oy+1.415}]
     stub [expr {$ox-4.145}] [expr {$oy-0.6}] vdda
     stub [expr {$ox+4.145}] [expr {$oy-0.6}] vdda
@@ -475,13 +480,13 @@ for {set s 0} {$s < $nslot} {incr s} {
 }
 set xd1 [expr {$dx0 + $pitch + $gx1/200.0}]
 set xd2 [expr {$dx0 + ($nslot-2)*$pitch + $gx2/200.0}]
-# vbp strap over the gate contacts
+# vbp strap
 R m1 $xd1 [expr {$oy + 0.525}] $xd2 [expr {$oy + 0.875}]
-# tap row over the dac
+# dac tap row
 set xt2 [expr {$dx0 + ($nslot-1)*$pitch + 4.3}]
 tap n [expr {$dx0 - 4.3}] [expr {$oy + 1.05}] $xt2 [expr {$oy + 1.55}]
 R nwell [expr {$dx0 - 4.7}] [expr {$oy - 0.99}] [expr {$xt2 + 0.4}] [expr {$oy + 1.8}]
-# vbp down over unit 2's gate to the lower row's vbp track
+# vbp down to channel A
 set vx [expr {$dx0 + 2*$pitch}]
 via1 $vx [expr {$oy + 0.7}]
 set yv [expr {[ty vbsa] + 0.55}]
@@ -491,13 +496,14 @@ via2 $vx [ty vbpa]
 R m3 [expr {$vx-0.17}] [expr {[ty vbpa]-0.17}] [expr {$vx+0.17}] [expr {$yv+0.17}]
 use vbpa $vx
 
-# tracks
+# bands and tracks
+bdraw
 foreach t [array names span] {
   lassign $span($t) a b
   R m2 [expr {$a-0.3}] [expr {[ty $t]-0.16}] [expr {$b+0.3}] [expr {[ty $t]+0.16}]
 }
 
-# ports, in the schematic's order
+# ports, schematic order
 proc pin {name layer x1 y1 x2 y2 idx} {
   box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
   paint $layer
@@ -510,7 +516,7 @@ proc tpin {name t idx} {
   pin $name m2 [expr {$x-0.3}] [expr {[ty $t]-0.16}] [expr {$x+0.2}] [expr {[ty $t]+0.16}] $idx
 }
 pin vdd m1 [expr {$dx0 - 4.0}] [expr {$oy + 1.185}] [expr {$dx0 - 3.0}] [expr {$oy + 1.415}] 1
-tpin vss vssa 2
+tpin vss vssra 2
 tpin in ina 3
 lassign $band(out) yo xo1 xo2
 pin out m2 [expr {$xo2-0.5}] [expr {$yo-0.14}] [expr {$xo2+0.16}] [expr {$yo+0.14}] 4
