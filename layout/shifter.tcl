@@ -527,7 +527,5 @@ tpin b3 b3 8
 pin vbn m2 0.2 [ty b2] 0.8 [expr {[ty b2] + 0.32}] 9
 pin vbp m1 $xd1 [expr {$oy + 0.525}] [expr {$xd1 + 1.0}] [expr {$oy + 0.875}] 10
 
-select top cell
-puts "shifter bbox [box values]"
 gds write build/gds/shifter.gds
 quit -noprompt
