@@ -34,7 +34,7 @@ XANI na in am vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.1
 * one starving device under the input switch, so its channel charge returns within the edge
 XAN am vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * load for the 30 ps mean step
-XAC na vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XAC na vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * squaring inverter: on the slow ramp its trip is a delay, and the wide long pfet sets the trip
 XI1N nb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI1P nb na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -43,7 +43,7 @@ XBPI nc nb bt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XBPR bt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
 XBNI nc nb bm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XBN bm vbs vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XBC nc vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XBC nc vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * squaring inverter, as stage a's
 XO1N no1 nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XO1P no1 nc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16

@@ -299,8 +299,8 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
 }
 
 # load mims, as XAC and XBC
-set mimw 3.2
-set miml 3.2
+set mimw 2.6
+set miml 2.6
 # bottom up: channel C, pfet row b, row b, channel B, row a, pfet row a, channel A, dac
 set trk(vbsc) 0.9
 set trk(vbpc) 1.5
@@ -526,6 +526,11 @@ tpin b2 b2 7
 tpin b3 b3 8
 pin vbn m2 0.2 [ty b2] 0.8 [expr {[ty b2] + 0.32}] 9
 pin vbp m1 $xd1 [expr {$oy + 0.525}] [expr {$xd1 + 1.0}] [expr {$oy + 0.875}] 10
+
+# local bias, named for the benches' probes
+set x [lindex $span(vbsa) 0]
+box [g [expr {$x-0.3}]]um [g [expr {[ty vbsa]-0.16}]]um [g [expr {$x+0.2}]]um [g [expr {[ty vbsa]+0.16}]]um
+label vbs c m2
 
 gds write build/gds/shifter.gds
 quit -noprompt

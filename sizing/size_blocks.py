@@ -635,8 +635,9 @@ def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
                  st.geometry(), geom_equal(st, w, l, nf))
         mim = find(sh, cname, "shifter")
         rep.line("shifter", cname, "mim_side_um", f"{mim.num('w'):g}",
-                 f"tuned: stage {out}'s load, the 30 ps mean step in the shifter bench (not from the "
-                 "delay table, whose stage is trig_rx's)")
+                 f"tuned: stage {out}'s load with the drawn cell's wiring, the 30 ps mean step in the "
+                 "shifter bench with the shifter extracted (not from the delay table, whose stage is "
+                 "trig_rx's)")
         sq, sqo = {"na": (("XI1N", "XI1P"), "nb"), "nc": (("XO1N", "XO1P"), "no1")}[out]
         (qnw, qnl, qnf), (qpw, qpl, qpf) = SHIFTER_SQUARE
         want = [(dev(pname, PFET, [out, inp, pname[1].lower() + "t", "vdd"]), 2.0, 0.15, 1),

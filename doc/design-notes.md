@@ -372,3 +372,30 @@ one is named.
   37 ps/fF on s1 (the trip node, pulled up by XP3P), 27 ps/fF on s, 26 ps/fF on det2 (ss_cold,
   pulled up by the 0.42 um XT2P) and -22 ps/fF on sn; the layout leaves 6.2, 5.8 and 5.9 fF on
   s1, s and det2. The circuit is re-centred on its extracted netlist (below).
+
+## Shifter layout: channel wiring slowed the delay by 46%
+- Failed: the first cut gave 3310 ps at code 8 at tt extracted against 2274 ps on the schematic
+  (shifter_cell bench).
+- Cause: 10 to 17 fF of wiring on na, nc, nb and no1: 10 um stubs down to a channel under the
+  10.6 um decoupling device, metal3 jumpers, and parallel stubs (4 fF from na to am).
+- Fix: the stage nets on metal2 strips through the contacts, each MIM over its starving device,
+  stage b mirrored under stage a, the decoupling device out of the stage row: 5.0 to 6.6 fF on
+  those nodes.
+
+## Shifter layout: the extracted code-8 delay over its row at ss_cold
+- Failed: 3946.6 ps against 3480 ps at ss_cold (`signoff run signoff/shifter.toml`); in the
+  transmitter's shifter bench at tt the step became 36.1 to 36.7 ps against 30.2 to 30.6 on the
+  schematic.
+- Cause: about 24 fF that the schematic lacks on the starved nodes and the squaring inverters'
+  outputs, at 25 to 30 ps/fF; half of it does not depend on the wiring (1.47 fF from each MIM's
+  top plate to its bottom plate, and the devices' own couplings).
+- Fix: load MIMs of 2.6 um in place of 3.2 um: 2293, 3322 and 1923 ps at tt, ss_cold and ff_hot
+  extracted; the transmitter's shifter bench with the shifters extracted at tt gave steps of 29.8
+  to 30.2 ps and DNL 0.23 LSB (the drawer's scratch configuration).
+
+## Shifter layout: latch-up tap distance, and a cell bench that measured nothing
+- Failed: Magic's full rules flagged LU.2 on the 92 um decoupling device and LU.3 on the bit
+  switches. Cause: taps only at the ends of long rows. Fix: a p-tap strip along the device and
+  n-taps between the switch groups.
+- Failed: the first cell-bench runs printed `delay8_ps = nan`: three inverters in the input
+  buffer made `in` fall. Fix: two.
