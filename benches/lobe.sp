@@ -19,7 +19,7 @@ xgb vddi vssi s gb vbn vbp vdn vgl vgh vpg pgen
 vmeas outp da 0
 xpa vddi vssi ga da vpg vpc pulser
 xpb vddi vssi gb outp vpg vpc pulser
-xterm vddi outp outn term
+xterm vddi vssi outp outn term
 xdec vddi vssi decap
 * estimated wire loads, as in the top level
 cw_t1 t1 vssi 10f

@@ -18,7 +18,7 @@ vmeas outp d 0
 xdut vdd 0 g d vpg vpc pulser
 
 * termination, pads, bond wires and the 100 ohm load
-xterm vdd outp outn term
+xterm vdd 0 outp outn term
 cpadp outp 0 0.5p
 cpadn outn 0 0.5p
 lbp outp lp 1n

@@ -3,10 +3,11 @@ MANDOP shifter bench: each shifter through codes 0 to 15, one settled run a code
 * disturbs the bias for microseconds and the codes are static pins in use.
 .include cells/mandop_tx.spice
 .option num_threads=1
-* fixed gmin stepping (or source stepping where it fails), a 10 ps print step, from which ngspice
-* takes its first step, and gear integration: without them some runs stop with a time step too
-* small at their first or last time point (ss_cold, and mismatch samples at tt)
-.option gminsteps=100 method=gear
+* a 10 ps print step, from which ngspice takes its first step, and gear integration: without them
+* some runs stop with a time step too small at their first or last time point
+* reltol 1e-4: the local bias sits on 34 uS, and at 1e-3 an operating point may stop 0.2 mV off,
+* which moves a delay by 3.5 ps
+.option reltol=1e-4 method=gear
 .param vdd=1.8
 vsup sup 0 {vdd}
 * the bond wires' own 50 mohm: without it some runs at tt stop on a time step at their first point

@@ -2,7 +2,7 @@ MANDOP termination bench: each resistor at the lobe's 4 mA
 .option num_threads=1
 .param vdd=1.8
 vsup vdd 0 {vdd}
-xterm vdd outp outn term
+xterm vdd 0 outp outn term
 ip outp 0 4m
 in outn 0 4m
 .control

@@ -17,7 +17,7 @@ xp1 vdd vss g1 outn vpg vpc pulser
 xp2a vdd vss g2a outp vpg vpc pulser
 xp2b vdd vss g2b outp vpg vpc pulser
 xp3 vdd vss g3 outn vpg vpc pulser
-xterm vdd outp outn term
+xterm vdd vss outp outn term
 xdec vdd vss decap
 * estimated wire loads between blocks (the top is not drawn), about 0.1 fF/um: taps and shifter outputs 100 um, gate lines 50 um,
 * bias lines 300 um, outputs 200 um of wide metal

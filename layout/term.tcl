@@ -5,7 +5,7 @@ box 0um 0um 0um 0um
 
 proc dev {name type x y args} {
   select clear
-  box 0um 0um 0um 0um
+  box -1000um -1000um -1000um -1000um
   magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
   select cell $name
   if {[lindex [what -list] 2] eq ""} { error "$name was not placed" }
@@ -27,12 +27,16 @@ proc pin {name layer x0 y0 x1 y1} {
 # resistors, one square each
 dev xrp res_generic_po 3 0 w 12 l 12.4 guard 0
 dev xrn res_generic_po 16 0 w 12 l 12.4 guard 0
-# dummy strips
-rect poly 0 0.1 2 16.6
-rect poly 29 0.1 31 16.6
+# dummy strips, both ends on vdd
+dev xdl res_generic_po 0 0 w 2 l 12.4 guard 0
+dev xdr res_generic_po 29 0 w 2 l 12.4 guard 0
+rect metal1 -1.5 0.3 1.9 2.0
+rect metal1 -1.5 0.3 -0.5 16.6
+rect metal1 29.1 0.3 32.5 2.0
+rect metal1 31.5 0.3 32.5 16.6
 
 # vdd strap, two metals
-rect metal1 3.05 14.65 27.95 16.6
+rect metal1 -1.5 14.65 32.5 16.6
 rect metal2 3.05 14.65 27.95 16.6
 rect via1 3.3 14.9 27.7 16.35
 
@@ -66,7 +70,15 @@ rect via3 28.8 -8.7 30.7 -6.8
 rect metal2 27 -9 31 -6.5
 rect via2 28.8 -8.7 30.7 -6.8
 
+# substrate tap
+rect psubdiff -2 -11.2 33 -10.4
+rect locali -2 -11.2 33 -10.4
+rect psc -1.8 -10.97 32.8 -10.63
+rect mcon -1.8 -10.97 32.8 -10.63
+rect metal1 -2 -11.2 33 -10.4
+
 pin vdd metal2 3.05 14.65 27.95 16.6
+pin vss metal1 -2 -11.2 33 -10.4
 pin outp metal2 3.05 -4 14.95 -2
 pin outn metal2 16.05 -9 27.95 -7
 

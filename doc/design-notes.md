@@ -309,10 +309,10 @@ one is named.
 ## Termination layout: one resistor missing from the drawn cell
 - Failed: `signoff extract signoff/term.toml term` found one res_generic_po of two; the GDS held
   only the first resistor's instance.
-- Cause: Magic's device generator, called while the previous instance was still selected, made
-  no second instance and raised no error.
-- Fix: the layout scripts clear the selection and the box before each generator call and stop
-  when the named instance is not there.
+- Cause: Magic's device generator, called with the box over an instance that it had drawn,
+  made no second instance and raised no error.
+- Fix: the termination's script clears the selection and puts the box far from the cell before
+  each generator call, and stops when the named instance is not there.
 
 ## Termination layout: the MIM is wider than its generator draws
 - Failed: the 44 x 44 um MIM across each resistor is over the generator's 30 um limit, and a 2 x 2
@@ -399,3 +399,22 @@ one is named.
   n-taps between the switch groups.
 - Failed: the first cell-bench runs printed `delay8_ps = nan`: three inverters in the input
   buffer made `in` fall. Fix: two.
+
+## The drawn termination left its substrate and dummy strips floating
+- Failed: with the termination extracted, every operating point of the shifter bench met a
+  singular matrix at the termination's substrate node; gmin and source stepping failed and
+  ngspice fell back to a transient operating point (the lobe and tx benches the same).
+- Cause: a cell with no MOS has no substrate tap, so Magic's substrate node and the floating poly
+  dummy strips were joined to the rest by capacitors only.
+- Fix: the termination gains a vss port on a substrate tap strip, and its dummy strips are
+  res_generic_po with both ends on vdd (LVS drops them as shorted).
+
+## Shifter delays moved 3.5 ps with the operating point's path
+- Failed: the same shifter bench at tt gave 7.8016 and 7.8051 ns for shifter 1 at code 1 with two
+  operating-point methods (fixed gmin stepping then source stepping, against dynamic gmin
+  stepping), a tenth of an LSB; codes 0 and 2 agreed within 0.05 ps (scratch runs of the bench's
+  deck with all four drawn cells extracted).
+- Cause: the local bias vbs sits on 34 uS, and the default reltol of 1e-3 accepts a solution
+  0.8 mV off; one path stopped 0.19 mV away.
+- Fix: the shifter bench runs at reltol 1e-4: both paths then agree within 0.15 ps, and with
+  dynamic gmin stepping (the default) it costs no more time than before.
