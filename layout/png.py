@@ -22,7 +22,10 @@ def main(argv):
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 640, 480)
+    box = view.active_cellview().cell.dbbox()
+    width = 1000
+    height = max(160, min(1000, round(width * box.height() / box.width())))
+    view.save_image(out, width, height)
     print(f"png: {out} from {gds}")
 
 
