@@ -10,10 +10,10 @@ XSPI s a st vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSPR st vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
 * input switch above the starving fingers, so their drain idles at vss
 XSNI s a sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* starving fingers, 40 uA on vbn
-XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=20 ad=1.595 as=1.595 pd=17.38 ps=17.38
-* pulse width, C V / I
-XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+* starving fingers, 56 uA on vbn
+XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=28 ad=2.233 as=2.233 pd=24.33 ps=24.33
+* pulse width, C V / I, with the layout's 6 fF on s
+XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * trip at an nmos threshold against 40 uA, so the width tracks vdd as the stage current does
 * the load is on only while the input is high
 XP3N s1 s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,8 +50,8 @@ XNM nm nm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 XCPM pm vdd pm vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
 XCNM vss nm vss vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
 
-* pull-up, 36 fingers of 0.986/0.5, about 178 uA: rise 0.244 ns at ss_cold to 0.354 at ff_hot
-XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=35.5 l=0.5 nf=36 ad=5.433 as=5.433 pd=48.49 ps=48.49
+* pull-up, 52 fingers of 0.985/0.5, about 250 uA into the drawn gate load
+XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=51.22 l=0.5 nf=52 ad=7.848 as=7.848 pd=70.04 ps=70.04
 XDP out e dp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 * cancels the kick of e through the switches
 XCMP out e1 out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -59,18 +59,19 @@ XCMP out e1 out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 XCA out out ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCB vdd vgh ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCE ct e1 cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-* clamp tail, about 240 uA from vdn
-XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.77 as=3.77 pd=33.54 ps=33.54
+* clamp tail, about 340 uA from vdn
+XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=34 ad=5.34 as=5.34 pd=47.52 ps=47.52
 
-* pull-down, 38 fingers, on until the detector trips
+* pull-down, 51 fingers, about 250 uA, on until the detector trips
 XDN out e dm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XDM dm det2 dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XDSN dn nm vss vss sky130_fd_pr__nfet_01v8 w=15.98 l=1 nf=38 ad=2.439 as=2.439 pd=28.42 ps=28.42
-* detector: a switch finger against 30 uA, so the fall ends near vgl
+XDSN dn nm vss vss sky130_fd_pr__nfet_01v8 w=21.42 l=1 nf=51 ad=3.274 as=3.274 pd=38.14 ps=38.14
+* detector: a switch finger against 45 uA, so the faster fall still ends near vgl
 XTN det out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=6 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=9 ad=1.74 as=1.74 pd=15.48 ps=15.48
 XT2N det2 det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2P det2 det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* arms the pull-down before the pulse ends, at ss_cold too
+XT2P det2 det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3N det3 det2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3P det3 det2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * keeper to vgl once the detector has tripped

@@ -11,22 +11,22 @@ cellname create pgen
 set rows {
   {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
   {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
-  {n {xdsn nfet 0.42 1 38 dn nm vss} {xcs nfet 1 0.15 24 cs vdn vss}}
+  {n {xdsn nfet 0.42 1 51 dn nm vss} {xcs nfet 1 0.15 34 cs vdn vss}}
   {n {xnm nfet 0.42 1 1 nm nm vss} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xfn3 nfet 1.5 0.5 1 f2 vpg f3}
-     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xtp pfet 1 0.5 6 det pm vdd}
-     {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt2p pfet 0.42 0.15 1 det2 det vdd}
+     {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xtp pfet 1 0.5 9 det pm vdd}
+     {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt2p pfet 1 0.15 1 det2 det vdd}
      {xt3p pfet 2 0.15 1 det3 det2 vdd} {xt3n nfet 1 0.15 1 det3 det2 vss} {xdm nfet 2 0.15 4 dm det2 dn}
      {xk2 nfet 4 0.15 1 out det3 kk} {xk1 nfet 4 0.15 1 vgl e kk} {xdn nfet 2 0.15 4 out e dm}
      {xcmp nfet 8 0.15 1 out e1 out} {xca nfet 2 0.15 8 out out ct} {xcb nfet 2 0.15 8 vdd vgh ct}
      {xce nfet 2 0.15 4 ct e1 cs}}
   {p {xpm pfet 1 0.5 1 pr pm vdd} {xpmc pfet 1 0.5 1 pm vss pr} {xpf pfet 1 0.5 1 pf pm vdd}
-     {xpfc pfet 1 0.5 1 nm vss pf} {gap 20} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 36 dp pm vdd}}
+     {xpfc pfet 1 0.5 1 nm vss pf} {gap 20} {xdp pfet 2 0.15 4 out e dp} {xdsp pfet 0.985 0.5 52 dp pm vdd}}
   {n {xp2n nfet 1 0.15 1 a a1 vss} {xp1n nfet 0.65 0.15 1 a1 in vss} {xp5n nfet 1 0.15 1 e1 nd vss}
      {xp6n nfet 2 0.15 1 e e1 vss} {xna1 nfet 2 0.15 1 nd a nn} {xna2 nfet 2 0.15 1 nn bd vss}}
   {p {xp2p pfet 2 0.15 1 a a1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd} {xp5p pfet 2 0.15 1 e1 nd vdd}
      {xp6p pfet 4 0.15 1 e e1 vdd} {xnp1 pfet 2 0.15 1 nd a vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
      {gap 4.0} {xspr pfet 1 0.5 20 vdd vbp st}}
-  {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 20 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
+  {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 28 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
      {xspi pfet 2 0.15 1 s a st} {xsni nfet 2 0.15 2 s a sn} {xp3n nfet 2 0.15 1 s1 s vss}
      {xp4n nfet 1 0.15 1 bd s1 vss} {xp4p pfet 2 0.15 1 bd s1 vdd} {xp3p pfet 1 0.5 8 s1 pm sq mt}
      {xp3s pfet 2 0.15 1 sq a1 vdd}}
@@ -422,9 +422,9 @@ set cy [expr {($rowy0($rd) + $rowy1($rd)) / 2.0}]
 set yvia [expr {$cy + 2.0}]
 set xs_spine [spine s $yvia]
 set cx [expr {$xs_spine - 4.0}]
-lappend keepout [list [expr {$cx - 2.205 - 1.6}] [expr {$cy - 1.475 - 1.6}] [expr {$cx + 2.205 + 1.6}] [expr {$cy + 1.475 + 1.6}]]
-box [um [expr {$cx - 2.205}]] [um [expr {$cy - 1.475}]] [um [expr {$cx - 2.205}]] [um [expr {$cy - 1.475}]]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2.55 l 2.55
+lappend keepout [list [expr {$cx - 1.93 - 1.6}] [expr {$cy - 1.2 - 1.6}] [expr {$cx + 1.93 + 1.6}] [expr {$cy + 1.2 + 1.6}]]
+box [um [expr {$cx - 1.93}]] [um [expr {$cy - 1.2}]] [um [expr {$cx - 1.93}]] [um [expr {$cy - 1.2}]]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2 l 2
 lassign [box values] bx0 by0 bx1 by1
 set cx [expr {($bx0 + $bx1) / 2.0}]
 rect metal4 [expr {$cx - 0.98}] [expr {$cy - 0.5}] [expr {$cx - 0.48}] [expr {$yvia + 0.25}]
