@@ -63,8 +63,10 @@ STARVE_FINGER = (0.5, 0.5)  # w, l of one starving finger (um)
 SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger at L = 0.15
 # trig_rx and pgen: the input switch sits on the starving fingers' drain, their source on vss, so
 # the drain idles at vss and every edge starts from the same state; 20 fingers (40 uA) are chosen
-# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned
-DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 20}
+# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned; the drawn pgen
+# takes 28 (56 uA), so its width rests on the stage current and its MIM rather than on wiring
+DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 28}
+PGEN_TABLE_FINGERS = 20  # the pgen delay table's stage
 # timing targets (s)
 TAU0 = 0.62e-9
 LOBE_FWHM = 0.72e-9
@@ -384,7 +386,7 @@ def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
                  "tail exceeds the pull-up")
     dev = find(pg, "XTP", "pgen")
     rep.line("pgen", "XTP", "fingers", f"{dev.nf}",
-             f"taken as tuned in the tx bench ({dev.geometry()}): the detector trips early enough "
+             f"taken as tuned in the lobe bench ({dev.geometry()}): the detector trips early enough "
              "that the pull-down's overshoot ends near vgl, so the keepers draw little net charge "
              "from vgl")
 
@@ -728,7 +730,7 @@ def value_at(sides: np.ndarray, values: np.ndarray, side: float, ca: float, dw: 
 
 def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
     ca, dw = kit_mim()
-    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": DRAIN_SIDE_FINGERS["pgen"]}
+    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": PGEN_TABLE_FINGERS}
     curves = {}
     for corner in ("tt", "ss_cold"):
         sides, dly, inv3 = T.stage_row(n_of["trig_rx"], corner)
@@ -742,7 +744,8 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
         "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
                             "squaring pair and NAND; the buffers and driver are not in the table, "
                             "and the cell's threshold trip is slower than the table's inverter, so "
-                            "its load was tuned in the lobe bench)"),
+                            f"its load was tuned on the extracted lobe bench at "
+                            f"{DRAIN_SIDE_FINGERS['pgen']} fingers)"),
     }
     for cellname in ("trig_rx", "pgen"):
         target, about = what[cellname]
