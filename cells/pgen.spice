@@ -59,8 +59,8 @@ XCMP out e1 out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 XCA out out ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCB vdd vgh ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCE ct e1 cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-* clamp tail, about 340 uA from vdn
-XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=34 ad=5.34 as=5.34 pd=47.52 ps=47.52
+* clamp tail, about 300 uA from vdn
+XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=30 ad=4.71 as=4.71 pd=41.93 ps=41.93
 
 * pull-down, 51 fingers, about 250 uA, on until the detector trips
 XDN out e dm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74

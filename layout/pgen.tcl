@@ -11,7 +11,7 @@ cellname create pgen
 set rows {
   {n {xcpm1 nfet 10 2 15 pm vdd pm} {xcpm2 nfet 10 2 15 pm vdd pm}}
   {n {xcnm1 nfet 10 2 15 vss nm vss} {xcnm2 nfet 10 2 15 vss nm vss}}
-  {n {xdsn nfet 0.42 1 51 dn nm vss} {xcs nfet 1 0.15 34 cs vdn vss}}
+  {n {xdsn nfet 0.42 1 51 dn nm vss} {xcs nfet 1 0.15 30 cs vdn vss}}
   {n {xnm nfet 0.42 1 1 nm nm vss} {xfn4 nfet 1.5 0.5 1 f3 vpg vss} {xfn3 nfet 1.5 0.5 1 f2 vpg f3}
      {xfn2 nfet 1.5 0.5 1 f1 vpg f2} {xfn nfet 1.5 0.5 1 pm vpg f1} {xtp pfet 1 0.5 9 det pm vdd}
      {xtn nfet 1.5 0.15 1 det out vss} {xt2n nfet 1 0.15 1 det2 det vss} {xt2p pfet 1 0.15 1 det2 det vdd}
