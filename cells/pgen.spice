@@ -11,13 +11,13 @@ XSPR st vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=
 * input switch above the starving fingers, so their drain idles at vss
 XSNI s a sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * starving fingers, 56 uA on vbn
-XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=28 ad=2.233 as=2.233 pd=24.33 ps=24.33
+XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=28 ad=2.175 as=2.175 pd=23.7 ps=23.7
 * pulse width, C V / I, with the layout's 6 fF on s
 XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* trip at an nmos threshold against 40 uA, so the width tracks vdd as the stage current does
+* trip at an nmos threshold against 45 uA, so the width tracks vdd as the stage current does
 * the load is on only while the input is high
 XP3N s1 s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3P s1 pm sq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
+XP3P s1 pm sq vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
 XP3S sq a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4N bd s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP4P bd s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,11 +28,11 @@ XNA2 nn bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XNP1 nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNP2 nd bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* buffers: e1 high and e low for the pulse
-XP5N e1 nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP5P e1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6N e e1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6P e e1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* buffers: e1 high and e low for the pulse, sized for the drawn loads on e1 and e
+XP5N e1 nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XP5P e1 nd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XP6N e e1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XP6P e e1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * driver bias: four pulser mirror fingers in series on vpg, about 5 uA of dc
 XFN pm vpg f1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -51,7 +51,7 @@ XCPM pm vdd pm vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=32
 XCNM vss nm vss vss sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30 ad=46.4 as=46.4 pd=329.3 ps=329.3
 
 * pull-up, 52 fingers of 0.985/0.5, about 250 uA into the drawn gate load
-XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=51.22 l=0.5 nf=52 ad=7.848 as=7.848 pd=70.04 ps=70.04
+XDSP dp pm vdd vdd sky130_fd_pr__pfet_01v8 w=51.22 l=0.5 nf=52 ad=7.7125 as=7.7125 pd=68.85 ps=68.85
 XDP out e dp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 * cancels the kick of e through the switches
 XCMP out e1 out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -60,15 +60,15 @@ XCA out out ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.
 XCB vdd vgh ct vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XCE ct e1 cs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 * clamp tail, about 300 uA from vdn
-XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=30 ad=4.71 as=4.71 pd=41.93 ps=41.93
+XCS cs vdn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=30 ad=4.64 as=4.64 pd=41.28 ps=41.28
 
 * pull-down, 51 fingers, about 250 uA, on until the detector trips
 XDN out e dm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XDM dm det2 dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XDSN dn nm vss vss sky130_fd_pr__nfet_01v8 w=21.42 l=1 nf=51 ad=3.274 as=3.274 pd=38.14 ps=38.14
+XDSN dn nm vss vss sky130_fd_pr__nfet_01v8 w=21.42 l=1 nf=51 ad=3.1668 as=3.1668 pd=36.92 ps=36.92
 * detector: a switch finger against 45 uA, so the faster fall still ends near vgl
 XTN det out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=9 ad=1.74 as=1.74 pd=15.48 ps=15.48
+XTP det pm vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
 XT2N det2 det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * arms the pull-down before the pulse ends, at ss_cold too
 XT2P det2 det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -50,8 +50,8 @@ I_UNIT = 4.0e-3          # unit flat-top current (A)
 I_REPLICA = 20e-6        # replica current in the bias block (A)
 R_SWITCH = 17.0          # switch on-resistance aimed at (ohm): about 70 mV of the stack at 4 mA
 GMID_MODERATE = (5.0, 15.0)  # gm/ID range taken as moderate inversion (1/V)
-# pgen trip stage (tuned in the lobe bench): nmos 2/0.15, load 8 fingers 1/0.5 on pm
-PGEN_TRIP = ((2.0, 0.15, 1), (8.0, 0.5, 8))
+# pgen trip stage (tuned in the lobe bench): nmos 2/0.15, load 9 fingers 1/0.5 on pm
+PGEN_TRIP = ((2.0, 0.15, 1), (9.0, 0.5, 9))
 # replica gate levels and driver bias
 I_VGL = 5e-6             # vgl and vgh branches (A)
 IDLE_FRACTION = 1e-3     # a pulser idles at about this fraction of I_UNIT with its gate at vgl
@@ -688,7 +688,7 @@ def size_rest(cellname: str, st: Stage, rep: Report) -> None:
              "0.65/1.3: the delay table's stage")
     if cellname == "pgen":
         about = ("input switches and reset fingers as the delay table's stage; the output trips "
-                 "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
+                 "at an nmos threshold (2/0.15) against 9 mirror fingers 1/0.5 on pm, tuned in "
                  "the lobe bench so the width tracks vdd as the stage current does")
     rep.size(cellname, f"stage_{st.out}", "stage_devices",
              f"{len(want) - len(bad)}/{len(want)}", about,
