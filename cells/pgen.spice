@@ -10,8 +10,8 @@ XSPI s a st vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSPR st vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=3.19 as=3.19 pd=28.38 ps=28.38
 * input switch above the starving fingers, so their drain idles at vss
 XSNI s a sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-* starving fingers, 56 uA on vbn
-XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=28 ad=2.175 as=2.175 pd=23.7 ps=23.7
+* starving fingers, 48 uA on vbn
+XSN sn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=24 ad=1.885 as=1.885 pd=20.54 ps=20.54
 * pulse width, C V / I, with the layout's 6 fF on s
 XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * trip at an nmos threshold against 45 uA, so the width tracks vdd as the stage current does
@@ -19,14 +19,14 @@ XSC s vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XP3N s1 s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP3P s1 pm sq vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9
 XP3S sq a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4N bd s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4N bd s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XP4P bd s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* nand, low for the pulse
+* nand, low for the pulse; its bd side ends the pulse promptly at ss_cold too
 XNA1 nd a nn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNA2 nn bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNP1 nd a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNP2 nd bd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNP2 nd bd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * buffers: e1 high and e low for the pulse, sized for the drawn loads on e1 and e
 XP5N e1 nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16

@@ -24,11 +24,11 @@ set rows {
   {n {xp2n nfet 1 0.15 1 a a1 vss} {xp1n nfet 0.65 0.15 1 a1 in vss} {xp5n nfet 1 0.15 2 e1 nd vss}
      {xp6n nfet 2 0.15 3 e e1 vss} {xna1 nfet 2 0.15 1 nd a nn} {xna2 nfet 2 0.15 1 nn bd vss}}
   {p {xp2p pfet 2 0.15 1 a a1 vdd} {xp1p pfet 1.3 0.15 1 a1 in vdd} {xp5p pfet 2 0.15 2 e1 nd vdd}
-     {xp6p pfet 4 0.15 3 e e1 vdd} {xnp1 pfet 2 0.15 1 nd a vdd} {xnp2 pfet 2 0.15 1 nd bd vdd}
+     {xp6p pfet 4 0.15 3 e e1 vdd} {xnp1 pfet 2 0.15 1 nd a vdd} {xnp2 pfet 2 0.15 2 nd bd vdd}
      {gap 4.0} {xspr pfet 1 0.5 20 vdd vbp st}}
-  {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 28 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
+  {n {xsnd1 nfet 0.5 0.5 1 vss vss vss} {xsn nfet 0.5 0.5 24 sn vbn vss} {xsnd2 nfet 0.5 0.5 1 vss vss vss}
      {xspi pfet 2 0.15 1 s a st} {xsni nfet 2 0.15 2 s a sn} {xp3n nfet 2 0.15 1 s1 s vss}
-     {xp4n nfet 1 0.15 1 bd s1 vss} {xp4p pfet 2 0.15 1 bd s1 vdd} {xp3p pfet 1 0.5 9 s1 pm sq mt}
+     {xp4n nfet 1 0.15 2 bd s1 vss} {xp4p pfet 2 0.15 1 bd s1 vdd} {xp3p pfet 1 0.5 9 s1 pm sq mt}
      {xp3s pfet 2 0.15 1 sq a1 vdd}}
 }
 set ports {vdd vss in out vbn vbp vdn vgl vgh vpg}

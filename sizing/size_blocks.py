@@ -64,8 +64,8 @@ SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger
 # trig_rx and pgen: the input switch sits on the starving fingers' drain, their source on vss, so
 # the drain idles at vss and every edge starts from the same state; 20 fingers (40 uA) are chosen
 # (half the vbn charge of 40, and a load small enough for tau0), taken as tuned; the drawn pgen
-# takes 28 (56 uA), so its width rests on the stage current and its MIM rather than on wiring
-DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 28}
+# takes 24 (48 uA) with its 2 um MIM, tuned on its extracted netlist
+DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 24}
 PGEN_TABLE_FINGERS = 20  # the pgen delay table's stage
 # timing targets (s)
 TAU0 = 0.62e-9
