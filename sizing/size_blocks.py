@@ -50,8 +50,8 @@ I_UNIT = 4.0e-3          # unit flat-top current (A)
 I_REPLICA = 20e-6        # replica current in the bias block (A)
 R_SWITCH = 17.0          # switch on-resistance aimed at (ohm): about 70 mV of the stack at 4 mA
 GMID_MODERATE = (5.0, 15.0)  # gm/ID range taken as moderate inversion (1/V)
-# pgen trip stage (tuned in the lobe bench): nmos 2/0.15, load 8 fingers 1/0.5 on pm
-PGEN_TRIP = ((2.0, 0.15, 1), (8.0, 0.5, 8))
+# pgen trip stage (tuned in the lobe bench): nmos 2/0.15, load 9 fingers 1/0.5 on pm
+PGEN_TRIP = ((2.0, 0.15, 1), (9.0, 0.5, 9))
 # replica gate levels and driver bias
 I_VGL = 5e-6             # vgl and vgh branches (A)
 IDLE_FRACTION = 1e-3     # a pulser idles at about this fraction of I_UNIT with its gate at vgl
@@ -63,8 +63,10 @@ STARVE_FINGER = (0.5, 0.5)  # w, l of one starving finger (um)
 SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger at L = 0.15
 # trig_rx and pgen: the input switch sits on the starving fingers' drain, their source on vss, so
 # the drain idles at vss and every edge starts from the same state; 20 fingers (40 uA) are chosen
-# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned
-DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 20}
+# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned; the drawn pgen
+# takes 24 (48 uA) with its 2 um MIM, tuned on its extracted netlist
+DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 24}
+PGEN_TABLE_FINGERS = 20  # the pgen delay table's stage
 # timing targets (s)
 TAU0 = 0.62e-9
 LOBE_FWHM = 0.72e-9
@@ -384,7 +386,7 @@ def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
                  "tail exceeds the pull-up")
     dev = find(pg, "XTP", "pgen")
     rep.line("pgen", "XTP", "fingers", f"{dev.nf}",
-             f"taken as tuned in the tx bench ({dev.geometry()}): the detector trips early enough "
+             f"taken as tuned in the lobe bench ({dev.geometry()}): the detector trips early enough "
              "that the pull-down's overshoot ends near vgl, so the keepers draw little net charge "
              "from vgl")
 
@@ -687,7 +689,7 @@ def size_rest(cellname: str, st: Stage, rep: Report) -> None:
              "0.65/1.3: the delay table's stage")
     if cellname == "pgen":
         about = ("input switches and reset fingers as the delay table's stage; the output trips "
-                 "at an nmos threshold (2/0.15) against 8 mirror fingers 1/0.5 on pm, tuned in "
+                 "at an nmos threshold (2/0.15) against 9 mirror fingers 1/0.5 on pm, tuned in "
                  "the lobe bench so the width tracks vdd as the stage current does")
     rep.size(cellname, f"stage_{st.out}", "stage_devices",
              f"{len(want) - len(bad)}/{len(want)}", about,
@@ -729,7 +731,7 @@ def value_at(sides: np.ndarray, values: np.ndarray, side: float, ca: float, dw: 
 
 def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
     ca, dw = kit_mim()
-    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": DRAIN_SIDE_FINGERS["pgen"]}
+    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": PGEN_TABLE_FINGERS}
     curves = {}
     for corner in ("tt", "ss_cold"):
         sides, dly, inv3 = T.stage_row(n_of["trig_rx"], corner)
@@ -743,7 +745,8 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
         "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
                             "squaring pair and NAND; the buffers and driver are not in the table, "
                             "and the cell's threshold trip is slower than the table's inverter, so "
-                            "its load was tuned in the lobe bench)"),
+                            f"its load was tuned on the extracted lobe bench at "
+                            f"{DRAIN_SIDE_FINGERS['pgen']} fingers)"),
     }
     for cellname in ("trig_rx", "pgen"):
         target, about = what[cellname]
