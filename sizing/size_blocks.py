@@ -98,7 +98,6 @@ class SizingError(RuntimeError):
     """A cell, a stage or a kit parameter cannot be read."""
 
 
-# ---------------------------------------------------------------------------------------------
 # netlists
 
 @dataclass
@@ -196,7 +195,6 @@ def load_cells() -> dict[str, dict[str, Device]]:
     return cells
 
 
-# ---------------------------------------------------------------------------------------------
 # kit parameters (read from the kit, so a changed kit shows)
 
 def kit_param(relpath: str, pattern: str, what: str) -> float:
@@ -233,7 +231,6 @@ def kit_mim() -> tuple[float, float]:
     return ca, dw * 1e6
 
 
-# ---------------------------------------------------------------------------------------------
 # output
 
 class Report:
@@ -278,7 +275,6 @@ def fmt_geom(w: float, l: float, nf: int) -> str:
     return f"w={w:g} l={l:g}" + (f" nf={nf}" if nf > 1 else "")
 
 
-# ---------------------------------------------------------------------------------------------
 # pulser
 
 def size_pulser(cells: dict[str, dict[str, Device]], rep: Report) -> None:
@@ -344,7 +340,6 @@ def size_pulser(cells: dict[str, dict[str, Device]], rep: Report) -> None:
              f"{math.ceil(r_f0 / R_SWITCH - 1e-9)} fingers")
 
 
-# ---------------------------------------------------------------------------------------------
 # replica gate levels and the pgen driver
 
 def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
@@ -391,7 +386,6 @@ def size_driver(cells: dict[str, dict[str, Device]], rep: Report) -> None:
              "from vgl")
 
 
-# ---------------------------------------------------------------------------------------------
 # starved stages
 
 @dataclass
@@ -528,7 +522,6 @@ def size_starving(cells: dict[str, dict[str, Device]], rep: Report) -> dict[str,
     return stages
 
 
-# ---------------------------------------------------------------------------------------------
 # shifter
 
 def kit_avt(device: str) -> float:
@@ -696,7 +689,6 @@ def size_rest(cellname: str, st: Stage, rep: Report) -> None:
              "as wanted" if not bad else "; ".join(bad), not bad)
 
 
-# ---------------------------------------------------------------------------------------------
 # MIM loads
 
 def solve_side(sides: np.ndarray, values: np.ndarray, target: float, ca: float, dw: float
@@ -782,7 +774,6 @@ def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
                 rep.mim.append(f"{cellname} {st.mim.name}: table {shown} um, netlist {w:g} um")
 
 
-# ---------------------------------------------------------------------------------------------
 # termination
 
 def find_model(cell: dict[str, Device], name: str, cellname: str, model: str) -> Device:
@@ -811,17 +802,18 @@ def size_term(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     ca, cdw = kit_mim()
     r_out = R_TERM / 2
     c_mim = TAU_OUT / r_out - C_PAD
-    side = round(math.sqrt(c_mim / ca) - cdw)
-    for name in ("XCP", "XCN"):
+    # four equal units a side: the MIM generator draws squares up to 30 um
+    units = 4
+    side = round(math.sqrt(c_mim / units / ca) - cdw)
+    for name in [f"{p}{k}" for p in ("XCP", "XCN") for k in range(1, units + 1)]:
         dev = find_model(cells["term"], name, "term", MIM)
         ok = math.isclose(dev.num("w"), side) and math.isclose(dev.num("l"), side)
         rep.size("term", name, "side_um", f"{side:g}",
                  f"tau {TAU_OUT * 1e9:.2f} ns on {r_out:g} ohm (the termination and half the load) "
-                 f"less the {C_PAD * 1e12:g} pF pad: {c_mim * 1e12:.2f} pF of MIM, a square of "
-                 f"{side:g} um", f"w={dev.num('w'):g} l={dev.num('l'):g}", ok)
+                 f"less the {C_PAD * 1e12:g} pF pad: {c_mim * 1e12:.2f} pF of MIM, {units} squares "
+                 f"of {side:g} um", f"w={dev.num('w'):g} l={dev.num('l'):g}", ok)
 
 
-# ---------------------------------------------------------------------------------------------
 # supply decoupling
 
 def size_decap(rep: Report) -> None:
@@ -851,7 +843,6 @@ def size_decap(rep: Report) -> None:
              f"w={w:g} l={dev.num('l'):g}", math.isclose(dev.num("l"), l_drawn))
 
 
-# ---------------------------------------------------------------------------------------------
 
 def main() -> int:
     rep = Report()

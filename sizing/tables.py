@@ -78,7 +78,6 @@ def _read_numeric(path: Path, min_cols: int) -> tuple[list[str], np.ndarray]:
     return header, data
 
 
-# ---------------------------------------------------------------------------------------------
 # gm/ID tables
 
 _gmid_cache: dict[tuple[str, str], dict[float, dict[str, np.ndarray]]] = {}
@@ -211,7 +210,6 @@ def vth_figures(device: str, length: float, corner: str = "tt") -> dict[str, flo
     return {"cc": float(v_cc), "sqrt": float(v_sqrt), "model": float(block["vth"][0])}
 
 
-# ---------------------------------------------------------------------------------------------
 # starved-stage delay tables
 
 STAGE_COLUMNS = ("fingers", "mim_side_um", "delay_s", "inv3_s")
@@ -291,7 +289,6 @@ def stage_row(fingers: float, corner: str = "tt") -> tuple[np.ndarray, np.ndarra
     return t["side"], t["delay"][hit[0]], t["inv3"][hit[0]]
 
 
-# ---------------------------------------------------------------------------------------------
 # triode table of the pulser switch finger
 
 TRIODE_COLUMNS = ("vs_v", "id_a", "ron_ohm")
@@ -323,7 +320,6 @@ def ron_finger(vs: float) -> float:
     return float(np.interp(vs, t["vs_v"], t["ron_ohm"]))
 
 
-# ---------------------------------------------------------------------------------------------
 # gm/ID at a given current density
 
 def at_density(device: str, length: float, idw: float, corner: str = "tt") -> dict[str, float]:
@@ -348,7 +344,6 @@ def at_density(device: str, length: float, idw: float, corner: str = "tt") -> di
     return {"vgs": float(vgs), "gm_over_id": float(gmid)}
 
 
-# ---------------------------------------------------------------------------------------------
 # command line
 
 def summary() -> str:

@@ -367,11 +367,37 @@ one is named.
   cell's right edge, 20 to 60 fF a net (37 fF on s). Fix: spines beside their straps, mirrored p
   rows, the delay stage and the detector in rows of mixed wells, shared tracks: 0.93 ns at tt
   (pgen_cell bench, extracted).
-- Open: the width still misses extracted (0.91 to 1.08 ns against 0.576 to 0.864 at tt, ss_cold
-  and ff_hot, `signoff run signoff/pgen.toml`): added capacitance in the schematic moves it by
-  37 ps/fF on s1 (the trip node, pulled up by XP3P), 27 ps/fF on s, 26 ps/fF on det2 (ss_cold,
-  pulled up by the 0.42 um XT2P) and -22 ps/fF on sn; the layout leaves 6.2, 5.8 and 5.9 fF on
-  s1, s and det2. The circuit is re-centred on its extracted netlist (below).
+- Failed: the width still missed extracted (0.91 to 1.08 ns against 0.576 to 0.864 at tt,
+  ss_cold and ff_hot, `signoff run signoff/pgen.toml`): added capacitance in the schematic moves
+  it by 37 ps/fF on s1 (the trip node, pulled up by XP3P), 27 ps/fF on s, 26 ps/fF on det2
+  (ss_cold, pulled up by the 0.42 um XT2P) and -22 ps/fF on sn; the layout leaves 6.2, 5.8 and
+  5.9 fF on s1, s and det2. Fix: the circuit re-centred on its extracted netlist (below).
+
+## Pulse generator re-centred on its extraction
+- Failed: with the pulse generator, pulser and termination extracted, the lobe bench gave widths
+  of 0.845 to 1.083 ns, rises of 0.356 to 0.533 ns and falls of 0.409 to 0.475 ns over the five
+  corners (rows 0.576 to 0.864 and 0.24 to 0.36).
+- Cause: the trip and buffer logic was weak for its drawn loads (about 20 fF of wiring on e1 and
+  on e), det2 armed the pull-down late at ss_cold through the 0.42 um XT2P, and the driver's
+  currents were sized for the schematic's gate load (the drawn pulser adds 15 fF on g, the
+  generator's own output about 28 fF).
+- Fix: a 2 um MIM (the generator draws none smaller) with 24 starving fingers (48 uA); the trip
+  pull-up at 9 fingers, XP4N and the NAND's bd pfet doubled, the e1 and e buffers at 2/4 and
+  6/12 um, XT2P at 1 um; pull-up 52 and pull-down 51 fingers (about 250 uA each), clamp tail 30
+  fingers, detector pfet 9 fingers. Lobe bench, extracted: widths 0.631 to 0.808 ns, rises 0.244
+  to 0.347, falls 0.307 to 0.344 (`signoff sim signoff/mandop.toml lobe --corner C`).
+- The pulse generator's schematic alone now gives widths of 0.47 to 0.52 ns (pgen_cell bench,
+  `--schematic`): it is centred on its drawn wiring and is simulated extracted.
+- Failed on the way: hf_rej_db fell to 19.2 dB at ss_cold when the lobe was longest there
+  (0.82 ns) with the fastest edges, a sidelobe near 1.7 GHz entering the 1.5 to 3 GHz band. Fix:
+  the doubled trip logic shortened the ss_cold width; 21.4 dB.
+- Failed on the way: removing the gate's undershoot made vgl worse (a 12-finger detector pfet gave
+  1.79 mV a doublet): the keepers then sink the gate's overshoot into vgl. Fix: 9 fingers,
+  1.05 mV at ff_hot.
+- Failed on the way: XDP moved to the vdd side of XDSP halved the pull-up current; the cause was
+  not found and the change was dropped.
+- Watch: the lobe's current creeps up in its last 7% (the pulser's mirror), so the rise at ff_cold
+  depends on the width: about 0.245 ns below 0.78 ns of width, about 0.27 ns above.
 
 ## Shifter layout: channel wiring slowed the delay by 46%
 - Failed: the first cut gave 3310 ps at code 8 at tt extracted against 2274 ps on the schematic
