@@ -2,7 +2,8 @@ MANDOP pulser cell bench: one unit lobe into the termination
 .option num_threads=1
 .param vdd=1.8
 .include cells/bias.spice
-.include cells/pgen.spice
+* the drawn pulse generator, extracted (make layout): its widths rest on its wiring
+.include build/folded/pgen.spice
 .include cells/term.spice
 vsup vdd 0 {vdd}
 iref vdd iref 20u
