@@ -129,10 +129,16 @@ for the shifter rows).
      - settle_us 6.9 to 9.0 us at the five corners with the tighter bands (the signoff run).
    * - R18 finger-by-finger extraction does not fit in CI
      - serious
-     - One extracted tx run is to be timed before the rest is drawn, and signoff is to be given
-       the project's own folded extraction.
-     - not run: nothing is drawn yet (pending ``drawn_*``, ``extracted_tx``)
-     - not yet shown
+     - ``make layout`` extracts each drawn cell with Magic and folds each group of parallel
+       fingers into one device of summed width with nf (layout/fold.py); signoff is given that
+       netlist by the ``extracted`` key of each drawn cell in mandop.toml.
+     - one tx run at tt timed with the pulse generators, pulsers and termination extracted and
+       folded, before the shifter was in (``signoff sim signoff/mandop.toml tx --corner tt``, one
+       run alone); the lobe bench with its two pulsers extracted finger by finger (the pulser's
+       drawer, scratch configuration); the whole CI run (see case 1)
+     - 106 s for the folded tx run against 70 s on the schematic; finger by finger, the lobe bench
+       took 20.5 to 22.7 s and 1.14 GB against 1.5 s and 240 MB (456 MOS lines a pulser, folded
+       into 4 devices). The folded netlists keep the transmitter at its schematic's device count.
    * - case 1: no configuration judges all drawn blocks extracted together
      - serious
      - Each drawn leaf gets its layout key in mandop.toml itself, so every bench there runs with
