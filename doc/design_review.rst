@@ -5,10 +5,12 @@ Every finding of the reviews of the MANDOP plan and of its first circuit, with i
 fix or the reason for none, the test or run that covers it and what that run showed. R1 to R18
 are the findings of the design review of the architecture, of the review of the first circuit and
 of the review of the revised plan; cases 1 and 2 come from the second review of the plan; A1 to A11
-come from the review of the changes made while the corners were closed. Figures are schematic.
-"The signoff run" is the ``signoff run signoff/mandop.toml -j 8`` that ``.ci/run`` made on a clean
-clone of commit f890bb9 (five corners, 40 fixed-seed samples at ss_cold for the tx rows, 10 at tt
-for the shifter rows).
+come from the review of the changes made while the corners were closed. "The signoff run" is the
+``signoff run signoff/mandop.toml -j 8`` that ``.ci/run`` made on a clean clone of commit f890bb9,
+before any block was drawn (schematic; five corners, 40 fixed-seed samples at ss_cold for the tx
+rows, 10 at tt for the shifter rows). "The extracted run" is the same run on a clean clone of
+commit 8634e5b, with the drawn shifters, pulse generators, pulsers and termination extracted in
+every bench. Other figures are schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -63,14 +65,14 @@ for the shifter rows).
        0.36 ns) and a 0.11 ns pole at each output (3.9 pF across each termination resistor);
        ``hf_rej_db`` with known-answer tests on trapezoid doublets of 0.05 and 0.40 ns ramps.
      - tx bench ``hf_rej_db`` (row hf_rejection), lobe bench, every corner
-     - hf_rej_db 22.2 dB (ss_cold) to 29.1 dB at the five corners (the signoff run); the trapezoid tests give about 12 and 27 dB for 0.05 and 0.40 ns ramps, as the closed form.
+     - hf_rej_db 22.2 dB (ss_cold) to 29.1 dB at the five corners (the signoff run); 21.5 (ss_cold) to 26.9 dB (the extracted run); the trapezoid tests give about 12 and 27 dB for 0.05 and 0.40 ns ramps, as the closed form.
    * - R9 the shifter missed its DNL row
      - serious
      - DAC in a DC branch: x = 1/64 as a finger ratio, pfet units of 8 um^2 (3.1% current error),
        one fixed starving device a stage; long squaring inverters for lane matching.
      - shifter bench at tt, nominal and 10 samples (rows shifter_dnl, shifter_dnl_nominal,
        mc_shifter_dnl)
-     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (the signoff run).
+     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (the signoff run); with the shifters drawn and their load MIMs at 2.6 um, DNL 0.215 to 0.233 LSB nominal, 0.210 to 0.314 LSB over the samples, steps 29.9 to 30.3 ps (the extracted run).
    * - R10 the bias current figure measured the whole IP
      - minor
      - The bias bench meters a copy of the bias block on its own supply; the IP's idle current is
@@ -83,14 +85,14 @@ for the shifter rows).
        wires cut to 1 pH); a damped on-chip decap block (590 pF behind 0.96 ohm) carries the lobe
        charge, and the slower lobe edges cut the bounce. The top's ports are unchanged.
      - shifter bench ``xtalk_lsb`` (row xtalk), tt
-     - xtalk_lsb 0.025 to 0.130 LSB at tt (the signoff run).
+     - xtalk_lsb 0.025 to 0.130 LSB at tt (the signoff run); 0.012 to 0.111 LSB (the extracted run).
    * - R12 the doublet was still settling after five edges
      - serious
      - The slow state was the floating node between the starving fingers and a source-side input
        switch (shown with .ic at the in-burst level); the input switch now sits on the fingers'
        drain in trig_rx, the shifters and the pulse generator.
      - tx bench ``burst_drift_pct`` (row burst_drift), every corner
-     - burst_drift_pct 0.17 to 0.34% at the five corners (the signoff run), against 3.4 to 6.0% before.
+     - burst_drift_pct 0.17 to 0.34% at the five corners (the signoff run), against 3.4 to 6.0% before; 0.16 to 0.21% (the extracted run).
    * - R13 tx figures depended on the time step at ff_cold
      - serious
      - The spike went with the slower edges. The tx bench now lets the truncation error set
@@ -135,16 +137,17 @@ for the shifter rows).
      - one tx run at tt timed with the pulse generators, pulsers and termination extracted and
        folded, before the shifter was in (``signoff sim signoff/mandop.toml tx --corner tt``, one
        run alone); the lobe bench with its two pulsers extracted finger by finger (the pulser's
-       drawer, scratch configuration); the whole CI run (see case 1)
+       drawer, scratch configuration); the extracted run
      - 106 s for the folded tx run against 70 s on the schematic; finger by finger, the lobe bench
        took 20.5 to 22.7 s and 1.14 GB against 1.5 s and 240 MB (456 MOS lines a pulser, folded
        into 4 devices). The folded netlists keep the transmitter at its schematic's device count.
    * - case 1: no configuration judges all drawn blocks extracted together
      - serious
-     - Each drawn leaf gets its layout key in mandop.toml itself, so every bench there runs with
-       all drawn blocks extracted together.
-     - not run: nothing is drawn yet (pending ``extracted_tx``)
-     - not yet shown
+     - Each drawn leaf has its layout and extracted keys in mandop.toml itself, so every bench
+       there runs with all four drawn blocks extracted together.
+     - every bench of mandop.toml at every corner and sample (the extracted run)
+     - every locked row with a figure met with the four drawn blocks extracted (see the README's
+       results); the pulse generator had first to be re-centred on its drawn loads (design notes).
    * - case 2: shifter DNL never simulated with mismatch
      - serious
      - Project rows mc_shifter_monotonic and mc_shifter_dnl over 10 fixed-seed samples at tt.

@@ -75,46 +75,56 @@ are labelled in the layouts so that the benches find them by name.
 
 ## Results
 
-Every figure is schematic, from the `signoff run signoff/mandop.toml -j 8` that `.ci/run` made on
-a clean clone of commit f890bb9 (five corners of the locked specification, 40 fixed-seed mismatch
-samples at ss_cold for the tx rows, 10 at tt for the shifter rows). "Worst" is over the corners
-named.
+Every figure below is extracted: the benches of signoff/mandop.toml simulate the drawn shifters,
+pulse generators, pulsers and termination from their folded extractions, with trig_rx, bias and
+decap schematic. They come from the `signoff run signoff/mandop.toml -j 8` that `.ci/run` made on
+a clean clone of commit 8634e5b (five corners of the locked specification, 40 fixed-seed mismatch
+samples at ss_cold for the tx rows, 10 at tt for the shifter rows; the specification judges its
+mismatch row on schematic transistors, and this run holds it with the drawn blocks extracted).
+"Worst" is over the corners named.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
 | doublet_tt, doublet | 1 | 1 | every corner | met |
-| 1. vpp | >= 220 mV | 234 (ff_hot) to 314 mV | every corner | met |
-| 2. spectral peak | 400 to 900 MHz | 493 (ss_cold) to 630 MHz | every corner | met |
-| 3. 50 MHz rejection | >= 12 dB | 30.4 dB worst (ss_cold) | every corner | met |
-| 4. mismatch, peak | 400 to 900 MHz | 432 to 527 MHz | 40 samples, ss_cold | met |
-| 4. mismatch, vpp | >= 200 mV | 283 to 340 mV | 40 samples, ss_cold | met |
-| 5. shifter step | 20 to 40 ps | 30.2 to 30.6 ps (three shifters) | tt | met |
-| 5. shifter DNL | <= 0.5 LSB | 0.233 to 0.234 LSB | tt | met |
+| 1. vpp | >= 220 mV | 230.9 (ff_hot) to 315.0 mV | every corner | met |
+| 2. spectral peak | 400 to 900 MHz | 484 (ss_cold) to 612 MHz | every corner | met |
+| 3. 50 MHz rejection | >= 12 dB | 29.9 dB worst (ss_cold) | every corner | met |
+| 4. mismatch, peak | 400 to 900 MHz | 436 to 518 MHz | 40 samples, ss_cold | met |
+| 4. mismatch, vpp | >= 200 mV | 280.2 to 339.0 mV | 40 samples, ss_cold | met |
+| 5. shifter step | 20 to 40 ps | 29.9 to 30.3 ps (three shifters) | tt | met |
+| 5. shifter DNL | <= 0.5 LSB | 0.215 to 0.233 LSB | tt | met |
 | 5. shifter monotonic | 1 | 1 on all three | tt | met |
-| 6. power at 10 MHz | <= 1.0 mW | 0.652 mW | tt | met |
+| 6. power at 10 MHz | <= 1.0 mW | 0.699 mW | tt | met |
 | 7. model's peak agreement | <= 5% | not built | every corner | pending |
 | S. jitter (stretch) | <= 1.5 ps rms | not built | model | pending |
-| hf_rejection (R8) | >= 20 dB | 22.2 (ss_cold) to 29.1 dB | every corner | met |
-| burst_drift (R12) | <= 1% | 0.17 to 0.34% | every corner | met |
-| drift (R1) | <= 1% | 0.002 to 0.010% | every corner | met |
-| mismatch doublet_ok, lf_rej_db (R6) | 1, >= 12 dB | 1; 19.8 dB worst | 40 samples, ss_cold | met |
-| shifter DNL, nominal | <= 0.35 LSB | 0.233 to 0.234 LSB | tt | met |
-| shifter DNL, mismatch | <= 0.5 LSB | 0.209 to 0.335 LSB, monotonic in every sample | 10 samples, tt | met |
-| shifter monotonic and DNL, slow | 1, <= 0.5 LSB | 1; 0.20 to 0.23 LSB | ss_cold, ss_hot | met |
-| xtalk (R11) | <= 0.5 LSB | 0.025 to 0.130 LSB | tt | met |
-| lobe FWHM, charge, peak | budgets | 0.589 to 0.793 ns, 2.45 to 3.21 pC, 3.90 to 4.18 mA | every corner | met |
-| lobe rise, fall | 0.24 to 0.36 ns | 0.245 to 0.354 ns, 0.295 to 0.339 ns | every corner | met |
+| hf_rejection (R8) | >= 20 dB | 21.5 (ss_cold) to 26.9 dB | every corner | met |
+| burst_drift (R12) | <= 1% | 0.16 to 0.21% | every corner | met |
+| drift (R1) | <= 1% | 0.006 to 0.080% | every corner | met |
+| mismatch doublet_ok, lf_rej_db (R6) | 1, >= 12 dB | 1; 20.8 dB worst | 40 samples, ss_cold | met |
+| shifter DNL, nominal | <= 0.35 LSB | 0.215 to 0.233 LSB | tt | met |
+| shifter DNL, mismatch | <= 0.5 LSB | 0.210 to 0.314 LSB, monotonic in every sample | 10 samples, tt | met |
+| shifter monotonic and DNL, slow | 1, <= 0.5 LSB | 1; 0.20 to 0.22 LSB | ss_cold, ss_hot | met |
+| xtalk (R11) | <= 0.5 LSB | 0.012 to 0.111 LSB | tt | met |
+| lobe FWHM, charge, peak | budgets | 0.622 to 0.805 ns, 2.59 to 3.27 pC, 3.93 to 4.17 mA | every corner | met |
+| lobe rise, fall | 0.24 to 0.36 ns | 0.244 to 0.344 ns, 0.305 to 0.343 ns | every corner | met |
 | pulser headroom | >= 0.8 V | 1.31 V worst (ss_cold) | every corner | met |
 | bias settling, current | <= 10 us, <= 120 uA | 6.9 to 9.0 us, 108.5 to 112.3 uA | every corner | met |
-| bias movement a doublet | <= 1 mV each | vbn, vbp, vdn under 0.22 mV; vpg 1.03 to 1.68, vpc 1.95 to 3.00, vgl 0.56 to 1.25, vgh 0.67 to 1.10 mV | every corner | vpg, vpc pending; vgl, vgh pending at ff_hot |
+| bias movement a doublet | <= 1 mV each | vbn, vdn under 0.29 mV, vbp under 0.64 mV; vpg 1.16 to 1.96, vpc 2.57 to 3.96, vgl 1.04 to 2.61, vgh 0.78 to 1.23 mV | every corner | vpg, vpc, vgl, vgh pending |
+
+The drawn cells' own rows, from `signoff run signoff/CELL.toml` in the same CI run (tt, ss_cold
+and ff_hot, the cell extracted by signoff):
+
+| cell | row | limit | figure |
+|---|---|---|---|
+CELLROWS
 
 Every unmet row, with its reason and attempts, and every part not built yet is in
 signoff/pending. The crossings outside the locked corners are in doc/crossings.md, the design
 notes (each failure, its cause and its fix) in doc/design-notes.md, and the review findings with
 the run that covers each in doc/design_review.rst.
 
-Power at 10 MHz, tt (tx bench, schematic): 0.652 mW in all. The IP's idle current is about
-210 uA (bias bench `iidle_ua`, tt): the bias block's 111 uA with the reference, the six pulse
+Power at 10 MHz, tt (tx bench, extracted): 0.699 mW in all. The IP's idle current is about
+200 uA (bias bench `iidle_ua`, tt): the bias block's 111 uA with the reference, the six pulse
 generators' local driver bias (about 10 uA each, two of them the shifters' dummy loads), the four
 pulsers idling at vgl (about 5 uA each) and the shifters' DAC branches (about 5 uA each); the
 lobes and the switching make up the rest.

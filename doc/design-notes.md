@@ -444,3 +444,11 @@ one is named.
   0.8 mV off; one path stopped 0.19 mV away.
 - Fix: the shifter bench runs at reltol 1e-4: both paths then agree within 0.15 ps, and with
   dynamic gmin stepping (the default) it costs no more time than before.
+
+## The planted DAC fault stopped being a fault once the shifter was drawn
+- Failed: in the first clean-clone CI run with the drawn blocks, the shifter_dac_swap fault gave
+  no value: its patch changed cells/shifter.spice alone, and signoff refused the unchanged
+  extracted shifter as no extraction of the patched schematic.
+- Fix: the patch makes the same slip in the layout script (the bit 1 and bit 2 switches' gates
+  trade tracks, so LVS still matches) and the fault rebuilds the drawn shifter; a scratch run of
+  the shifter bench at tt with it applied gave monotonic 0 and DNL 4.3 LSB.
