@@ -54,7 +54,8 @@ def fold(lines):
             nf = p.get("nf", 1)
             key = (model, g, b, frozenset((d, s)), p["l"], round(p["w"] / nf, 4))
             if key not in groups:
-                groups[key] = {"d": d, "s": s, "g": g, "b": b, "model": model, "l": p["l"],
+                first, second = sorted((d, s))
+                groups[key] = {"d": first, "s": second, "g": g, "b": b, "model": model, "l": p["l"],
                                "w": 0.0, "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
                 order.append(key)
             dev = groups[key]
@@ -69,6 +70,11 @@ def fold(lines):
         body.append(line)
     if ports is None:
         raise SystemExit("fold: no .subckt line in Magic's netlist")
+    # Magic writes its lines in no fixed order; sorted, the same layout gives the same netlist
+    body = sorted(body, key=lambda line: (line.split()[0][0].upper(), sorted(line.split()[1:3]),
+                                          line.split()[3:]))
+    body = [f"{line.split()[0][0]}{i} " + " ".join(line.split()[1:]) for i, line in enumerate(body)]
+    order = sorted(order, key=lambda k: (k[0], k[1], k[2], sorted(k[3]), k[4], k[5]))
     devices = []
     for i, key in enumerate(order):
         v = groups[key]

@@ -39,21 +39,34 @@ def test_fingers_fold_into_one_device(tmp_path):
     mos = [l for l in text.splitlines() if l.startswith("XM")]
     assert len(mos) == 2
     f = mos[0].split()
-    assert f[1:5] == ["d", "g", "a_1_", "vss"]
+    assert f[1:5] == ["a_1_", "g", "d", "vss"]
     p = dict(x.split("=") for x in f[6:])
     assert float(p["w"]) == pytest.approx(6.0)
     assert int(p["nf"]) == 4
-    assert float(p["ad"]) == pytest.approx(0.4)
-    assert float(p["as"]) == pytest.approx(0.8)
+    assert float(p["ad"]) == pytest.approx(0.8)
+    assert float(p["as"]) == pytest.approx(0.4)
     assert "m" not in p
 
 
 def test_other_lines_kept_and_ports_in_schematic_order(tmp_path):
     text = run(tmp_path)
     assert ".subckt cell vss g d" in text
-    assert "cap_mim_m3_1 l=2 w=2" in text
-    assert "C0 d g 1.5f" in text
-    assert "C1 a_1_ VSUBS 0.4f" in text and "FLOATING" not in text
+    assert "d vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2" in text
+    assert " d g 1.5f" in text
+    assert " a_1_ VSUBS 0.4f" in text and "FLOATING" not in text
+
+
+def test_line_order_does_not_matter(tmp_path):
+    lines = MAGIC.splitlines()
+    head, body, tail = lines[:3], lines[3:-1], lines[-1:]
+    joined = []
+    for line in body:
+        if line.startswith("+"):
+            joined[-1] += "\n" + line
+        else:
+            joined.append(line)
+    shuffled = "\n".join(head + joined[::-1] + tail) + "\n"
+    assert run(tmp_path, magic=shuffled) == run(tmp_path)
 
 
 def test_missing_port_fails(tmp_path):
