@@ -105,7 +105,11 @@ every bench. Other figures are schematic unless a row says otherwise.
        0.7510 against 0.7504 mW (0.08%), burst_drift_pct 0.336% both, drift_pct 0.034 against
        0.012% (0.02 points of a 1% row); 6.25 ps gave the 12.5 ps figures within 0.4%. The run
        takes 97 s against 206 s at the old 10 ps. With the default trtol and a 50 ps maximum,
-       drift_pct read 1.52%: the maximum alone does not hold the edges.
+       drift_pct read 1.52%: the maximum alone does not hold the edges. Again with the four drawn
+       blocks extracted (ff_cold, 50 against 12.5 ps, scratch configuration of commit 86ce513):
+       vpp 240.22 against 240.48 mV (0.11%), peak 590 MHz both, lf_rej_db 31.50 against 31.49,
+       hf_rej_db 26.88 against 26.78 (0.38%), power 0.8077 against 0.8074 mW, burst_drift_pct
+       0.169% both, drift_pct 0.015 against 0.006%; 78 s against 168 s.
    * - R14 a rail-to-rail slew-limited gate makes the width a difference of two times
      - serious
      - The gate idles at vgl and is clamped near vgh, so the width is the generator's pulse.

@@ -116,7 +116,10 @@ and ff_hot, the cell extracted by signoff):
 
 | cell | row | limit | figure |
 |---|---|---|---|
-CELLROWS
+| shifter | delay at code 8 | 1545 to 3480 ps | 2293 (tt), 3322 (ss_cold), 1923 ps (ff_hot) |
+| pgen | lobe width into its pulser | 0.576 to 0.864 ns | 0.695 (tt), 0.780 (ss_cold), 0.708 ns (ff_hot) |
+| pulser | lobe charge into the termination | 2.3 to 3.5 pC | 2.79 (tt), 2.88 (ss_cold), 3.18 pC (ff_hot) |
+| term | each resistor at 4 mA | 41 to 61 ohm | 50.0 (tt), 54.6 (ss_cold), 46.0 ohm (ff_hot) |
 
 Every unmet row, with its reason and attempts, and every part not built yet is in
 signoff/pending. The crossings outside the locked corners are in doc/crossings.md, the design
