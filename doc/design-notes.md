@@ -452,3 +452,14 @@ one is named.
 - Fix: the patch makes the same slip in the layout script (the bit 1 and bit 2 switches' gates
   trade tracks, so LVS still matches) and the fault rebuilds the drawn shifter; a scratch run of
   the shifter bench at tt with it applied gave monotonic 0 and DNL 4.3 LSB.
+
+## The same layout gave different figures from one build to the next
+- Failed: two clean-clone CI runs of the same design (commits 75bb759 and 8634e5b, which differ
+  only in documents and the fault) gave vpp 230.91 against 231.01 mV at ff_hot, shifter DNL
+  0.2334 against 0.2307 LSB at tt and burst_drift_pct 0.207 against 0.176%; a row near its limit
+  (the lobe's rise at ss_cold, 0.244 against 0.24 ns) could have flipped.
+- Cause: Magic writes the extracted lines in a different order on each build; the folded
+  netlists held the same devices and capacitor values, and ngspice's results follow the order of
+  its matrix.
+- Fix: layout/fold.py sorts Magic's lines and fixes each folded device's orientation by its nets'
+  names: two full rebuilds now give byte-equal netlists (and a unit test shuffles its input).
