@@ -9,7 +9,7 @@ come from the review of the changes made while the corners were closed. "The sig
 ``signoff run signoff/mandop.toml -j 8`` that ``.ci/run`` made on a clean clone of commit f890bb9,
 before any block was drawn (schematic; five corners, 40 fixed-seed samples at ss_cold for the tx
 rows, 10 at tt for the shifter rows). "The extracted run" is the same run on a clean clone of
-commit 8634e5b, with the drawn shifters, pulse generators, pulsers and termination extracted in
+commit b88cf23, with the drawn shifters, pulse generators, pulsers and termination extracted in
 every bench. Other figures are schematic unless a row says otherwise.
 
 .. list-table::
@@ -72,7 +72,7 @@ every bench. Other figures are schematic unless a row says otherwise.
        one fixed starving device a stage; long squaring inverters for lane matching.
      - shifter bench at tt, nominal and 10 samples (rows shifter_dnl, shifter_dnl_nominal,
        mc_shifter_dnl)
-     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (the signoff run); with the shifters drawn and their load MIMs at 2.6 um, DNL 0.215 to 0.233 LSB nominal, 0.210 to 0.314 LSB over the samples, steps 29.9 to 30.3 ps (the extracted run).
+     - DNL 0.233 to 0.234 LSB nominal, 0.209 to 0.335 LSB over the 10 samples, monotonic in every sample, steps 30.2 to 30.6 ps (the signoff run); with the shifters drawn and their load MIMs at 2.6 um, DNL 0.207 to 0.230 LSB nominal, 0.211 to 0.325 LSB over the samples, steps 29.9 to 30.3 ps (the extracted run).
    * - R10 the bias current figure measured the whole IP
      - minor
      - The bias bench meters a copy of the bias block on its own supply; the IP's idle current is
@@ -85,14 +85,14 @@ every bench. Other figures are schematic unless a row says otherwise.
        wires cut to 1 pH); a damped on-chip decap block (590 pF behind 0.96 ohm) carries the lobe
        charge, and the slower lobe edges cut the bounce. The top's ports are unchanged.
      - shifter bench ``xtalk_lsb`` (row xtalk), tt
-     - xtalk_lsb 0.025 to 0.130 LSB at tt (the signoff run); 0.012 to 0.111 LSB (the extracted run).
+     - xtalk_lsb 0.025 to 0.130 LSB at tt (the signoff run); 0.010 to 0.112 LSB (the extracted run).
    * - R12 the doublet was still settling after five edges
      - serious
      - The slow state was the floating node between the starving fingers and a source-side input
        switch (shown with .ic at the in-burst level); the input switch now sits on the fingers'
        drain in trig_rx, the shifters and the pulse generator.
      - tx bench ``burst_drift_pct`` (row burst_drift), every corner
-     - burst_drift_pct 0.17 to 0.34% at the five corners (the signoff run), against 3.4 to 6.0% before; 0.16 to 0.21% (the extracted run).
+     - burst_drift_pct 0.17 to 0.34% at the five corners (the signoff run), against 3.4 to 6.0% before; 0 to 0.33% (the extracted run; a 1 MHz bin is 0.16 to 0.21%).
    * - R13 tx figures depended on the time step at ff_cold
      - serious
      - The spike went with the slower edges. The tx bench now lets the truncation error set
@@ -144,7 +144,8 @@ every bench. Other figures are schematic unless a row says otherwise.
        drawer, scratch configuration); the extracted run
      - 106 s for the folded tx run against 70 s on the schematic; finger by finger, the lobe bench
        took 20.5 to 22.7 s and 1.14 GB against 1.5 s and 240 MB (456 MOS lines a pulser, folded
-       into 4 devices). The folded netlists keep the transmitter at its schematic's device count.
+       into 4 devices). The folded netlists keep the transmitter at its schematic's device count;
+       the whole extracted run took 27.1 minutes on 8 cores (163 CPU-minutes).
    * - case 1: no configuration judges all drawn blocks extracted together
      - serious
      - Each drawn leaf has its layout and extracted keys in mandop.toml itself, so every bench

@@ -78,7 +78,7 @@ are labelled in the layouts so that the benches find them by name.
 Every figure below is extracted: the benches of signoff/mandop.toml simulate the drawn shifters,
 pulse generators, pulsers and termination from their folded extractions, with trig_rx, bias and
 decap schematic. They come from the `signoff run signoff/mandop.toml -j 8` that `.ci/run` made on
-a clean clone of commit 8634e5b (five corners of the locked specification, 40 fixed-seed mismatch
+a clean clone of commit b88cf23 (five corners of the locked specification, 40 fixed-seed mismatch
 samples at ss_cold for the tx rows, 10 at tt for the shifter rows; the specification judges its
 mismatch row on schematic transistors, and this run holds it with the drawn blocks extracted).
 "Worst" is over the corners named.
@@ -86,30 +86,30 @@ mismatch row on schematic transistors, and this run holds it with the drawn bloc
 | row | limit | figure | where | state |
 |---|---|---|---|---|
 | doublet_tt, doublet | 1 | 1 | every corner | met |
-| 1. vpp | >= 220 mV | 230.9 (ff_hot) to 315.0 mV | every corner | met |
-| 2. spectral peak | 400 to 900 MHz | 484 (ss_cold) to 612 MHz | every corner | met |
+| 1. vpp | >= 220 mV | 230.9 (ff_hot) to 314.9 mV | every corner | met |
+| 2. spectral peak | 400 to 900 MHz | 483 (ss_cold) to 612 MHz | every corner | met |
 | 3. 50 MHz rejection | >= 12 dB | 29.9 dB worst (ss_cold) | every corner | met |
-| 4. mismatch, peak | 400 to 900 MHz | 436 to 518 MHz | 40 samples, ss_cold | met |
-| 4. mismatch, vpp | >= 200 mV | 280.2 to 339.0 mV | 40 samples, ss_cold | met |
+| 4. mismatch, peak | 400 to 900 MHz | 437 to 538 MHz | 40 samples, ss_cold | met |
+| 4. mismatch, vpp | >= 200 mV | 282.1 to 337.5 mV | 40 samples, ss_cold | met |
 | 5. shifter step | 20 to 40 ps | 29.9 to 30.3 ps (three shifters) | tt | met |
-| 5. shifter DNL | <= 0.5 LSB | 0.215 to 0.233 LSB | tt | met |
+| 5. shifter DNL | <= 0.5 LSB | 0.207 to 0.230 LSB | tt | met |
 | 5. shifter monotonic | 1 | 1 on all three | tt | met |
 | 6. power at 10 MHz | <= 1.0 mW | 0.699 mW | tt | met |
 | 7. model's peak agreement | <= 5% | not built | every corner | pending |
 | S. jitter (stretch) | <= 1.5 ps rms | not built | model | pending |
 | hf_rejection (R8) | >= 20 dB | 21.5 (ss_cold) to 26.9 dB | every corner | met |
-| burst_drift (R12) | <= 1% | 0.16 to 0.21% | every corner | met |
-| drift (R1) | <= 1% | 0.006 to 0.080% | every corner | met |
-| mismatch doublet_ok, lf_rej_db (R6) | 1, >= 12 dB | 1; 20.8 dB worst | 40 samples, ss_cold | met |
-| shifter DNL, nominal | <= 0.35 LSB | 0.215 to 0.233 LSB | tt | met |
-| shifter DNL, mismatch | <= 0.5 LSB | 0.210 to 0.314 LSB, monotonic in every sample | 10 samples, tt | met |
+| burst_drift (R12) | <= 1% | 0 to 0.33% (one 1 MHz bin is 0.16 to 0.21%) | every corner | met |
+| drift (R1) | <= 1% | 0.005 to 0.067% | every corner | met |
+| mismatch doublet_ok, lf_rej_db (R6) | 1, >= 12 dB | 1; 18.8 dB worst | 40 samples, ss_cold | met |
+| shifter DNL, nominal | <= 0.35 LSB | 0.207 to 0.230 LSB | tt | met |
+| shifter DNL, mismatch | <= 0.5 LSB | 0.211 to 0.325 LSB, monotonic in every sample | 10 samples, tt | met |
 | shifter monotonic and DNL, slow | 1, <= 0.5 LSB | 1; 0.20 to 0.22 LSB | ss_cold, ss_hot | met |
-| xtalk (R11) | <= 0.5 LSB | 0.012 to 0.111 LSB | tt | met |
+| xtalk (R11) | <= 0.5 LSB | 0.010 to 0.112 LSB | tt | met |
 | lobe FWHM, charge, peak | budgets | 0.622 to 0.805 ns, 2.59 to 3.27 pC, 3.93 to 4.17 mA | every corner | met |
 | lobe rise, fall | 0.24 to 0.36 ns | 0.244 to 0.344 ns, 0.305 to 0.343 ns | every corner | met |
 | pulser headroom | >= 0.8 V | 1.31 V worst (ss_cold) | every corner | met |
 | bias settling, current | <= 10 us, <= 120 uA | 6.9 to 9.0 us, 108.5 to 112.3 uA | every corner | met |
-| bias movement a doublet | <= 1 mV each | vbn, vdn under 0.29 mV, vbp under 0.64 mV; vpg 1.16 to 1.96, vpc 2.57 to 3.96, vgl 1.04 to 2.61, vgh 0.78 to 1.23 mV | every corner | vpg, vpc, vgl, vgh pending |
+| bias movement a doublet | <= 1 mV each | vbn, vdn under 0.29 mV, vbp under 0.64 mV; vpg 1.16 to 1.99, vpc 2.59 to 4.00, vgl 1.06 to 2.69, vgh 0.76 to 1.23 mV | every corner | vpg, vpc, vgl, vgh pending |
 
 The drawn cells' own rows, from `signoff run signoff/CELL.toml` in the same CI run (tt, ss_cold
 and ff_hot, the cell extracted by signoff):
@@ -148,12 +148,16 @@ project needs: it runs the benches at the corners of the locked specification, w
 mismatch, and holds every figure to it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`. The last whole `.ci/run`, on a
-clean clone of commit f890bb9 with an empty HOME, took 35.7 minutes on 8 cores (231 CPU-minutes,
-most of them the 45 tx runs), with `make crossings` running beside it at low priority; it ended
-SIGNOFF OPEN with every failing item on the pending list, and the planted shifter fault caught. On
-a machine of 2 cores the same run would take about two hours, at CI's 120-minute limit, against
-an aim of 30 minutes on 8 cores: cutting the tx bench's CPU time is listed as pending.
+CI (`.ci/run`) installs what the project uses and runs `make test`: the unit tests, `make layout`,
+then `signoff run` whole on signoff/mandop.toml and on each drawn cell's configuration. The last
+whole `.ci/run`, on a clean clone of commit b88cf23 with an empty HOME and nothing else running,
+took 27.1 minutes on 8 cores (163 CPU-minutes: the 45 tx runs at about 1.5 to 2 minutes each
+with the drawn blocks extracted, the 13 shifter runs at about 5 minutes, and the planted faults).
+mandop.toml ended SIGNOFF OPEN with every failing item on the pending list and its planted fault
+caught; the four drawn cells' configurations ended SIGNOFF PASS, the termination's layout fault
+caught. On a machine of 2 cores the same run would take about 85 minutes (an estimate from the
+CPU time), inside CI's 120. The figures of two builds agree exactly since the folding sorts
+Magic's lines (design notes).
 
 ## Layout of the repository
 
