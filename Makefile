@@ -6,12 +6,14 @@
 #   make crossings  each block's benches at the crossings outside the locked corners (doc/crossings.md)
 #   make layout  the drawn cells' GDS (build/gds/) and their folded extracted netlists (build/folded/)
 #   make png     the drawn cells' pictures in doc/ (generated from the built GDS)
+#   make records the model's records too long for CI: the peak over the code space and yield against
+#                the reference current at every corner (doc/model-records.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes crossings layout png clean
+.PHONY: run test unit signoff sizes crossings layout png records clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -34,6 +36,16 @@ crossings:
 	    -j 4 --out build/crossings/$$c > build/crossings.$$c.log 2>&1 || status=1; \
 	  tail -n 3 build/crossings.$$c.log; done; \
 	$(PYTHON) signoff/crossings/report.py build/crossings || status=1; exit $$status
+
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+IREFS := 16 18 20 22 24
+records: layout
+	@mkdir -p build/records; status=0; \
+	MANDOP_MODEL_RECORD=codes signoff sim signoff/mandop.toml model --corner $(RECORD_CORNERS) --samples 0 \
+	  -j $(JOBS) --out build/records/codes > build/records/codes.log 2>&1 || status=1; \
+	for i in $(IREFS); do MANDOP_MODEL_IREF=$${i}e-6 signoff sim signoff/mandop.toml model --corner $(RECORD_CORNERS) \
+	  --samples 0 -j $(JOBS) --out build/records/iref_$$i > build/records/iref_$$i.log 2>&1 || status=1; done; \
+	$(PYTHON) model/records.py build/records > doc/model-records.md || status=1; exit $$status
 
 DRAWN := shifter pgen pulser term
 PDK_ROOT ?= /opt/pdk

@@ -136,7 +136,7 @@ def _lobe_peaks(x):
     return np.array([r[np.argmax(np.abs(r))] for r in np.split(x, cuts) if r[0] != 0])
 
 
-def _well_formed(x):
+def well_formed(x):
     """Exactly three lobes above 15% of peak-to-peak, signs +, -, +, the middle one the largest."""
     pp = x.max() - x.min()
     p = _lobe_peaks(x)
@@ -165,7 +165,7 @@ def doublet_figures(t, vload, trig):
     if not vpp[-1] > 0:
         raise MeasureError("last doublet has zero amplitude")
     quiet = all(np.abs(excursion(e)).max() <= QUIET_FRAC * vpp.mean() for e in falling)
-    ok = quiet and all(_well_formed(x) for x in doublets)
+    ok = quiet and all(well_formed(x) for x in doublets)
     f, mag = spectrum(t, vload, max(t[0], rising[-1] - 10e-9), min(t[-1], rising[-1] + 90e-9))
     peak_mhz, lf_rej_db, hf_rej_db = peak_and_rejection(f, mag)
 
