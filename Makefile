@@ -38,7 +38,7 @@ crossings:
 	$(PYTHON) signoff/crossings/report.py build/crossings || status=1; exit $$status
 
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-IREFS := 16 18 20 22 24
+IREFS := 16 24
 records: layout
 	@mkdir -p build/records; status=0; \
 	MANDOP_MODEL_RECORD=codes signoff sim signoff/mandop.toml model --corner $(RECORD_CORNERS) --samples 0 \

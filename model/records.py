@@ -48,11 +48,12 @@ def main(build):
             "The reference current iref is set away from its 20 uA in every block run; yield counts the",
             "draws that keep the peak within 400 to 900 MHz, at least 200 mV peak-to-peak, at least 12 dB",
             "of 50 MHz rejection and a well-formed doublet. The jitter estimate stays at 20 uA.", ""]
-    folders = sorted(build.glob("iref_*"), key=lambda p: float(p.name.split("_")[1]))
+    folders = sorted([*build.glob("iref_*"), build / "codes"],
+                     key=lambda p: 20.0 if p.name == "codes" else float(p.name.split("_")[1]))
     out.append("| iref (uA) | " + " | ".join(CORNERS) + " |")
     out.append("|---" * (len(CORNERS) + 1) + "|")
     for folder in folders:
-        row = [folder.name.split("_")[1]]
+        row = ["20 (the codes run)" if folder.name == "codes" else folder.name.split("_")[1]]
         for corner in CORNERS:
             m = read(folder, corner)
             if m is None:
@@ -62,7 +63,7 @@ def main(build):
                 f = m["figures"]
                 row.append(f"{f['yield_pct']:.2f}% (peak {f['peak_mhz']:.0f} MHz)")
         out.append("| " + " | ".join(row) + " |")
-    if not folders:
+    if len(folders) < 2:
         out.append("| no iref runs found | |")
         ok = False
     print("\n".join(out))

@@ -463,3 +463,28 @@ one is named.
   its matrix.
 - Fix: layout/fold.py sorts Magic's lines and fixes each folded device's orientation by its nets'
   names: two full rebuilds now give byte-equal netlists (and a unit test shuffles its input).
+
+## Model: lobe spreads drawn apart from the lane timing
+- Failed: the first cut of the model drew each unit pulser's height, width and timing from the
+  whole spread of its seeded lane runs, apart from the lane timing and from the other units. At
+  ff_hot its 10,000 draws gave a vpp sigma of 18.8 mV and a yield of 90.7% (model bench run by
+  hand, 12 seeds), where ten mismatch samples of the transmitter gave 9.6 mV (tx bench, ff_hot,
+  extracted, `signoff sim ... --samples 10`).
+- Cause: the bias is common to every lane. A bias draw that raises vbn shortens the taps and the
+  shifters' delays and also the pulse generators' widths, so the lobes' overlap holds; drawn
+  apart, these parts added.
+- Fix: the bias is the first instance of the lane and timing decks, so one seed gives both runs
+  the same bias draw (an operating-point check gave equal vbn, vpg and vgl in two decks of the
+  same seed). Each lane run carries two units on the same bias, whose difference gives a unit's
+  own spread; the rest is drawn jointly with the lane times. On the same runs the ff_hot vpp
+  sigma became 15.4 mV and the yield 94.5%.
+
+## Jitter over its stretch target
+- Failed: the jitter estimate from .noise is 4.2 ps rms at tt for the worst lane at default
+  codes (model bench by hand), against the stretch row's 1.5 ps.
+- Cause: the white drain noise of the starving devices integrated over their ramps. Each shifter
+  ramp (about 36 uA for 1.2 ns) gives 2.2 to 2.7 ps and each trig_rx element 1.6 to 1.7 ps; the
+  shared bias nodes add 1.4 to 2.9 ps and the inverters under 0.7 ps (estimate at code 0).
+- Not fixed: the ramp's jitter falls as the square root of its current for the same delay, so
+  1.5 ps needs roughly eight times the starving current and capacitance in every ramp. The row
+  is a stretch row and gates nothing.
