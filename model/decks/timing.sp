@@ -42,7 +42,7 @@ cw_g3 g3 vssi 5f
 cw_g1d g1d vssi 5f
 cw_g3d g3d vssi 5f
 .save v(trigi) v(s1) v(s2) v(s3) v(vssi)
-.tran 2p 12n 0 10p
+.tran 2p 16n 0 10p
 .control
 set num_threads=1
 run

@@ -488,3 +488,9 @@ one is named.
 - Not fixed: the ramp's jitter falls as the square root of its current for the same delay, so
   1.5 ps needs roughly eight times the starving current and capacitance in every ramp. The row
   is a stretch row and gates nothing.
+
+## Model records: the timing run ended before lane 3 at a low reference
+- Failed: `make records` at iref 16 uA stopped at ss_cold with "no crossing after the trigger":
+  lane 3's shifter output switches 5.4 ns after the trigger at 20 uA and about a quarter later at
+  16 uA, past the end of the 12 ns timing run.
+- Fix: the timing deck runs to 16 ns, as the lane deck does.
