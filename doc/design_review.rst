@@ -10,7 +10,8 @@ come from the review of the changes made while the corners were closed. "The sig
 before any block was drawn (schematic; five corners, 40 fixed-seed samples at ss_cold for the tx
 rows, 10 at tt for the shifter rows). "The extracted run" is the same run on a clean clone of
 commit b88cf23, with the drawn shifters, pulse generators, pulsers and termination extracted in
-every bench. Other figures are schematic unless a row says otherwise.
+every bench. Other figures are schematic unless a row says otherwise; "the CI run of a297b28"
+is the same run again, with the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,10 @@ every bench. Other figures are schematic unless a row says otherwise.
      - serious
      - The switch gate swings between replica levels vgl and vgh, so the lobe is mirror-limited
        and near-trapezoidal; the lobe bench prints charge, peak, FWHM, edges and headroom.
-     - lobe bench, rows lobe_*, every corner; trapezoid known-answer tests of the measurement
-     - FWHM 0.589 to 0.793 ns, charge 2.45 to 3.21 pC, peak 3.90 to 4.18 mA, rise 0.245 to 0.354 ns, fall 0.295 to 0.339 ns at the five corners, every lobe row met (the signoff run).
+     - lobe bench, rows lobe_*, every corner; trapezoid known-answer tests of the measurement;
+       the model bench (row model_peak), whose lobe template is the unit pulser's simulated
+       current at the corner, never an ideal Gaussian
+     - FWHM 0.589 to 0.793 ns, charge 2.45 to 3.21 pC, peak 3.90 to 4.18 mA, rise 0.245 to 0.354 ns, fall 0.295 to 0.339 ns at the five corners, every lobe row met (the signoff run). The model's spectral peak is within 0.21 to 0.68% of the transistors' at the five corners and its vpp within 0.9 to 1.7% (model, the CI run of a297b28).
    * - R3 gate drivers and delay stages share a bias
      - serious
      - Separate bias branches (vbn/vbp, vdn, vpg/vpc, vgl/vgh), each decoupled; the shifters get
@@ -52,8 +55,13 @@ every bench. Other figures are schematic unless a row says otherwise.
    * - R6 mismatch rows pass a broken doublet
      - serious
      - Project rows mc_doublet and mc_lf_rejection over the same 40 samples.
-     - tx bench, 40 samples at ss_cold
-     - doublet_ok 1 in all 40 samples, lf_rej_db 19.8 dB or more (the signoff run).
+     - tx bench, 40 samples at ss_cold; the model bench's yield row, every corner, which counts a
+       malformed doublet as a failing draw
+     - doublet_ok 1 in all 40 samples, lf_rej_db 19.8 dB or more (the signoff run). The model's
+       10,000 draws give a yield of 99.99 to 100% at tt and the slow corners and 95.33 to 96.47%
+       at the fast corners, where most failing draws fall under 200 mV and a few at ff_cold are
+       malformed (model, the
+       CI run of a297b28; pending).
    * - R7 shape window stated a little wide
      - minor
      - No circuit change: the window of -32%/+53% is the one used.

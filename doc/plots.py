@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from signoff's run folders: plots.py SPEC RECORDS RUN_NAME OUT_DIR.
+"""Datasheet plots from signoff's run folders: plots.py SPEC RECORDS RUN_NAME OUT_DIR [WAVES].
 
 SPEC is a `signoff run` or `signoff sim` spec folder (tx/, shifter/, model/ under it), RECORDS the
-folder that `make records` fills, RUN_NAME the words that each plot gives as its source.
+folder that `make records` fills, RUN_NAME the words that each plot gives as its source, WAVES a
+spec folder whose model/tt run gives the model-against-transistors waveforms (default SPEC).
 """
 import sys
 from pathlib import Path
@@ -56,9 +57,9 @@ def shifter(spec, source, out):
     fig.savefig(out / "shifter.png")
 
 
-def model(spec, records, source, out):
+def model(spec, records, waves, source, out):
     fig, (a, b, c) = plt.subplots(1, 3, figsize=(10, 2.8))
-    folder = spec / "model" / "tt"
+    folder = waves / "model" / "tt"
     for name, style in (("doublet_tx.dat", "-"), ("doublet_model.dat", "--")):
         t, v = np.loadtxt(folder / name, skiprows=1).T
         m = (t > 0) & (t < 8e-9)
@@ -85,9 +86,10 @@ def model(spec, records, source, out):
 
 def main(argv):
     spec, records, source, out = Path(argv[1]), Path(argv[2]), argv[3], Path(argv[4])
+    waves = Path(argv[5]) if len(argv) > 5 else spec
     doublet(spec, source, out)
     shifter(spec, source, out)
-    model(spec, records, f"{source} and make records", out)
+    model(spec, records, waves, f"{source}, make records" + (", a model bench run at tt" if len(argv) > 5 else ""), out)
     return 0
 
 

@@ -82,7 +82,7 @@ def main():
     rise, height, width = tx.nominal()
     wave = load_voltage(tx.lobe, tx.net, rise, height, width)[0]
     t_model = rise.min() - 5e-9 + np.arange(len(wave)) * DT
-    np.savetxt(out / "doublet_model.dat", np.column_stack([t_model - ref["edge"], wave]),
+    np.savetxt(out / "doublet_model.dat", np.column_stack([t_model, wave]),
                header="time_after_trigger vload", comments="")
     m = (ref["t"] >= ref["edge"] - 5e-9)
     np.savetxt(out / "doublet_tx.dat", np.column_stack([ref["t"][m] - ref["edge"], ref["v"][m]]),

@@ -48,7 +48,7 @@ def main(build):
             "The reference current iref is set away from its 20 uA in every block run; yield counts the",
             "draws that keep the peak within 400 to 900 MHz, at least 200 mV peak-to-peak, at least 12 dB",
             "of 50 MHz rejection and a well-formed doublet. The jitter estimate stays at 20 uA.", ""]
-    folders = sorted([*build.glob("iref_*"), build / "codes"],
+    folders = sorted([*(p for p in build.glob("iref_*") if p.is_dir()), build / "codes"],
                      key=lambda p: 20.0 if p.name == "codes" else float(p.name.split("_")[1]))
     out.append("| iref (uA) | " + " | ".join(CORNERS) + " |")
     out.append("|---" * (len(CORNERS) + 1) + "|")

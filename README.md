@@ -11,7 +11,9 @@ sum as currents in shared back-terminated loads, so the lobe charges cancel by c
 Every block is transistors (nfet_01v8, pfet_01v8, res_generic_po, cap_mim_m3_1). The shifter,
 pulse generator, pulser and termination are drawn (layout/), pass DRC and LVS in their own
 configurations, and every bench of signoff/mandop.toml simulates the four of them extracted
-together; trig_rx, bias and decap stay schematic. The model is not built (see signoff/pending).
+together; trig_rx, bias and decap stay schematic. A Python model of the doublet (model/) takes its
+lobe, timing, output network, mismatch and jitter from block simulations at each corner and
+predicts the spectrum and the yield; the datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -52,8 +54,8 @@ after a 15-LSB step; a later per-pulse code sequencer must allow for it.
 | pgen | yes | layout/pgen.tcl, 90 x 110 um | clean | match | in every bench |
 | pulser | yes | layout/pulser.tcl, 59 x 39 um | clean | match | in every bench |
 | term | yes | layout/term.tcl, 57 x 126 um | clean | match | in every bench |
-| model | not built | | | | |
-| datasheet | not written | | | | |
+| model | model/, the `model` bench: block runs at each corner, 10,000 draws | | | | drawn blocks extracted in its block runs |
+| datasheet | doc/datasheet.md, plots by doc/plots.py | | | | |
 
 DRC is the kit's KLayout deck and Magic's full rules, LVS is netgen against cells/CELL.spice, both
 from `signoff run signoff/CELL.toml` in the CI run named under Results. Each drawn cell's
@@ -78,7 +80,7 @@ are labelled in the layouts so that the benches find them by name.
 Every figure below is extracted: the benches of signoff/mandop.toml simulate the drawn shifters,
 pulse generators, pulsers and termination from their folded extractions, with trig_rx, bias and
 decap schematic. They come from the `signoff run signoff/mandop.toml -j 8` that `.ci/run` made on
-a clean clone of commit b88cf23 (five corners of the locked specification, 40 fixed-seed mismatch
+a clean clone of commit a297b28 (five corners of the locked specification, 40 fixed-seed mismatch
 samples at ss_cold for the tx rows, 10 at tt for the shifter rows; the specification judges its
 mismatch row on schematic transistors, and this run holds it with the drawn blocks extracted).
 "Worst" is over the corners named.
@@ -95,8 +97,9 @@ mismatch row on schematic transistors, and this run holds it with the drawn bloc
 | 5. shifter DNL | <= 0.5 LSB | 0.207 to 0.230 LSB | tt | met |
 | 5. shifter monotonic | 1 | 1 on all three | tt | met |
 | 6. power at 10 MHz | <= 1.0 mW | 0.699 mW | tt | met |
-| 7. model's peak agreement | <= 5% | not built | every corner | pending |
-| S. jitter (stretch) | <= 1.5 ps rms | not built | model | pending |
+| 7. model's peak agreement | <= 5% | 0.21 to 0.68% | every corner | met (model against the model bench's own transmitter run) |
+| S. jitter (stretch) | <= 1.5 ps rms | 3.83 to 5.58 ps, worst lane (model, estimate from .noise) | every corner | missed, gates nothing |
+| yield (R6), model | >= 99.9% | 99.99 to 100% at tt and the slow corners; 95.33 (ff_hot), 96.47% (ff_cold) | every corner, 10,000 draws | pending |
 | hf_rejection (R8) | >= 20 dB | 21.5 (ss_cold) to 26.9 dB | every corner | met |
 | burst_drift (R12) | <= 1% | 0 to 0.33% (one 1 MHz bin is 0.16 to 0.21%) | every corner | met |
 | drift (R1) | <= 1% | 0.005 to 0.067% | every corner | met |
@@ -139,6 +142,7 @@ lobes and the switching make up the rest.
     make crossings  # each block's benches at the crossings outside the locked corners
     make layout     # the drawn cells' GDS and folded extracted netlists (build/)
     make png        # the drawn cells' pictures in doc/
+    make records    # the model's records too long for CI (doc/model-records.md)
 
 `make tables` writes the gm/ID and delay tables into build/sizing/ and `make sizes` prints the
 sizes that the cells carry, from those tables.
@@ -150,20 +154,23 @@ signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending
 
 CI (`.ci/run`) installs what the project uses and runs `make test`: the unit tests, `make layout`,
 then `signoff run` whole on signoff/mandop.toml and on each drawn cell's configuration. The last
-whole `.ci/run`, on a clean clone of commit b88cf23 with an empty HOME and nothing else running,
-took 27.1 minutes on 8 cores (163 CPU-minutes: the 45 tx runs at about 1.5 to 2 minutes each
-with the drawn blocks extracted, the 13 shifter runs at about 5 minutes, and the planted faults).
-mandop.toml ended SIGNOFF OPEN with every failing item on the pending list and its planted fault
-caught; the four drawn cells' configurations ended SIGNOFF PASS, the termination's layout fault
-caught. On a machine of 2 cores the same run would take about 85 minutes (an estimate from the
-CPU time), inside CI's 120. The figures of two builds agree exactly since the folding sorts
+whole `.ci/run`, on a clean clone of commit a297b28 with an empty HOME and nothing else running,
+took 28.9 minutes on 8 cores (169 CPU-minutes: the 45 tx runs at about 1.5 to 2 minutes each
+with the drawn blocks extracted, the 13 shifter runs at about 5 minutes, the five model runs at
+about 5 to 9 minutes, and the planted faults). mandop.toml ended SIGNOFF OPEN with every failing
+item on the pending list and both its planted circuit faults caught (the shifter's swapped DAC
+bits and the pulse generator's halved width capacitor); the four drawn cells' configurations
+ended SIGNOFF PASS, the termination's layout fault caught. On a machine of 2 cores the same run
+would take about 90 minutes (an estimate from the CPU time), inside CI's 120. The figures of two builds agree exactly since the folding sorts
 Magic's lines (design notes).
 
 ## Layout of the repository
 
 `cells/` blocks and the top; `benches/` ngspice decks and the measurement module
-(`benches/measure.py`); `sizing/` sweep decks and the sizing script; `layout/` one Magic script
+(`benches/measure.py`); `model/` the doublet's model, its block decks, the model bench, the jitter
+estimate and the records script; `sizing/` sweep decks and the sizing script; `layout/` one Magic script
 per drawn cell, the extraction script, the finger folding and the picture script; `signoff/` the
 configuration, one configuration per drawn cell, the locked limits copy, the pending list and the
 crossings configuration; `tests/` unit tests and the planted faults (`tests/faults/`); `doc/`
-design notes, the review table, the crossings and the layout pictures.
+the datasheet and its plot script, design notes, the review table, the crossings, the model's
+records and the plots.

@@ -494,3 +494,26 @@ one is named.
   lane 3's shifter output switches 5.4 ns after the trigger at 20 uA and about a quarter later at
   16 uA, past the end of the 12 ns timing run.
 - Fix: the timing deck runs to 16 ns, as the lane deck does.
+
+## The width-capacitor fault is caught at one corner only
+- Failed: the planted circuit fault (tests/faults/pgen_width_cap.patch, the pulse generator's
+  width capacitor at half its area in the schematic and the layout script) shortens the lobe by
+  7 to 15% over the corners, inside the lobe_fwhm row's +-20% window everywhere but ss_hot, where
+  it gives 0.5726 ns against the 0.576 ns floor (lobe bench, extracted pgen, scratch copy with the
+  patch). lobe_charge never catches it (2.389 pC against 2.3 at ss_hot).
+- Cause: the width is C V / I with the layout's 6 fF beside the 8 fF MIM, so halving the MIM
+  takes 29% of the capacitance and less of the width, which also holds the edges.
+- Kept as it is: the fault is caught, and its margin (3.4 ps at ss_hot) is the reason to rerun it
+  on every landing. It moves the model's figures: model peak 605 MHz without it and 629 MHz with
+  it at tt (the transmitter 608 and 631 MHz), 566 and 578 MHz at ss_hot (569 and 580 MHz), from
+  the model bench run by hand on the scratch copy.
+
+## Model doublet file: its time axis was shifted by the trigger's time
+- Failed: the first datasheet plot of the model against the transistors showed the model's
+  doublet flat at zero over the window; doublet_model.dat of the CI run of a297b28 had its time
+  axis shifted by about 10 ns.
+- Cause: the model's times are already measured from the trigger's 50% crossing, and the bench
+  subtracted the transmitter run's trigger time from them again. The figures were not touched:
+  they come from the spectra and the waveform itself, not from this file.
+- Fix: the file keeps the model's own times; the datasheet's waveform panel comes from a model
+  bench run at tt after the fix.
