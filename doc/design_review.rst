@@ -60,8 +60,7 @@ is the same run again, with the model bench.
      - doublet_ok 1 in all 40 samples, lf_rej_db 19.8 dB or more (the signoff run). The model's
        10,000 draws give a yield of 99.99 to 100% at tt and the slow corners and 95.33 to 96.47%
        at the fast corners, where most failing draws fall under 200 mV and a few at ff_cold are
-       malformed (model, the
-       CI run of a297b28; pending).
+       malformed (model, the CI run of a297b28; pending).
    * - R7 shape window stated a little wide
      - minor
      - No circuit change: the window of -32%/+53% is the one used.

@@ -28,17 +28,15 @@ class Lobe:
     """
 
     def __init__(self, t, i):
-        x = i - np.median(i)
-        fig = measure.lobe_figures(t, i)
+        try:
+            fig = measure.lobe_figures(t, i)
+            x = i - measure._idle(t, i, t[0], t[-1])
+            p = int(np.argmax(x))
+            self.t_rise = measure._crossing(t, x, p, 0.5 * x[p], -1)
+        except measure.MeasureError as e:
+            raise ModelError(str(e)) from None
         self.height = fig["peak_ma"] * 1e-3
         self.width = fig["fwhm_ns"] * 1e-9
-        p = int(np.argmax(x))
-        half = 0.5 * x[p]
-        k = np.nonzero(x[:p] <= half)[0]
-        if len(k) == 0:
-            raise ModelError("lobe has no rising half-height crossing")
-        k = k[-1]
-        self.t_rise = t[k] + (half - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
         tu = t[0] + 1e-12 * np.arange(int((t[-1] - t[0]) / 1e-12) + 1)
         xu = np.interp(tu, t, x)
         n = int(round(1 / (F_TABLE * 1e-12)))
