@@ -1,10 +1,12 @@
 """usage: fold.py CELL MAGIC_SPICE SCHEMATIC OUT
 
-Parallel fingers become one device of summed width with nf; every other line is kept."""
+Parallel fingers become one device of summed width with nf; every other line is kept. A poly
+resistor takes its contact heads (the schematic's r) from the schematic device of its nets and size."""
 import re
 import sys
 
 MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+RES = "sky130_fd_pr__res_generic_po"
 
 
 def logical_lines(text):
@@ -24,6 +26,51 @@ def ports_of(schematic, cell):
         if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == cell:
             return f[2:]
     raise SystemExit(f"fold: no .subckt {cell} in {schematic}")
+
+
+def resistor_key(fields):
+    size = {}
+    for f in fields[4:]:
+        k, _, v = f.partition("=")
+        if k.lower() in ("w", "l"):
+            size[k.lower()] = round(float(v), 4)
+    if size.keys() != {"w", "l"}:
+        raise SystemExit(f"fold: a resistor without w or l: {' '.join(fields)}")
+    return frozenset(fields[1:3]), size["w"], size["l"]
+
+
+def heads_of(schematic, cell):
+    """The r of each schematic resistor of the cell, by its nets and size."""
+    heads, inside = {}, False
+    for line in logical_lines(open(schematic).read()):
+        f = line.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = len(f) > 1 and f[1] == cell
+        elif f[0].lower() == ".ends":
+            inside = False
+        elif inside and f[0][0] in "xX" and len(f) > 3 and f[3] == RES:
+            r = [x.partition("=")[2] for x in f[4:] if x.lower().startswith("r=")]
+            if r:
+                heads[resistor_key(f)] = r[0]
+    return heads
+
+
+def carry_heads(lines, heads):
+    out, used = [], set()
+    for line in lines:
+        f = line.split()
+        if len(f) > 3 and f[0][0] in "xX" and f[3] == RES:
+            key = resistor_key(f)
+            if key in heads and not any(x.lower().startswith("r=") for x in f[4:]):
+                line = f"{line} r={heads[key]}"
+                used.add(key)
+        out.append(line)
+    missing = set(heads) - used
+    if missing:
+        raise SystemExit(f"fold: no extracted resistor for the schematic's heads on {sorted(missing)}")
+    return out
 
 
 def params(fields):
@@ -89,7 +136,7 @@ def main(argv):
         raise SystemExit(__doc__)
     cell, magic, schematic, out = argv[1:]
     want = ports_of(schematic, cell)
-    lines = logical_lines(open(magic).read())
+    lines = carry_heads(logical_lines(open(magic).read()), heads_of(schematic, cell))
     ports, devices, body = fold(lines)
     missing = [p for p in want if p not in ports]
     if missing:

@@ -84,3 +84,30 @@ def test_garbled_netlist_fails(tmp_path):
 def test_command_line_usage():
     r = subprocess.run([sys.executable, str(LAYOUT / "fold.py")], capture_output=True, text=True)
     assert r.returncode != 0
+
+
+RES_MAGIC = """.subckt term_flat vdd outp outn
+X0 vdd outp sky130_fd_pr__res_generic_po w=12 l=12.4
+X1 outn vdd sky130_fd_pr__res_generic_po w=12 l=12.4
+X2 vdd vdd sky130_fd_pr__res_generic_po w=2 l=12.4
+.ends
+"""
+RES_SCHEMATIC = """.subckt cell vdd outp outn
+XRP vdd outp sky130_fd_pr__res_generic_po w=12 l=12.4 r={2*rcp1/35}
+XRN vdd outn sky130_fd_pr__res_generic_po w=12 l=12.4 r={3*rcp1/35}
+.ends
+"""
+
+
+def test_heads_carried_by_nets_and_size(tmp_path):
+    text = run(tmp_path, RES_MAGIC, RES_SCHEMATIC)
+    res = {tuple(sorted(l.split()[1:3])): l for l in text.splitlines() if "res_generic_po" in l}
+    assert res[("outp", "vdd")].endswith("r={2*rcp1/35}")
+    assert res[("outn", "vdd")].endswith("r={3*rcp1/35}")
+    assert "r=" not in res[("vdd", "vdd")]
+
+
+def test_heads_without_their_resistor_fail(tmp_path):
+    magic = RES_MAGIC.replace("w=12 l=12.4\nX1", "w=11 l=12.4\nX1")
+    with pytest.raises(SystemExit, match="heads"):
+        run(tmp_path, magic, RES_SCHEMATIC)

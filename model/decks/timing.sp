@@ -17,11 +17,11 @@ xs1 vddi vssi t1 s1 CODE1 vbn vbp shifter
 xs2 vddi vssi t2 s2 CODE2 vbn vbp shifter
 xs3 vddi vssi t3 s3 CODE3 vbn vbp shifter
 xg1 vddi vssi s1 g1 vbn vbp vdn vgl vgh vpg pgen
-xg1d vddi vssi s1 g1d vbn vbp vdn vgl vgh vpg pgen
+xl1 vddi vssi s1 pgen_load
 xg2a vddi vssi s2 g2a vbn vbp vdn vgl vgh vpg pgen
 xg2b vddi vssi s2 g2b vbn vbp vdn vgl vgh vpg pgen
 xg3 vddi vssi s3 g3 vbn vbp vdn vgl vgh vpg pgen
-xg3d vddi vssi s3 g3d vbn vbp vdn vgl vgh vpg pgen
+xl3 vddi vssi s3 pgen_load
 * pulsers sink from the supply pad, so their current returns through the ground bond wire
 xp1 vddi vssi g1 vddi vpg vpc pulser
 xp2a vddi vssi g2a vddi vpg vpc pulser
@@ -39,8 +39,6 @@ cw_g1 g1 vssi 5f
 cw_g2a g2a vssi 5f
 cw_g2b g2b vssi 5f
 cw_g3 g3 vssi 5f
-cw_g1d g1d vssi 5f
-cw_g3d g3d vssi 5f
 .save v(trigi) v(s1) v(s2) v(s3) v(vssi)
 .tran 2p 16n 0 10p
 .control
