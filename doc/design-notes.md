@@ -517,3 +517,43 @@ one is named.
   they come from the spectra and the waveform itself, not from this file.
 - Fix: the file keeps the model's own times; the datasheet's waveform panel comes from a model
   bench run at tt after the fix.
+
+## The termination's figure left out its contact heads
+- Failed: the termination read 50.0 ohm at tt and 54.6 at ss_cold, the body alone. The kit's
+  res_generic_po model is rp1 l / w plus its `r` parameter, and Magic extracts the body between
+  the contact rows, so neither view held the 35 poly contacts at each end (rcp1 each: 145.28 ohm
+  at tt, 61.28 with res low, 213.88 with res high).
+- Fix: each resistor carries `r={2*rcp1/35}`, which the corner's r+c file evaluates, and
+  layout/fold.py copies the schematic's `r` onto the extracted resistor of the same nets and
+  size (a resistor left without one stops the folding). LVS passes with it, since resistor
+  values are not compared. The damping resistor of the decap carries its 734 contacts a head the
+  same way, with its body cut from 5 to 2.93 um so the total stays 0.96 ohm at tt. Note that the
+  kit's model applies the body's temperature coefficient to `r` as well.
+- Still missed: the term bench (extracted, five corners) gives 58.3 ohm at tt, 66.1 at ss_cold,
+  73.9 at ss_hot, 44.5 at ff_cold and 49.7 at ff_hot against 41 to 61. The body runs 0.824 to
+  1.216 times its tt value from ff_cold to ss_hot, which fills the window to within 1%, and the
+  heads add four times more at ss than at ff, so no body holds both ends unless each head has
+  about 564 contacts (a resistor near 190 um wide). Re-sized bodies only move the miss (term
+  bench, schematic): 12 x 10.4 um gives 37.8 to 64.0 ohm, 24 x 22.8 um 39.5 to 62.3 ohm, 12 x
+  11.3 um 40.8 to 68.5 ohm. A 50 ohm total at tt (12 x 10.4 um) would also take vpp at ff_hot from
+  238.7 mV to about 219 mV, so the one square stays until the lane timing gives the fast corners
+  their margin.
+
+## The shaping capacitor removed the back-termination in band
+- Failed: the port bench (an .ac run of each output through its bond wire, transmitter idle,
+  drawn blocks extracted) gives 3.53 dB (ss_hot) to 6.30 dB (ff_cold) of return loss against
+  50 ohm from 400 to 900 MHz, 4.79 dB at tt, against the 10 dB row.
+- Cause: the 3.9 pF across each resistor, with the pad and the two idle pulser drains, is
+  about 40 ohm of reactance at 900 MHz.
+- Not fixed yet: without the capacitor the port gives 22.2 dB at tt and 14.3 dB at ss_hot, and
+  with 1.35 pF 12.1 dB at tt and 9.4 dB at ss_hot (port bench, schematic). The capacitor gives
+  the slow corners about 6.5 dB of their 1.5 to 3 GHz rejection (hf_rejection, 20 dB), so it can
+  shrink only once the lobe edge tracks the switch's window over the corners.
+
+## Whole pulse generators as dummy loads kicked the bias
+- Failed: the two dummy pulse generators on shifters 1 and 3 fired into 5 fF on every trigger,
+  drawing about 20 uA and adding two sets of kicks on vgl, vgh, vdn and vpg.
+- Fix: a dummy is the pulse generator's input squaring pair (cells/pgen_load.spice), the load
+  that the shifter sees. Power at tt fell from 0.699 to 0.633 mW (tx bench, extracted), and vgh
+  moves 0.52 to 0.80 mV a doublet at the five corners (it missed at three), vgl 0.52 to 1.09 mV
+  (1.06 to 2.69 before; bias bench, extracted).
