@@ -5,6 +5,8 @@ bias: power-up settling, each bias output's movement during a doublet, static cu
 .include cells/mandop_tx.spice
 .option num_threads=1
 .param vdd=1.8
+* largest step
+.param tmax=0.5n
 vsup sup 0 pwl(0 0 100n {vdd})
 lvdd sup vddi 1n
 lvss vssi 0 1n
@@ -27,7 +29,7 @@ xbref supb 0 irefb bn bp dn pg pc gl gh bias
 xprb yprb xdut.vpg vssi vssi sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 eprb yprb vssi xdut.xp1.y vssi 1
 * coarse steps through power-up; the trigger's breakpoints refine the doublets
-.tran 0.05n 12.41u 0 0.5n
+.tran 0.05n 12.41u 0 {tmax}
 .control
 set num_threads=1
 * every measure below is used by a later line: one that finds no crossing leaves its name
