@@ -557,3 +557,23 @@ one is named.
   that the shifter sees. Power at tt fell from 0.699 to 0.633 mW (tx bench, extracted), and vgh
   moves 0.52 to 0.80 mV a doublet at the five corners (it missed at three), vgl 0.52 to 1.09 mV
   (1.06 to 2.69 before; bias bench, extracted).
+
+## Bias movements at a quarter of the bench's step
+- Checked: the bias bench's movement figures rest on a 0.5 ns largest step and the default
+  trtol. At tt with the step at 0.125 ns (`signoff sim signoff/mandop.toml bias --corner tt --at
+  tmax=0.125e-9`, drawn blocks extracted) they read vbn 0.1535, vbp 0.397, vdn 0.1761, vpg
+  1.5386, vpc 3.475, vgl 0.6295 and vgh 0.696 mV, against 0.1567, 0.398, 0.1766, 1.5255, 3.476,
+  0.6269 and 0.696 mV at 0.5 ns: within 2%, so the step stays.
+
+## vpg kicked by the mirrors entering saturation
+- Failed: vpg moves 1.16 to 1.97 mV a doublet (bias bench, extracted). A waveform of the bias
+  bench at tt (schematic) shows vpg rising by 0.58 mV during lane 1's lobe and 1.16 mV during
+  lane 2's, then returning to its level once the switches are off: each mirror leaves triode
+  (its drain y idles at vss) for saturation while its lobe flows, so its channel gives back about
+  a third of its gate charge, and y's 0.25 V rise couples through the gate-drain overlap.
+- Tried: a MIM from vpg to the pulse generator's e (which falls for the pulse), to take the same
+  charge back as the lobe starts. At tt (bias bench, schematic; 1.18 mV without it) 53 fF gave
+  1.23 mV and 100 fF 2.42 mV: e falls about 0.2 ns before the current rises and rises before it
+  falls, so the two charges miss each other in time and the sum swings both ways.
+- Open: a cancelling charge must follow the lobe current itself, such as a dummy mirror of the
+  same gate area that enters triode as the real one leaves it; it stays listed with its figures.
