@@ -8,12 +8,13 @@
 #   make png     the drawn cells' pictures in doc/ (generated from the built GDS)
 #   make records the model's records too long for CI: the peak over the code space and yield against
 #                the reference current at every corner (doc/model-records.md)
+#   make jitter  the model bench at tt and ff_cold, then each stage's share of the jitter estimate
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes crossings layout png records clean
+.PHONY: run test unit signoff sizes crossings layout png records jitter clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -46,6 +47,13 @@ records: layout
 	for i in $(IREFS); do MANDOP_MODEL_IREF=$${i}e-6 signoff sim signoff/mandop.toml model --corner $(RECORD_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/records/iref_$$i > build/records/iref_$$i.log 2>&1 || status=1; done; \
 	$(PYTHON) model/records.py build/records > doc/model-records.md || status=1; exit $$status
+
+# the model bench's rows may miss here (jitter, yield at ff_cold); the table fails on a missing run
+JITTER_CORNERS := tt ff_cold
+jitter: layout
+	@mkdir -p build; signoff sim signoff/mandop.toml model --corner $(shell echo $(JITTER_CORNERS) | tr ' ' ,) \
+	  --samples 0 -j $(JOBS) --out build/jitter > build/jitter.log 2>&1; tail -n 4 build/jitter.log; \
+	$(PYTHON) model/jitter.py table build/jitter/spec/model $(JITTER_CORNERS)
 
 DRAWN := shifter pgen pulser term
 PDK_ROOT ?= /opt/pdk

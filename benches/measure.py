@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the tx, lobe and shifter benches from ngspice wrdata and delay files.
+"""Figures of the tx, lobe and shifter benches from ngspice wrdata and delay files, and the
+ngspice runner, wrdata reader and crossing finder that the model uses too.
 
     measure.py tx FILE       time, trig, vload: doublet_ok vpp_mv peak_mhz lf_rej_db hf_rej_db
                              drift_pct burst_drift_pct
@@ -10,7 +11,11 @@
 Figures are printed only when every one of them was computed; otherwise the reason goes to stderr
 and the exit status is 1.
 """
+import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -24,14 +29,51 @@ F_LF = 50e6           # low-frequency reference of lf_rej_db
 HF_BAND = (1.5e9, 3e9)  # band of hf_rej_db
 BURST_SPAN = (-2e-9, 18e-9)  # each doublet's own spectrum window, about its rising edge
 MIN_LOBE_A = 10e-6    # a current lobe must peak at least 10 uA above its baseline
+NGSPICE_TIMEOUT = 1800
+# ng_nomodcheck: the kit's 8 um pfet fails BSIM4's parameter check at ss_cold; signoff skips it too
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
+NGSPICE_FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                            r"timestep too small|no such command|unable to open", re.I | re.M)
 
 
 class MeasureError(Exception):
     """A figure cannot be computed from the data given."""
 
 
-def read_waveforms(path, names):
-    """Read an ngspice wrdata file; return {'time': t, name: column, ...} as numpy arrays."""
+def run_ngspice(deck, cwd=None, timeout=NGSPICE_TIMEOUT):
+    """Run `ngspice -b deck` on one thread in cwd (default: the deck's folder) and return its log.
+
+    The start-up file SPICEINIT is written into cwd, where ngspice reads it before any other. The
+    log, ngspice's output then its error stream, is written beside the deck as NAME.log. A missing
+    deck or simulator, a non-zero status, a time-out or an error line in the log raises
+    MeasureError.
+    """
+    deck = Path(deck).resolve()
+    cwd = deck.parent if cwd is None else Path(cwd).resolve()
+    log_path = deck.with_suffix(".log")
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no deck")
+    (cwd / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(cwd), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", os.path.relpath(deck, cwd)], cwd=cwd, env=env,
+                              capture_output=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{deck}: ngspice ran over {timeout} s") from None
+    except OSError as e:
+        raise MeasureError(f"{deck}: cannot run ngspice: {e}") from None
+    log = (done.stdout + done.stderr).decode(errors="replace")
+    log_path.write_text(log)
+    failed = NGSPICE_FAILED.search(log)
+    if done.returncode != 0 or failed:
+        reason = f"exit {done.returncode}" if done.returncode else failed.group(0).strip()
+        raise MeasureError(f"{log_path}: ngspice failed ({reason})")
+    return log
+
+
+def read_waveforms(path, names, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames; return
+    {scale: values, name: column, ...} as numpy arrays, the scale strictly increasing."""
     try:
         with open(path) as fh:
             lines = [(n, ln.split()) for n, ln in enumerate(fh, 1) if ln.strip()]
@@ -43,7 +85,7 @@ def read_waveforms(path, names):
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column name in header")
     cols = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         if name.lower() not in header:
             raise MeasureError(f"{path}: no column '{name}' in header {lines[0][1]}")
         cols[name] = header.index(name.lower())
@@ -62,9 +104,33 @@ def read_waveforms(path, names):
         raise MeasureError(f"{path}: fewer than 2 data rows")
     data = np.array(rows)
     out = {name: data[:, i] for name, i in cols.items()}
-    if np.any(np.diff(out["time"]) <= 0):
-        raise MeasureError(f"{path}: time is not strictly increasing")
+    if np.any(np.diff(out[scale]) <= 0):
+        raise MeasureError(f"{path}: {scale} is not strictly increasing")
     return out
+
+
+def crossings(t, v, level):
+    """Every crossing of level by v, linearly interpolated between the samples on either side:
+    (times, +1 where v rises through level and -1 where it falls)."""
+    above = v > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return tc, np.where(above[k + 1], 1, -1)
+
+
+def crossing(t, v, level, after=None, before=None):
+    """One crossing of level by v, linearly interpolated: the first whose sample interval ends
+    after `after`, or the last whose interval starts before `before` (one of the two is given)."""
+    if (after is None) == (before is None):
+        raise MeasureError("crossing needs one of after and before")
+    above = v > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    k = k[t[k + 1] > after] if before is None else k[t[k] < before][::-1]
+    if len(k) == 0:
+        where = f"after {after:g} s" if before is None else f"before {before:g} s"
+        raise MeasureError(f"no crossing of {level:g} {where}")
+    k = k[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def _resample(t, v, t0, t1):
@@ -73,7 +139,7 @@ def _resample(t, v, t0, t1):
     return tu, np.interp(tu, t, v)
 
 
-def _idle(t, v, t0, t1):
+def idle(t, v, t0, t1):
     """Time-weighted median of v over [t0, t1]."""
     return float(np.median(_resample(t, v, t0, t1)[1]))
 
@@ -123,11 +189,8 @@ def trigger_edges(t, trig):
     lo, hi = trig.min(), trig.max()
     if not hi > lo:
         raise MeasureError("trigger never switches")
-    mid = 0.5 * (lo + hi)
-    above = trig > mid
-    i = np.nonzero(above[1:] != above[:-1])[0]
-    tc = t[i] + (mid - trig[i]) * (t[i + 1] - t[i]) / (trig[i + 1] - trig[i])
-    return tc[above[i + 1]], tc[~above[i + 1]]
+    tc, rise = crossings(t, trig, 0.5 * (lo + hi))
+    return tc[rise > 0], tc[rise < 0]
 
 
 def _lobe_peaks(x):
@@ -158,7 +221,7 @@ def doublet_figures(t, vload, trig):
 
     def excursion(edge):
         m = (t >= edge) & (t <= edge + WINDOW)
-        return vload[m] - _idle(t, vload, edge - IDLE_SPAN, edge)
+        return vload[m] - idle(t, vload, edge - IDLE_SPAN, edge)
 
     doublets = [excursion(e) for e in rising]
     vpp = np.array([x.max() - x.min() for x in doublets])
@@ -178,14 +241,12 @@ def doublet_figures(t, vload, trig):
             "burst_drift_pct": 100 * abs(burst[1] - burst[0]) / burst[1]}
 
 
-def _crossing(t, x, p, level, side):
-    """Time where x falls to `level` going from its peak index p left (side -1) or right (+1)."""
-    below = np.nonzero(x[:p] <= level)[0] if side < 0 else p + np.nonzero(x[p:] <= level)[0]
-    if len(below) == 0:
-        raise MeasureError("lobe does not return to its baseline inside the file")
-    k = below[-1] if side < 0 else below[0]
-    j = k - side
-    return t[k] + (level - x[k]) * (t[j] - t[k]) / (x[j] - x[k])
+def lobe_edges(t, x, p, level):
+    """The crossings of level on either side of the peak at index p: the lobe's rise and fall."""
+    try:
+        return crossing(t, x, level, before=t[p]), crossing(t, x, level, after=t[p])
+    except MeasureError:
+        raise MeasureError("lobe does not return to its baseline inside the file") from None
 
 
 def lobe_figures(t, i):
@@ -198,11 +259,10 @@ def lobe_figures(t, i):
         raise MeasureError(f"no lobe: peak {peak:.3g} A is below {MIN_LOBE_A:g} A")
     if np.mean(iu - np.median(iu) > 0.1 * peak) > 0.25:
         raise MeasureError("file is not mostly idle: baseline unknown")
-    ta, tb = _crossing(t, x, p, 0.0, -1), _crossing(t, x, p, 0.0, +1)
+    ta, tb = lobe_edges(t, x, p, 0.0)
     m = (t > ta) & (t < tb)
     charge = np.trapezoid(np.concatenate([[0.0], x[m], [0.0]]), np.concatenate([[ta], t[m], [tb]]))
-    c = {q: (_crossing(t, x, p, q * peak, -1), _crossing(t, x, p, q * peak, +1))
-         for q in (0.1, 0.5, 0.9)}
+    c = {q: lobe_edges(t, x, p, q * peak) for q in (0.1, 0.5, 0.9)}
     return {"charge_pc": charge * 1e12, "peak_ma": peak * 1e3,
             "fwhm_ns": (c[0.5][1] - c[0.5][0]) * 1e9,
             "rise_ns": (c[0.9][0] - c[0.1][0]) * 1e9,

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import jitter  # noqa: E402
 import runs  # noqa: E402
-from model import DT, UNITS, ModelError, Transmitter, figures, load_voltage  # noqa: E402
+from model import DT, UNITS, ModelError, Transmitter, figures, load_voltage, measure  # noqa: E402
 
 DRAWS = 10000
 CODES = range(16)
@@ -97,6 +97,7 @@ def main():
               "unit_sigma_shared": sigmas(tx.shared_cov[3:, 3:]),
               "unit_sigma_local": sigmas(tx.local_cov),
               "jitter": {k: float(v) for k, v in noise.items() if np.isscalar(v)},
+              "jitter_stages": noise["stages"],
               "figures": result}
     if env.get("MANDOP_MODEL_RECORD") == "codes":
         params["code_space"] = code_space(runner, tx, vdd)
@@ -113,6 +114,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, KeyError, OSError, ValueError) as e:
+    except (measure.MeasureError, KeyError, OSError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         sys.exit(1)

@@ -12,16 +12,21 @@ during the edge (from one transient), and .noise of the real cells gives the noi
 
 1/(2 t) is the noise bandwidth of a ramp that integrates current for t. The bias nodes are
 summed coherently, weighted, in one .noise output per lane, so their correlation through the
-bias cell is kept. Noise below f_low drifts a whole ranging frame and is left out.
+bias cell is kept. Noise below f_low drifts a whole ranging frame and is left out. A stage's
+share is its variance over its lane's; the bias nodes are one row, since they add coherently
+over the lane's ramps.
 """
 
+import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 
 # a ranging frame of 1000 triggers at 10 MHz lasts 100 us: slower noise moves the whole frame
 F_LOW = 1e4
@@ -79,22 +84,6 @@ def finite(value, what):
     if value is None or not math.isfinite(value):
         raise ValueError(f"{what}: no finite number")
     return value
-
-
-def read_table(path):
-    """Columns of a wrdata file with wr_vecnames and wr_singlescale, by name."""
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if not names or not rows or any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: not a table")
-    try:
-        data = np.array(rows, float)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinity in the table")
-    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def read_prints(text, names):
@@ -211,7 +200,8 @@ def lanes(netlist, root):
             cell = cells[_cell_of(top, instance)]
             for kind, node_in, node_out, extra in chain(fets(cell), start, stop):
                 step = {"kind": kind, "in": net(instance, node_in),
-                        "out": net(instance, node_out)}
+                        "out": net(instance, node_out),
+                        "block": f"{instance} ({_cell_of(top, instance)})"}
                 if extra:
                     device = extra["device"]["name"]
                     step["device"] = (f"m.xdut.{instance}.{device}."
@@ -252,26 +242,9 @@ def deck(header, netlist, root, title, body, control, code=CODE):
 
 
 def run(workdir, name, text):
-    workdir = Path(workdir)
-    # the kit's 8 um pfet fails BSIM4's parameter check at ss_cold; signoff skips it too
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (workdir / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                            text=True, timeout=NGSPICE_TIMEOUT)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
-        raise RuntimeError(f"ngspice {name} failed, see {workdir / name}.log")
-    return log
-
-
-def crossing(time, wave, level, after):
-    """First time after `after` that wave crosses level, linearly interpolated."""
-    side = wave > level
-    for k in np.nonzero(side[1:] != side[:-1])[0]:
-        if time[k + 1] > after:
-            return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
-    raise ValueError(f"no crossing of {level:g} V after {after:g} s")
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(text)
+    return measure.run_ngspice(path, timeout=NGSPICE_TIMEOUT)
 
 
 def at(time, wave, t):
@@ -294,14 +267,14 @@ def edge(workdir, header, netlist, root, all_steps):
                f"wrdata edge.txt {probes}"]
     run(workdir, "edge", deck(header, netlist, root, "MANDOP jitter: one trigger edge", body,
                               control))
-    table = read_table(Path(workdir) / "edge.txt")
+    table = measure.read_waveforms(Path(workdir) / "edge.txt", [f"v({n})" for n in nodes])
     time = table["time"]
     wave = {n: table[f"v({n})"] for n in nodes}
     vdd = float(np.median(wave["vdd"]))
     for steps in all_steps.values():
-        t_prev = crossing(time, wave[steps[0]["in"]], vdd / 2, 0)
+        t_prev = measure.crossing(time, wave[steps[0]["in"]], vdd / 2, after=0)
         for k, step in enumerate(steps):
-            t_out = crossing(time, wave[step["out"]], vdd / 2, t_prev)
+            t_out = measure.crossing(time, wave[step["out"]], vdd / 2, after=t_prev)
             step["t_in"], step["t_out"] = t_prev, t_out
             step["trip"] = at(time, wave[step["in"]], t_out)
             step["slew"] = abs(slope(time, wave[step["out"]], t_out))
@@ -378,15 +351,15 @@ def estimate(workdir, header, netlist, root, code=CODE):
     for k, step in enumerate(ramps):
         step["i"] = abs(op[f"@{step['device']}[id]"])
         step["gm"] = op[f"@{step['device']}[gm]"]
-        spectra = read_table(workdir / f"ramp{k}.txt")
+        own, flicker = f"onoise.{step['device']}", f"onoise.{step['device']}.1overf"
+        spectra = measure.read_waveforms(workdir / f"ramp{k}.txt", [own, flicker], "frequency")
         freq = spectra["frequency"]
-        own = spectra[f"onoise.{step['device']}"] ** 2
-        flicker = spectra[f"onoise.{step['device']}.1overf"] ** 2
+        own, flicker = spectra[own] ** 2, spectra[flicker] ** 2
         step["s_w"] = float(np.interp(math.log(1e8), np.log(freq), own - flicker))
         step["var_white"] = ramp_white(step["s_w"], step["t_ramp"], step["i"])
         step["var_flicker"] = ramp_flicker(freq, flicker, step["t_ramp"], step["i"])
     for k, step in enumerate(inverters):
-        spectra = read_table(workdir / f"inv{k}.txt")
+        spectra = measure.read_waveforms(workdir / f"inv{k}.txt", ["onoise_spectrum"], "frequency")
         freq, out = spectra["frequency"], spectra["onoise_spectrum"]
         step["v_n"] = math.sqrt(integrate(freq, out ** 2, F_LOW, F_TOP))
         step["sigma"] = inverter(step["v_n"], step["slew"])
@@ -417,14 +390,15 @@ def estimate(workdir, header, netlist, root, code=CODE):
                                     body, control, code))
     bias_rms = {}
     for k, node in enumerate(biases):
-        spectra = read_table(workdir / f"bias{k}.txt")
+        spectra = measure.read_waveforms(workdir / f"bias{k}.txt", ["onoise_spectrum"], "frequency")
         bias_rms[node] = math.sqrt(integrate(spectra["frequency"], spectra["onoise_spectrum"] ** 2,
                                              F_LOW, F_BIAS_HIGH))
 
     result = {"jitter_ps": 0.0, "vdd": vdd, "code": code, "f_low_hz": F_LOW}
-    lane_sigma = {}
+    lane_sigma, breakdown = {}, {}
     for lane, steps in all_steps.items():
-        spectra = read_table(workdir / f"lane{lane}.txt")
+        spectra = measure.read_waveforms(workdir / f"lane{lane}.txt", ["onoise_spectrum"],
+                                         "frequency")
         var_shared = integrate(spectra["frequency"], spectra["onoise_spectrum"] ** 2, F_LOW,
                                F_BIAS_HIGH)
         var_white = sum(by_ramp[s["out"]]["var_white"] for s in steps if s["kind"] == "ramp")
@@ -433,6 +407,7 @@ def estimate(workdir, header, netlist, root, code=CODE):
                             if s["kind"] == "inverter")
         sigma = total([var_white, var_flicker, var_shared, var_inverters])
         lane_sigma[lane] = sigma
+        breakdown[lane] = stages(steps, by_ramp, by_inverter, var_shared)
         prefix = f"lane{lane}_"
         result[prefix + "jitter_ps"] = sigma * 1e12
         result[prefix + "delay_ns"] = (steps[-1]["t_out"] - steps[0]["t_in"]) * 1e9
@@ -463,7 +438,57 @@ def estimate(workdir, header, netlist, root, code=CODE):
     result["worst_lane"] = max(lane_sigma, key=lane_sigma.get)
     for key, value in result.items():
         finite(float(value), key)
+    for lane, rows in breakdown.items():
+        for row in rows:
+            finite(row["rms_ps"], f"lane {lane} {row['stage']}")
+    result["stages"] = breakdown
     return result
+
+
+def stages(steps, by_ramp, by_inverter, var_shared):
+    """Each step of a lane in order, numbered by kind within its block, then the shared bias
+    nodes: its rms jitter and its share of the lane's variance. The bias nodes add coherently
+    over the lane's ramps, so they are one row."""
+    rows, count = [], {}
+    for step in steps:
+        if step["kind"] == "ramp":
+            ramp = by_ramp[step["out"]]
+            var = ramp["var_white"] + ramp["var_flicker"]
+        else:
+            var = by_inverter[step["out"]]["sigma"] ** 2
+        n = count[step["block"], step["kind"]] = count.get((step["block"], step["kind"]), 0) + 1
+        rows.append((step["block"], f"{step['kind']} {n}", step["out"].replace("xdut.", ""), var))
+    rows.append(("bias", "shared nodes", "", var_shared))
+    whole = sum(row[-1] for row in rows)
+    return [{"block": block, "stage": stage, "node": node, "rms_ps": math.sqrt(var) * 1e12,
+             "share_pct": 100 * var / whole} for block, stage, node, var in rows]
+
+
+def stage_table(runs):
+    """Markdown lines: each stage of the worst lane, its rms jitter and its share of the lane's
+    variance, a column pair for each run. runs: {name: a model bench's model.json}."""
+    columns, names = [], None
+    for name, run in runs.items():
+        try:
+            lane = int(run["jitter"]["worst_lane"])
+            total_ps = float(run["jitter"][f"lane{lane}_jitter_ps"])
+            rows = {int(k): v for k, v in run["jitter_stages"].items()}[lane]
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{name}: no stage breakdown of the worst lane: {error!r}") from None
+        stage_names = [(r["block"], r["stage"], r["node"]) for r in rows]
+        if names is not None and stage_names != names:
+            raise ValueError(f"{name}: the worst lane's stages differ from the first run's")
+        names = stage_names
+        columns.append((f"{name}, lane {lane}", rows, total_ps))
+    lines = ["| block | stage | output | "
+             + " | ".join(f"{c}: rms (ps) | share (%)" for c, _, _ in columns) + " |",
+             "|---|---|---|" + "---|---|" * len(columns)]
+    for k, (block, stage, node) in enumerate(names):
+        cells = [f"{rows[k]['rms_ps']:.3f} | {rows[k]['share_pct']:.1f}" for _, rows, _ in columns]
+        lines.append(f"| {block} | {stage} | {node} | " + " | ".join(cells) + " |")
+    lines.append("| lane | total | | " + " | ".join(f"{t:.3f} | 100" for _, _, t in columns)
+                 + " |")
+    return lines
 
 
 def flicker_share(log, label):
@@ -478,14 +503,35 @@ def flicker_share(log, label):
 
 
 def main(argv):
+    if len(argv) >= 4 and argv[1] == "table":
+        runs = {}
+        for corner in argv[3:]:
+            path = Path(argv[2]) / corner / "model.json"
+            try:
+                runs[corner] = json.loads(path.read_text())
+            except (OSError, ValueError) as error:
+                print(f"jitter.py table: {path}: {error}", file=sys.stderr)
+                return 1
+        try:
+            print("\n".join(stage_table(runs)))
+        except ValueError as error:
+            print(f"jitter.py table: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 4:
-        print("usage: jitter.py HEADER NETLIST WORKDIR", file=sys.stderr)
+        print("usage: jitter.py HEADER NETLIST WORKDIR\n"
+              "       jitter.py table MODEL_SPEC_FOLDER CORNER...", file=sys.stderr)
         return 2
     root = Path(__file__).resolve().parent.parent
     result = estimate(argv[3], argv[1], argv[2], root)
+    breakdown = result.pop("stages")
     print(f"jitter_ps = {result.pop('jitter_ps'):.4g}")
     for key, value in result.items():
         print(f"  {key} = {value:.4g}")
+    for lane, rows in breakdown.items():
+        for row in rows:
+            print(f"  lane {lane} {row['block']} {row['stage']} {row['node']}: "
+                  f"{row['rms_ps']:.3f} ps rms, {row['share_pct']:.1f}% of the variance")
     return 0
 
 

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +12,15 @@ T_SPAN = 40e-9
 DT = 10e-12
 F_TABLE = 1e6
 F_TOP = 20e9
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "mandop.limits.toml"
+# the model's figure and the locked row that bounds it in the yield
+YIELD_ROWS = {"peak_mhz": "mc_peak", "vpp_mv": "mc_vpp", "lf_rej_db": "lf_rejection"}
 
 # each unit pulser: its lane and the output that it sinks from; lane 2 is two units on outp
 UNITS = ((0, "n"), (1, "p"), (1, "p"), (2, "n"))
 
 
-class ModelError(Exception):
+class ModelError(measure.MeasureError):
     pass
 
 
@@ -28,13 +32,10 @@ class Lobe:
     """
 
     def __init__(self, t, i):
-        try:
-            fig = measure.lobe_figures(t, i)
-            x = i - measure._idle(t, i, t[0], t[-1])
-            p = int(np.argmax(x))
-            self.t_rise = measure._crossing(t, x, p, 0.5 * x[p], -1)
-        except measure.MeasureError as e:
-            raise ModelError(str(e)) from None
+        fig = measure.lobe_figures(t, i)
+        x = i - measure.idle(t, i, t[0], t[-1])
+        p = int(np.argmax(x))
+        self.t_rise = measure.crossing(t, x, 0.5 * x[p], before=t[p])
         self.height = fig["peak_ma"] * 1e-3
         self.width = fig["fwhm_ns"] * 1e-9
         tu = t[0] + 1e-12 * np.arange(int((t[-1] - t[0]) / 1e-12) + 1)
@@ -103,10 +104,34 @@ def figures(lobe, net, rise, height, width):
     return out
 
 
-def passes(fig):
-    """The mismatch rows' conditions and a well-formed doublet (R6)."""
-    return ((fig["peak_mhz"] >= 400) & (fig["peak_mhz"] <= 900) & (fig["vpp_mv"] >= 200)
-            & (fig["lf_rej_db"] >= 12) & (fig["doublet_ok"] == 1))
+def limits(path=LIMITS):
+    """{figure: (min, max)} of the locked rows in YIELD_ROWS, an absent bound infinite."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as e:
+        raise ModelError(f"{path}: no specification rows: {e!r}") from None
+    bounds = {}
+    for figure, name in YIELD_ROWS.items():
+        row = [r for r in rows if r.get("name") == name]
+        if len(row) != 1:
+            raise ModelError(f"{path}: {len(row)} rows named {name}, expected one")
+        row = row[0]
+        if row.get("figure", "").split(".")[-1] != figure or not ({"min", "max"} & row.keys()):
+            raise ModelError(f"{path}: row {name} does not bound {figure}")
+        lo, hi = float(row.get("min", -np.inf)), float(row.get("max", np.inf))
+        if not lo < hi:
+            raise ModelError(f"{path}: row {name} has no range")
+        bounds[figure] = (lo, hi)
+    return bounds
+
+
+def passes(fig, path=LIMITS):
+    """Every figure within its locked row (mc_peak, mc_vpp, lf_rejection) and a well-formed
+    doublet (R6)."""
+    ok = fig["doublet_ok"] == 1
+    for figure, (lo, hi) in limits(path).items():
+        ok = ok & (fig[figure] >= lo) & (fig[figure] <= hi)
+    return ok
 
 
 class Transmitter:

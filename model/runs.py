@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +6,6 @@ import numpy as np
 from model import Lobe, ModelError, Network, measure
 
 DECKS = Path(__file__).resolve().parent / "decks"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
-                    r"timestep too small|no such command|unable to open", re.I | re.M)
 SEEDS = range(1, 17)
 DEFAULT_CODE = 8
 IREF = 20e-6
@@ -40,7 +35,6 @@ class Runner:
         self.root = Path(root).resolve()
         self.iref = iref
         self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / ".spiceinit").write_text(SPICEINIT)
 
     def run(self, deck, tag, seed=None, codes=(DEFAULT_CODE,) * 3):
         folder = self.workdir / tag
@@ -59,24 +53,8 @@ class Runner:
         if re.search(r"\b(CODE\d|IREF|HEADER|NETLIST)\b", text):
             raise ModelError(f"{deck}.sp: a placeholder is left in the deck")
         (folder / "run.sp").write_text(text)
-        env = dict(os.environ, SPICE_USERINIT_DIR=str(self.workdir))
-        with open(folder / "run.log", "w") as log:
-            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-        text = (folder / "run.log").read_text(errors="replace")
-        if rc != 0 or FAILED.search(text):
-            raise ModelError(f"{folder}/run.log: ngspice failed (exit {rc})")
+        measure.run_ngspice(folder / "run.sp")
         return folder
-
-
-def first_crossing(t, v, after, level):
-    """First time after `after` where v crosses level, either way, linearly interpolated."""
-    s = np.sign(v - level)
-    k = np.nonzero((s[1:] != s[:-1]) & (t[1:] > after))[0]
-    if len(k) == 0:
-        raise ModelError("no crossing after the trigger")
-    k = k[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 def trigger_time(t, trig):
@@ -86,18 +64,11 @@ def trigger_time(t, trig):
     return rising[0]
 
 
-def read(path, names):
-    try:
-        return measure.read_waveforms(path, names)
-    except measure.MeasureError as e:
-        raise ModelError(str(e)) from None
-
-
 def lane(folder, vdd):
     """The lane run: unit a's lobe, and each unit's (peak, FWHM, 50% rise after the shifter's
     output edge), a and b in rows."""
-    w = read(folder / "lane.dat", ["ilobe", "ilobeb", "vs"])
-    ts = first_crossing(w["time"], w["vs"], 0.0, vdd / 2)
+    w = measure.read_waveforms(folder / "lane.dat", ["ilobe", "ilobeb", "vs"])
+    ts = measure.crossing(w["time"], w["vs"], vdd / 2, after=0.0)
     lobes = [Lobe(w["time"], w[k]) for k in ("ilobe", "ilobeb")]
     if not all(ts < lobe.t_rise for lobe in lobes):
         raise ModelError("a lobe rises before the shifter's output switches")
@@ -124,37 +95,27 @@ def spread(lanes, pairs):
 
 def timing(folder, vdd):
     """Trigger to each shifter's output edge."""
-    w = read(folder / "timing.dat", ["trig", "vs1", "vs2", "vs3"])
+    w = measure.read_waveforms(folder / "timing.dat", ["trig", "vs1", "vs2", "vs3"])
     t0 = trigger_time(w["time"], w["trig"])
-    return np.array([first_crossing(w["time"], w[k], t0, vdd / 2) - t0 for k in ("vs1", "vs2", "vs3")])
+    return np.array([measure.crossing(w["time"], w[k], vdd / 2, after=t0) - t0
+                     for k in ("vs1", "vs2", "vs3")])
 
 
 def network(folder):
-    parts = []
-    for side in ("p", "n"):
-        try:
-            data = np.loadtxt(folder / f"network_{side}.dat", skiprows=1)
-        except (OSError, ValueError) as e:
-            raise ModelError(f"network_{side}.dat: {e}") from None
-        if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-            raise ModelError(f"network_{side}.dat: not `frequency re im` rows")
-        parts.append(data)
-    if not np.array_equal(parts[0][:, 0], parts[1][:, 0]):
+    p, n = (measure.read_waveforms(folder / f"network_{side}.dat", ["hr", "hi"], "frequency")
+            for side in ("p", "n"))
+    if not np.array_equal(p["frequency"], n["frequency"]):
         raise ModelError("network: the two runs' frequencies differ")
-    f = parts[0][:, 0]
-    return Network(f, parts[0][:, 1] + 1j * parts[0][:, 2], parts[1][:, 1] + 1j * parts[1][:, 2])
+    return Network(p["frequency"], p["hr"] + 1j * p["hi"], n["hr"] + 1j * n["hi"])
 
 
 def transmitter(folder):
     """The transistors' doublet: its spectral peak and peak-to-peak, as the tx bench measures them."""
-    w = read(folder / "tx.dat", ["trig", "vload"])
+    w = measure.read_waveforms(folder / "tx.dat", ["trig", "vload"])
     t, v = w["time"], w["vload"]
     edge = trigger_time(t, w["trig"])
-    try:
-        f, mag = measure.spectrum(t, v, edge - 5e-9, t[-1])
-        peak, lf, hf = measure.peak_and_rejection(f, mag)
-    except measure.MeasureError as e:
-        raise ModelError(str(e)) from None
+    f, mag = measure.spectrum(t, v, edge - 5e-9, t[-1])
+    peak, lf, hf = measure.peak_and_rejection(f, mag)
     m = t >= edge
     return {"peak_mhz": peak, "lf_rej_db": lf, "hf_rej_db": hf, "vpp_mv": np.ptp(v[m]) * 1e3,
             "t": t, "v": v, "edge": edge}

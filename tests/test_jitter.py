@@ -52,32 +52,6 @@ def test_shared_bias_adds_coherently_and_stages_add_in_power():
     assert jitter.inverter(100e-6, 1e9) == approx(1e-13)
 
 
-def test_reads_a_table(tmp_path):
-    path = tmp_path / "t.txt"
-    path.write_text(" frequency onoise_spectrum\n 1e3 2e-9\n 1e4 1e-9\n")
-    table = jitter.read_table(path)
-    assert table["onoise_spectrum"][1] == 1e-9
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " frequency onoise_spectrum\n",
-    " frequency onoise_spectrum\n 1e3 nan\n",
-    " frequency onoise_spectrum\n 1e3\n",
-    " frequency onoise_spectrum\n 1e3 abc\n",
-])
-def test_garbled_table_raises(tmp_path, text):
-    path = tmp_path / "t.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        jitter.read_table(path)
-
-
-def test_missing_table_raises(tmp_path):
-    with pytest.raises(OSError):
-        jitter.read_table(tmp_path / "none.txt")
-
-
 def test_prints_missing_or_nan_raise():
     log = "@m.x[id] = 3.5e-05\n@m.x[gm] = nan\n"
     assert jitter.read_prints(log, ["@m.x[id]"])["@m.x[id]"] == 3.5e-5
@@ -87,19 +61,41 @@ def test_prints_missing_or_nan_raise():
         jitter.read_prints(log, ["@m.y[id]"])
 
 
-def test_failed_simulation_raises(tmp_path, monkeypatch):
-    class Failed:
-        returncode = 1
-        stdout = "Error: no such vector\n"
-        stderr = ""
-    monkeypatch.setattr(jitter.subprocess, "run", lambda *a, **k: Failed())
-    with pytest.raises(RuntimeError):
-        jitter.run(tmp_path, "x", "x\n.end\n")
+def test_stage_shares_add_to_the_lane():
+    # two ramps of 3 and 4 fs on their own, an inverter of 12 fs and 84 fs of shared bias: 85 fs
+    steps = [{"kind": "ramp", "out": "xdut.xrx.a", "block": "xrx (trig_rx)"},
+             {"kind": "inverter", "out": "xdut.xrx.b", "block": "xrx (trig_rx)"},
+             {"kind": "ramp", "out": "xdut.xrx.c", "block": "xrx (trig_rx)"}]
+    by_ramp = {"xdut.xrx.a": {"var_white": 5e-30, "var_flicker": 4e-30},
+               "xdut.xrx.c": {"var_white": 16e-30, "var_flicker": 0.0}}
+    by_inverter = {"xdut.xrx.b": {"sigma": 12e-15}}
+    rows = jitter.stages(steps, by_ramp, by_inverter, 84e-15 ** 2)
+    assert [r["stage"] for r in rows] == ["ramp 1", "inverter 1", "ramp 2", "shared nodes"]
+    assert [r["node"] for r in rows] == ["xrx.a", "xrx.b", "xrx.c", ""]
+    assert [r["rms_ps"] for r in rows] == pytest.approx([3e-3, 12e-3, 4e-3, 84e-3], rel=1e-12)
+    assert [r["share_pct"] for r in rows] == pytest.approx(
+        [100 * v / 85 ** 2 for v in (9, 144, 16, 84 ** 2)], rel=1e-12)
+    assert sum(r["share_pct"] for r in rows) == pytest.approx(100, rel=1e-12)
 
 
-def test_crossing():
-    time = np.array([0.0, 1.0, 2.0])
-    wave = np.array([0.0, 1.0, 2.0])
-    assert jitter.crossing(time, wave, 0.5, 0) == approx(0.5)
+def test_stage_table_of_the_worst_lane():
+    rows = {"1": [{"block": "xrx (trig_rx)", "stage": "ramp 1", "node": "xrx.a", "rms_ps": 3.0,
+                   "share_pct": 36.0},
+                  {"block": "bias", "stage": "shared nodes", "node": "", "rms_ps": 4.0,
+                   "share_pct": 64.0}]}
+    run = {"jitter": {"jitter_ps": 5.0, "worst_lane": 1.0, "lane1_jitter_ps": 5.0},
+           "jitter_stages": rows}
+    table = jitter.stage_table({"tt": run, "ff_cold": run})
+    assert table[0] == ("| block | stage | output | tt, lane 1: rms (ps) | share (%) | "
+                        "ff_cold, lane 1: rms (ps) | share (%) |")
+    assert table[2] == "| xrx (trig_rx) | ramp 1 | xrx.a | 3.000 | 36.0 | 3.000 | 36.0 |"
+    assert table[-1] == "| lane | total | | 5.000 | 100 | 5.000 | 100 |"
     with pytest.raises(ValueError):
-        jitter.crossing(time, wave, 5, 0)
+        jitter.stage_table({"tt": {"jitter": run["jitter"]}})
+    with pytest.raises(ValueError):
+        jitter.stage_table({"tt": run, "ff_cold": {**run, "jitter_stages": {"1": rows["1"][1:]}}})
+
+
+def test_stage_table_command_fails_on_a_missing_run(tmp_path, capsys):
+    assert jitter.main(["jitter.py", "table", str(tmp_path), "tt"]) == 1
+    assert "model.json" in capsys.readouterr().err

@@ -317,3 +317,94 @@ def write_lines(path, lines):
     path.write_text("".join(lines))
     return path
 
+
+DIVIDER = "divider\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 3k\n{device}\n.control\nop\n{line}\n.endc\n.end\n"
+
+
+def test_run_ngspice_known_answer(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text(DIVIDER.format(device="", line="print v(b)"))
+    log = M.run_ngspice(deck)
+    assert float(log.split("v(b) = ")[1].split()[0]) == pytest.approx(0.75, rel=1e-6)
+    assert (tmp_path / "d.log").read_text() == log
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text().splitlines()
+
+
+@pytest.mark.parametrize("device, line", [("", "nosuchcommand"),    # exit 0, an error line
+                                          ("m1 a b 0 0 nosuchmodel w=1u l=1u", "print v(b)")])
+def test_run_ngspice_failures_raise(tmp_path, device, line):
+    deck = tmp_path / "d.sp"
+    deck.write_text(DIVIDER.format(device=device, line=line))
+    with pytest.raises(M.MeasureError):
+        M.run_ngspice(deck)
+    with pytest.raises(M.MeasureError):
+        M.run_ngspice(tmp_path / "none.sp")
+
+
+def test_run_ngspice_status_time_out_and_no_simulator(tmp_path, monkeypatch):
+    deck = tmp_path / "d.sp"
+    deck.write_text(DIVIDER.format(device="", line="print v(b)"))
+
+    def failed(*a, **k):
+        return subprocess.CompletedProcess(a, 1, b"v(b) = 7.5e-01\n", b"")
+
+    def slow(*a, **k):
+        raise subprocess.TimeoutExpired(a, 1)
+    for fake in (failed, slow):
+        monkeypatch.setattr(M.subprocess, "run", fake)
+        with pytest.raises(M.MeasureError):
+            M.run_ngspice(deck)
+    monkeypatch.undo()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(M.MeasureError):
+        M.run_ngspice(deck)
+
+
+def test_read_waveforms_frequency_scale(tmp_path):
+    path = tmp_path / "n.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e3 2e-9\n 1e4 1e-9\n")
+    table = M.read_waveforms(path, ["onoise_spectrum"], "frequency")
+    assert list(table) == ["frequency", "onoise_spectrum"]
+    assert table["onoise_spectrum"].tolist() == [2e-9, 1e-9]
+    with pytest.raises(M.MeasureError):
+        M.read_waveforms(path, ["onoise_spectrum"])              # no time column
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency onoise_spectrum\n",
+    " frequency onoise_spectrum\n 1e3 nan\n 1e4 1e-9\n",
+    " frequency onoise_spectrum\n 1e3\n 1e4 1e-9\n",
+    " frequency onoise_spectrum\n 1e3 abc\n 1e4 1e-9\n",
+    " frequency onoise_spectrum\n 1e4 2e-9\n 1e3 1e-9\n",
+], ids=["empty", "header-only", "nan", "short-row", "garbled", "not-increasing"])
+def test_read_waveforms_garbled_frequency_table(tmp_path, text):
+    path = tmp_path / "n.txt"
+    path.write_text(text)
+    with pytest.raises(M.MeasureError):
+        M.read_waveforms(path, ["onoise_spectrum"], "frequency")
+
+
+def test_crossings_of_a_sine():
+    """sin(2 pi t) on a grid of 1/1000 crosses 0.5 at 1/12, 5/12, 13/12, 17/12: rising, falling."""
+    t = np.linspace(0, 1.5, 1501)
+    tc, way = M.crossings(t, np.sin(2 * np.pi * t), 0.5)
+    assert tc == pytest.approx([1 / 12, 5 / 12, 13 / 12, 17 / 12], abs=1e-6)
+    assert way.tolist() == [1, -1, 1, -1]
+
+
+def test_crossing_after_and_before():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert M.crossing(t, v, 1.0, after=0.0) == 0.5
+    assert M.crossing(t, v, 1.0, after=0.7) == 0.5        # its interval ends after 0.7
+    assert M.crossing(t, v, 1.0, after=1.0) == 1.5
+    assert M.crossing(t, v, 1.0, after=2.0) == 2.5
+    assert M.crossing(t, v, 1.0, before=3.0) == 2.5       # its interval starts before 3
+    assert M.crossing(t, v, 1.0, before=2.0) == 1.5
+    for bad in ({"after": 4.0}, {"before": 0.0}, {}, {"after": 0.0, "before": 4.0}):
+        with pytest.raises(M.MeasureError):
+            M.crossing(t, v, 1.0, **bad)
+    with pytest.raises(M.MeasureError):
+        M.crossing(t, v, 5.0, after=0.0)
+

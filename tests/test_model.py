@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import runs  # noqa: E402
-from model import F_FINE, Lobe, ModelError, Network, Transmitter, figures  # noqa: E402
+from model import (F_FINE, LIMITS, Lobe, ModelError, Network, Transmitter, figures, limits,  # noqa: E402
+                   measure, passes)
 
 HEIGHT, FWHM, RAMP, TAU = 4e-3, 0.72e-9, 0.30e-9, 0.62e-9
 R_LOAD = 25.0
@@ -132,23 +133,75 @@ def test_lane_reader(tmp_path):
 @pytest.mark.parametrize("rows", ["", " 1 2 3\n", " 0 1 1 0\n 1e-9 nan 1 0\n"])
 def test_garbled_lane_file_fails(tmp_path, rows):
     write_lane(tmp_path / "bad", rows)
-    with pytest.raises(ModelError):
+    with pytest.raises(measure.MeasureError):
         runs.lane(tmp_path / "bad", 1.8)
 
 
 def test_missing_block_files_fail(tmp_path):
-    with pytest.raises(ModelError):
+    with pytest.raises(measure.MeasureError):
         runs.lane(tmp_path, 1.8)
-    with pytest.raises(ModelError):
+    with pytest.raises(measure.MeasureError):
         runs.timing(tmp_path, 1.8)
-    with pytest.raises(ModelError):
+    with pytest.raises(measure.MeasureError):
         runs.network(tmp_path)
-    with pytest.raises(ModelError):
+    with pytest.raises(measure.MeasureError):
         runs.transmitter(tmp_path)
 
 
 def test_garbled_network_fails(tmp_path):
     (tmp_path / "network_p.dat").write_text(" frequency hr hi\n 1e6 -25 0\n 2e6 -25\n")
     (tmp_path / "network_n.dat").write_text(" frequency hr hi\n 1e6 25 0\n 2e6 25 0\n")
+    with pytest.raises(measure.MeasureError):
+        runs.network(tmp_path)
+
+
+def test_network_reader(tmp_path):
+    (tmp_path / "network_p.dat").write_text(" frequency hr hi\n 1e6 -25 0.5\n 2e6 -25 1\n")
+    (tmp_path / "network_n.dat").write_text(" frequency hr hi\n 1e6 25 -0.5\n 2e6 25 -1\n")
+    net = runs.network(tmp_path)
+    assert net.at(np.array([1.5e6]), "p")[0] == pytest.approx(-25 + 0.75j)
+    assert net.at(np.array([2e6]), "n")[0] == pytest.approx(25 - 1j)
+    (tmp_path / "network_n.dat").write_text(" frequency hr hi\n 1e6 25 -0.5\n 3e6 25 -1\n")
     with pytest.raises(ModelError):
         runs.network(tmp_path)
+
+
+def test_yield_limits_from_the_locked_rows():
+    assert limits() == {"peak_mhz": (400, 900), "vpp_mv": (200, np.inf), "lf_rej_db": (12, np.inf)}
+
+
+def locked_copy(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_passes_follows_the_limits_file(tmp_path):
+    fig = {"peak_mhz": np.array([450.0, 450.0, 950.0, 450.0]), "vpp_mv": np.array([250.0, 190.0, 250.0, 250.0]),
+           "lf_rej_db": np.array([20.0, 20.0, 20.0, 11.0]), "doublet_ok": np.array([1, 1, 1, 1])}
+    assert passes(fig).tolist() == [True, False, False, False]
+    fig["doublet_ok"][0] = 0
+    assert passes(fig).tolist() == [False, False, False, False]
+    fig["doublet_ok"][0] = 1
+    lower = locked_copy(tmp_path, 'name = "mc_vpp"\nfigure = "tx.vpp_mv"\nmin = 200',
+                        'name = "mc_vpp"\nfigure = "tx.vpp_mv"\nmin = 180')
+    assert passes(fig, lower).tolist() == [True, True, False, False]
+
+
+@pytest.mark.parametrize("old, new", [
+    ('name = "mc_vpp"', 'name = "mc_vpp_renamed"'),                 # row missing
+    ('name = "mc_peak"\nfigure = "tx.peak_mhz"\nmin = 400\nmax = 900',
+     'name = "mc_peak"\nfigure = "tx.peak_mhz"'),                    # row without bounds
+    ('name = "lf_rejection"\nfigure = "tx.lf_rej_db"', 'name = "lf_rejection"\nfigure = "tx.hf_rej_db"'),
+    ('name = "mc_vpp"', 'name = "mc_vpp"\nmin = ['),                 # not TOML
+], ids=["missing-row", "no-bounds", "other-figure", "garbled"])
+def test_missing_or_garbled_limit_rows_raise(tmp_path, old, new):
+    with pytest.raises(ModelError):
+        limits(locked_copy(tmp_path, old, new))
+
+
+def test_missing_limits_file_raises(tmp_path):
+    with pytest.raises(ModelError):
+        limits(tmp_path / "none.toml")

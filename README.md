@@ -143,6 +143,7 @@ lobes and the switching make up the rest.
     make layout     # the drawn cells' GDS and folded extracted netlists (build/)
     make png        # the drawn cells' pictures in doc/
     make records    # the model's records too long for CI (doc/model-records.md)
+    make jitter     # the model bench at tt and ff_cold, then each stage's share of the jitter estimate
 
 `make tables` writes the gm/ID and delay tables into build/sizing/ and `make sizes` prints the
 sizes that the cells carry, from those tables.
@@ -167,7 +168,8 @@ Magic's lines (design notes).
 ## Layout of the repository
 
 `cells/` blocks and the top; `benches/` ngspice decks and the measurement module
-(`benches/measure.py`); `model/` the doublet's model, its block decks, the model bench, the jitter
+(`benches/measure.py`, which also holds the ngspice runner, the wrdata reader and the crossing
+finder that the model uses); `model/` the doublet's model, its block decks, the model bench, the jitter
 estimate and the records script; `sizing/` sweep decks and the sizing script; `layout/` one Magic script
 per drawn cell, the extraction script, the finger folding and the picture script; `signoff/` the
 configuration, one configuration per drawn cell, the locked limits copy, the pending list and the

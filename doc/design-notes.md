@@ -489,6 +489,44 @@ one is named.
   1.5 ps needs roughly eight times the starving current and capacitance in every ramp. The row
   is a stretch row and gates nothing.
 
+## Jitter by stage
+- Where the missed jitter row comes from (model, estimate from .noise): each stage's rms jitter
+  and its share of its lane's variance, for lane 3, the worst lane at both corners, at the
+  default codes. Run: `make jitter` (the model bench through `signoff sim` at tt and ff_cold,
+  drawn blocks extracted; `python3 model/jitter.py table` reads its model.json). Outputs inside
+  the drawn cells carry Magic's net names. The shared bias nodes add coherently over the lane's
+  ramps and stay one row.
+
+| block | stage | output | tt, lane 3: rms (ps) | share (%) | ff_cold, lane 3: rms (ps) | share (%) |
+|---|---|---|---|---|---|---|
+| xrx (trig_rx) | inverter 1 | xrx.r1 | 0.074 | 0.0 | 0.077 | 0.0 |
+| xrx (trig_rx) | inverter 2 | xrx.a | 0.014 | 0.0 | 0.009 | 0.0 |
+| xrx (trig_rx) | ramp 1 | xrx.e1a | 1.695 | 16.2 | 1.613 | 8.3 |
+| xrx (trig_rx) | inverter 3 | xrx.e1d | 0.191 | 0.2 | 0.462 | 0.7 |
+| xrx (trig_rx) | inverter 4 | xrx.e1e | 0.022 | 0.0 | 0.014 | 0.0 |
+| xrx (trig_rx) | inverter 5 | xrx.b | 0.009 | 0.0 | 0.005 | 0.0 |
+| xrx (trig_rx) | ramp 2 | xrx.e2a | 1.684 | 16.0 | 1.606 | 8.3 |
+| xrx (trig_rx) | inverter 6 | xrx.e2d | 0.187 | 0.2 | 0.448 | 0.6 |
+| xrx (trig_rx) | inverter 7 | xrx.e2e | 0.022 | 0.0 | 0.014 | 0.0 |
+| xrx (trig_rx) | inverter 8 | xrx.c | 0.010 | 0.0 | 0.006 | 0.0 |
+| xrx (trig_rx) | inverter 9 | xrx.t3n | 0.008 | 0.0 | 0.004 | 0.0 |
+| xrx (trig_rx) | inverter 10 | t3 | 0.011 | 0.0 | 0.007 | 0.0 |
+| xs3 (shifter) | ramp 1 | xs3.a_1862_3518_ | 2.145 | 25.9 | 3.059 | 30.0 |
+| xs3 (shifter) | inverter 1 | xs3.a_2936_3718_ | 0.083 | 0.0 | 0.071 | 0.0 |
+| xs3 (shifter) | ramp 2 | xs3.a_3882_1264_ | 2.070 | 24.2 | 2.944 | 27.8 |
+| xs3 (shifter) | inverter 2 | xs3.a_4956_1264_ | 0.085 | 0.0 | 0.078 | 0.0 |
+| xs3 (shifter) | inverter 3 | xs3.a_5892_1264_ | 0.021 | 0.0 | 0.019 | 0.0 |
+| xs3 (shifter) | inverter 4 | s3 | 0.013 | 0.0 | 0.008 | 0.0 |
+| xg3 (pgen) | inverter 1 | xg3.a_540_15824_ | 0.030 | 0.0 | 0.014 | 0.0 |
+| xg3 (pgen) | inverter 2 | xg3.a_588_15912_ | 0.036 | 0.0 | 0.023 | 0.0 |
+| bias | shared nodes |  | 1.744 | 17.1 | 2.744 | 24.2 |
+| lane | total | | 4.211 | 100 | 5.583 | 100 |
+
+- Reading: the four starved ramps give 82% of the variance at tt and 74% at ff_cold, the shared
+  bias nodes 17 and 24%, the 16 inverters under 1.5%. The shifter's two ramps are the largest
+  shares at both corners, and grow from 2.1 to 3.0 ps each at ff_cold while trig_rx's stay at
+  1.6 to 1.7 ps.
+
 ## Model records: the timing run ended before lane 3 at a low reference
 - Failed: `make records` at iref 16 uA stopped at ss_cold with "no crossing after the trigger":
   lane 3's shifter output switches 5.4 ns after the trigger at 20 uA and about a quarter later at
