@@ -232,13 +232,22 @@ def doublet_figures(t, vload, trig):
     f, mag = spectrum(t, vload, max(t[0], rising[-1] - 10e-9), min(t[-1], rising[-1] + 90e-9))
     peak_mhz, lf_rej_db, hf_rej_db = peak_and_rejection(f, mag)
 
+    # latency: the trigger's 50% rise to the middle of the last doublet's middle lobe at half height
+    m = (t >= rising[-1]) & (t <= rising[-1] + WINDOW)
+    x = doublets[-1]
+    p = int(np.argmin(x))
+    tm = t[m]
+    half = 0.5 * x[p]
+    centre = 0.5 * (crossing(tm, x, half, before=tm[p]) + crossing(tm, x, half, after=tm[p]))
+
     # each doublet's peak from its own 20 ns window, first against last
     burst = [peak_and_rejection(*spectrum(t, vload, e + BURST_SPAN[0], e + BURST_SPAN[1]))[0]
              for e in (rising[0], rising[-1])]
     return {"doublet_ok": int(ok), "vpp_mv": vpp[-1] * 1e3, "peak_mhz": peak_mhz,
             "lf_rej_db": lf_rej_db, "hf_rej_db": hf_rej_db,
             "drift_pct": 100 * abs(vpp[-1] - vpp[-2]) / vpp[-1],
-            "burst_drift_pct": 100 * abs(burst[1] - burst[0]) / burst[1]}
+            "burst_drift_pct": 100 * abs(burst[1] - burst[0]) / burst[1],
+            "latency_ns": (centre - rising[-1]) * 1e9}
 
 
 def lobe_edges(t, x, p, level):

@@ -77,6 +77,7 @@ def main():
         "yield_pct": yield_pct,
         "draw_peak_min_mhz": draws["peak_mhz"].min(), "draw_peak_max_mhz": draws["peak_mhz"].max(),
         "draw_vpp_min_mv": draws["vpp_mv"].min(),
+        "vpp_3sigma_mv": draws["vpp_mv"].mean() - 3 * draws["vpp_mv"].std(),
     }
 
     rise, height, width = tx.nominal()

@@ -92,6 +92,8 @@ L_LOOP = 2e-9            # the vdd and vss bond wires of the benches, 1 nH each 
 Q_DECAP = 2.0            # quality factor aimed at for the bond-wire loop on the decoupling
 C_MOS_AREA = 7.9e-15     # nfet_01v8 gate at 1.8 V (F/um^2), ngspice AC at tt: taken as tuned
 L_GRID_DAMP = 0.5        # the damping resistor's length is drawn to 0.5 um
+# poly contacts across a res_generic_po head as Magic's generator draws them: 35 across 12 um
+CONTACT_PITCH, CONTACT_SPAN = 0.34, 0.57
 
 
 class SizingError(RuntimeError):
@@ -220,6 +222,15 @@ def kit_term() -> tuple[float, float]:
         raise SizingError(f"the kit's res_generic_po no longer reads {formula}")
     # w_eff = w - (4 polycd - poly_dw) in um
     return rsh, -(polycd * 1e6 * 4 - poly_dw)
+
+
+def kit_contact() -> float:
+    """rcp1, one poly contact's resistance (ohm) at the typical r+c corner."""
+    return kit_param("rescap/res_typical__cap_typical.spice", r"rcp1\s*=\s*" + NUM, "rcp1")
+
+
+def head_contacts(w: float) -> int:
+    return math.floor((w - CONTACT_SPAN) / CONTACT_PITCH) + 1
 
 
 def kit_mim() -> tuple[float, float]:
@@ -833,14 +844,19 @@ def size_decap(rep: Report) -> None:
     rsh, rdw = kit_term()
     dev = find_model(cell, "XRD", "decap", RES)
     w = dev.num("w")
-    l_exact = r_damp * (w + rdw) / rsh
+    n = head_contacts(w)
+    heads = 2 * kit_contact() / n
+    l_exact = (r_damp - heads) * (w + rdw) / rsh
     l_drawn = round(round(l_exact / L_GRID_DAMP) * L_GRID_DAMP, 6)
     rep.size("decap", "XRD", "l", f"{l_drawn:g}",
              f"bank {c_mos * 1e12:.0f} pF of MOS and {c_mim * 1e12:.0f} pF of MIM (taken as tuned in "
              f"the shifter and tx benches) on the {L_LOOP * 1e9:g} nH bond-wire loop: Z0 = "
-             f"{z0:.2f} ohm, so {r_damp:.2f} ohm for Q = {Q_DECAP:g}, l = {l_exact:.2f} um at w = "
-             f"{w:g} um, drawn to {L_GRID_DAMP:g} um",
+             f"{z0:.2f} ohm, so {r_damp:.2f} ohm for Q = {Q_DECAP:g}; less {heads:.3f} ohm of heads "
+             f"({n} contacts an end), l = {l_exact:.2f} um at w = {w:g} um, drawn to {L_GRID_DAMP:g} um",
              f"w={w:g} l={dev.num('l'):g}", math.isclose(dev.num("l"), l_drawn))
+    r_heads = f"{{2*rcp1/{n}}}"
+    rep.size("decap", "XRD", "r", r_heads, f"two heads of {n} contacts, rcp1 each at the corner",
+             f"r={dev.params.get('r', '')}", dev.params.get("r") == r_heads)
 
 
 

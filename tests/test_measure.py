@@ -53,7 +53,7 @@ def gaussian(t, sigma=TAU / 2):
 
 
 def tx_file(path, shape=lambda t: H * trapezoid(t), weights=(1.0, -2.0, 1.0), scale=(1.0,) * 5,
-            fall_lobe=0.0, offset=0.02, stretch=None):
+            fall_lobe=0.0, offset=0.02, stretch=None, delay=DELAY):
     """Trigger train and load voltage: doublet k = scale[k] * sum_i weights[i] L(t - c + (1-i) tau),
     lanes in time order 1, 2, 3, with doublet k's time axis stretched by stretch[k]; an optional
     lobe of fall_lobe * 3H after the second falling edge; a constant idle offset at the load."""
@@ -66,9 +66,9 @@ def tx_file(path, shape=lambda t: H * trapezoid(t), weights=(1.0, -2.0, 1.0), sc
     v = np.full_like(t, offset)
     for r, s, k in zip(rises, scale, stretch):
         for w, shift in zip(weights, (-TAU, 0.0, TAU)):
-            v += s * w * shape((t - r - DELAY) / k - shift)
+            v += s * w * shape((t - r - delay) / k - shift)
     if fall_lobe:
-        v += fall_lobe * 3 * H * trapezoid(t - falls[1] - DELAY)
+        v += fall_lobe * 3 * H * trapezoid(t - falls[1] - delay)
     return write_wrdata(path, {"time": t, "trig": trig, "vload": v})
 
 
@@ -88,7 +88,7 @@ def cli_figures(*args):
 def tx(path):
     figs = cli_figures("tx", path)
     assert [k for k, _ in figs] == ["doublet_ok", "vpp_mv", "peak_mhz", "lf_rej_db", "hf_rej_db",
-                                    "drift_pct", "burst_drift_pct"]
+                                    "drift_pct", "burst_drift_pct", "latency_ns"]
     return dict(figs)
 
 
@@ -151,6 +151,12 @@ def test_trapezoid_doublet_vpp_peak_and_rejection(tmp_path):
     assert abs(r["peak_mhz"] * 1e6 - f_peak) <= 2e6
     assert r["lf_rej_db"] == pytest.approx(trapezoid_sum_db((1, -2, 1)), abs=0.3)
     assert r["drift_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("delay", [3e-9, 4.2e-9])
+def test_latency_to_the_middle_lobe(tmp_path, delay):
+    r = tx(tx_file(tmp_path / "l.txt", delay=delay))
+    assert r["latency_ns"] == pytest.approx(delay * 1e9, abs=0.003)
 
 
 @pytest.mark.parametrize("weights", [(-1.0, 2.0, -1.0),    # swapped: -, +, -
