@@ -1,6 +1,7 @@
 drc off
 units microns
 cellname create pgen
+source [file join [file dirname [info script]] shapes.tcl]
 
 # rows from the bottom: {well {name model w_finger l nf d g s ?options?} ...}
 # n rows strap gates and drains up and sources down, p rows the reverse, so an inverter meets
@@ -36,21 +37,8 @@ set pitch 0.7
 set vias {}
 set stubs {}
 
-proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-  box [um $x0] [um $y0] [um $x1] [um $y1]
-  paint $layer
-}
-
-proc pad {layer x y w h} {
-  set x [expr {round($x * 200) / 200.0}]
-  set y [expr {round($y * 200) / 200.0}]
-  rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
 # cuts go in last, over all the metal
-proc via {n x y} {
+proc deferred_via {n x y} {
   global vias
   switch $n {
     1 { pad metal1 $x $y 0.26 0.32; pad metal2 $x $y 0.26 0.32 }
@@ -77,8 +65,7 @@ proc mos {name model w l nf d g s {opts ""}} {
   # an n row's devices hang from its top edge, so every gate and drain strap is short
   set yb $y0
   if {!$flip && [info exists height($name)]} { set yb [expr {$y0 + $rowh($row) - $height($name)}] }
-  box [um $xcur] [um $yb] [um $xcur] [um $yb]
-  magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name {*}$params
+  place_device $name ${model}_01v8 $xcur $yb {*}$params
   lassign [box values] bx0 by0 bx1 by1
   set height($name) [expr {$by1 - $by0}]
   set cx [expr {($bx0 + $bx1) / 2.0}]
@@ -135,13 +122,13 @@ proc mos {name model w l nf d g s {opts ""}} {
     set yS [expr {$yd0 + 0.16}]
   }
   set kodd [expr {$nf % 2 ? $nf : $nf - 1}]
-  for {set k 1} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yD }
+  for {set k 1} {$k <= $nf} {incr k 2} { deferred_via 1 [expr {$xs0 + $k * $p}] $yD }
   if {$m} {
     rect metal2 [expr {$xd - 0.13}] [expr {$yD - 0.16}] [expr {$xs0 + $kodd * $p + 0.13}] [expr {$yD + 0.16}]
   } else {
     rect metal2 [expr {$xs0 + $p - 0.13}] [expr {$yD - 0.16}] [expr {$xd + 0.13}] [expr {$yD + 0.16}]
   }
-  via 1 $xd $yD
+  deferred_via 1 $xd $yD
   stub $up $d $xd $yD
 
   # source on even stripes, out to the left
@@ -159,13 +146,13 @@ proc mos {name model w l nf d g s {opts ""}} {
     }
     stub $down $s $xs [expr {$yd0 - 0.3}]
   } else {
-    for {set k 0} {$k <= $nf} {incr k 2} { via 1 [expr {$xs0 + $k * $p}] $yS }
+    for {set k 0} {$k <= $nf} {incr k 2} { deferred_via 1 [expr {$xs0 + $k * $p}] $yS }
     if {$m} {
       rect metal2 [expr {$xs0 - 0.13}] [expr {$yS - 0.16}] [expr {$xs + 0.13}] [expr {$yS + 0.16}]
     } else {
       rect metal2 [expr {$xs - 0.13}] [expr {$yS - 0.16}] [expr {$xs0 + $klast * $p + 0.13}] [expr {$yS + 0.16}]
     }
-    via 1 $xs $yS
+    deferred_via 1 $xs $yS
     stub $down $s $xs $yS
   }
 
@@ -356,7 +343,7 @@ foreach st $stubs {
   lappend xs($key) $x
   lappend ends($key) $dir $x
   rect metal1 [expr {$x - 0.16}] [expr {min($y, $track($key)) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $track($key)) + 0.16}]
-  via 1 $x $track($key)
+  deferred_via 1 $x $track($key)
 }
 # straps of one net that meet a shared track from both sides close together are bridged
 foreach key [array names ends] {
@@ -404,7 +391,7 @@ proc spine {net args} {
     if {[free $x $y0 $y1]} { break }
   }
   lappend taken [list $x $y0 $y1]
-  foreach key $keys($net) { lappend xs($key) $x; via 2 $x $track($key) }
+  foreach key $keys($net) { lappend xs($key) $x; deferred_via 2 $x $track($key) }
   rect metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
   set spine($net) $x
   set spinetop($net) $y1
@@ -423,24 +410,23 @@ set yvia [expr {$cy + 2.0}]
 set xs_spine [spine s $yvia]
 set cx [expr {$xs_spine - 4.0}]
 lappend keepout [list [expr {$cx - 1.93 - 1.6}] [expr {$cy - 1.2 - 1.6}] [expr {$cx + 1.93 + 1.6}] [expr {$cy + 1.2 + 1.6}]]
-box [um [expr {$cx - 1.93}]] [um [expr {$cy - 1.2}]] [um [expr {$cx - 1.93}]] [um [expr {$cy - 1.2}]]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xsc w 2 l 2
+place_device xsc cap_mim_m3_1 [expr {$cx - 1.93}] [expr {$cy - 1.2}] w 2 l 2
 lassign [box values] bx0 by0 bx1 by1
 set cx [expr {($bx0 + $bx1) / 2.0}]
 rect metal4 [expr {$cx - 0.98}] [expr {$cy - 0.5}] [expr {$cx - 0.48}] [expr {$yvia + 0.25}]
 rect metal4 [expr {$cx - 0.98}] [expr {$yvia - 0.25}] [expr {$xs_spine + 0.22}] [expr {$yvia + 0.25}]
-via 3 $xs_spine $yvia
+deferred_via 3 $xs_spine $yvia
 set key [keyof $rd down vss]
 lappend xs($key) $cx
 rect metal3 [expr {$cx - 0.2}] [expr {$track($key) - 0.25}] [expr {$cx + 0.2}] [expr {$by0 + 0.3}]
-via 2 $cx $track($key)
+deferred_via 2 $cx $track($key)
 
 # supplies run up the right edge, the other nets locally
 set x [expr {$width + 1.5}]
 foreach net {vdd vss} {
   lappend taken [list $x -1 1000]
   set ys {}
-  foreach key $keys($net) { lappend ys $track($key); lappend xs($key) $x; via 2 $x $track($key) }
+  foreach key $keys($net) { lappend ys $track($key); lappend xs($key) $x; deferred_via 2 $x $track($key) }
   rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
   set spine($net) $x
   set spinetop($net) [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
@@ -470,16 +456,13 @@ set i 0
 foreach net $ports {
   incr i
   set x $spine($net)
-  box [um [expr {$x - 0.2}]] [um [expr {$spinetop($net) - 0.4}]] [um [expr {$x + 0.2}]] [um $spinetop($net)]
-  label $net c metal3
-  port make $i
+  pin $net metal3 [expr {$x - 0.2}] [expr {$spinetop($net) - 0.4}] [expr {$x + 0.2}] $spinetop($net) $i
 }
 
 # driver bias nodes, named for the benches' probes
 foreach net {pm nm} {
   set x $spine($net)
-  box [um [expr {$x - 0.2}]] [um [expr {$spinetop($net) - 0.4}]] [um [expr {$x + 0.2}]] [um $spinetop($net)]
-  label $net c metal3
+  node_label $net metal3 [expr {$x - 0.2}] [expr {$spinetop($net) - 0.4}] [expr {$x + 0.2}] $spinetop($net)
 }
 
 select top cell

@@ -1,41 +1,14 @@
 drc off
 cellname create pulser
 load pulser
-
-proc ongrid {v} { return [expr {round($v * 200) / 200.0}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
-    paint $layer
-}
-
-proc place {name params x0 y0} {
-    box [ongrid $x0]um [ongrid $y0]um [ongrid $x0]um [ongrid $y0]um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params guard 0
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # two-metal strap sized for the 4 mA peak: 2 um each of metal1 and metal2 at the
 # 1 mA/um they take for dc at 85 C, though the lobe lasts under 1 ns in 100 ns
 proc strap {x0 y0 x1 y1} {
     rect metal1 $x0 $y0 $x1 $y1
     rect metal2 $x0 $y0 $x1 $y1
-    vias via1 0.26 0.6 $x0 $y0 $x1 $y1
-}
-
-# single-cut vias on a square pitch: Magic writes the cuts of one large via area
-# twice, half a pitch apart, where the area meets the devices' cells
-proc vias {layer size pitch x0 y0 x1 y1} {
-    set nx [expr {int(($x1 - $x0 - 0.2 - $size) / $pitch) + 1}]
-    set ny [expr {int(($y1 - $y0 - 0.2 - $size) / $pitch) + 1}]
-    set sx [expr {($x0 + $x1 - ($nx - 1) * $pitch - $size) / 2}]
-    set sy [expr {($y0 + $y1 - ($ny - 1) * $pitch - $size) / 2}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set vx [ongrid [expr {$sx + $i * $pitch}]]
-            set vy [ongrid [expr {$sy + $j * $pitch}]]
-            rect $layer $vx $vy [expr {$vx + $size}] [expr {$vy + $size}]
-        }
-    }
+    cut_array via1 0.26 0.6 $x0 $y0 $x1 $y1
 }
 
 # stripe to the bus above or below
@@ -62,8 +35,8 @@ proc gatevia {xc yc} {
 # generator pitch 0.48 um at l 0.15, 0.79 um at l 0.5
 proc row {name nf l pitch xmid yc ends xc both {gap 0}} {
     set width [expr {$nf * $pitch + 0.29}]
-    set x0 [ongrid [expr {$xmid - $width / 2}]]
-    place $name [list w 1.5 l $l nf $nf] $x0 [expr {$yc - 1.19}]
+    set x0 [on_grid [expr {$xmid - $width / 2}]]
+    place_device $name nfet_01v8 $x0 [expr {$yc - 1.19}] w 1.5 l $l nf $nf guard 0
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$x0 + 0.145 + $k * $pitch}]
         set reach [expr {1.8 + $gap}]
@@ -87,9 +60,9 @@ proc row {name nf l pitch xmid yc ends xc both {gap 0}} {
 # end dummy, every terminal on vss
 proc dummy {name x0 yc side} {
     if {$side < 0} {
-        place $name {w 1.5 l 0.5 nf 2 topc 0} $x0 [expr {$yc - 1.19}]
+        place_device $name nfet_01v8 $x0 [expr {$yc - 1.19}] w 1.5 l 0.5 nf 2 topc 0 guard 0
     } else {
-        place $name {w 1.5 l 0.5 nf 2 botc 0} $x0 [expr {$yc - 0.88}]
+        place_device $name nfet_01v8 $x0 [expr {$yc - 0.88}] w 1.5 l 0.5 nf 2 botc 0 guard 0
     }
     for {set k 0} {$k <= 2} {incr k} {
         tooth [expr {$x0 + 0.145 + $k * 0.79}] $yc $side
@@ -177,11 +150,6 @@ rect metal3 [expr {$xc1 - 0.3}] $yr(2) [expr {$xc1 + 0.3}] 34.9
 rect metal3 [expr {$xc1 - 0.3}] [expr {$ringy - 0.5}] [expr {$xc1 + 0.3}] [expr {$yr(4) + 0.9}]
 
 # ports in schematic order
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
 # vdd strap over the cell, unused
 pin vdd metal4 -1.2 30.2 57.6 32.2
 pin vss metal2 54.4 [expr {$bus(5) - 1}] 56.4 [expr {$bus(5) + 1}]
@@ -190,8 +158,7 @@ pin d metal2 54.4 [expr {$bus(1) - 1}] 56.4 [expr {$bus(1) + 1}]
 pin vpg metal3 [expr {$xc1 - 0.3}] [expr {$ringy - 0.5}] [expr {$xc1 + 0.3}] [expr {$ringy + 0.1}]
 pin vpc metal3 [expr {$xc1 - 0.3}] 34.3 [expr {$xc1 + 0.3}] 34.9
 # mirror drain, named for the benches' probes
-box 10um [expr {$bus(3) - 0.5}]um 11um [expr {$bus(3) + 0.5}]um
-label y c metal2
+node_label y metal2 10 [expr {$bus(3) - 0.5}] 11 [expr {$bus(3) + 0.5}]
 
 gds write build/gds/pulser.gds
 quit -noprompt

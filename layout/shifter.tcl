@@ -1,6 +1,7 @@
 drc off
 cellname create shifter
 load shifter
+source [file join [file dirname [info script]] shapes.tcl]
 snap internal
 
 # generator geometry, 5 nm units from the origin
@@ -29,39 +30,23 @@ array set gen {
   N5 {nfet 5 2 2} N6 {nfet 1 0.5 1} N7 {nfet 1.3 0.15 1}
 }
 
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc R {layer x1 y1 x2 y2} {
-  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-  paint $layer
-}
-proc via1 {x y} {
-  R m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-  R m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-  R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc via2 {x y} {
-  R m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
-  R m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
-  R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-
 # tap: diffusion, contacts, li, mcon, metal1
 proc tap {kind x1 y1 x2 y2} {
   set dif [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
   set con [expr {$kind eq "n" ? "nsc" : "psc"}]
-  R $dif $x1 $y1 $x2 $y2
+  rect $dif $x1 $y1 $x2 $y2
   if {$x2 - $x1 < $y2 - $y1} {
     set cx [expr {($x1+$x2)/2}]
-    R $con [expr {$cx-0.085}] [expr {$y1+0.12}] [expr {$cx+0.085}] [expr {$y2-0.12}]
-    R li [expr {$cx-0.085}] [expr {$y1+0.04}] [expr {$cx+0.085}] [expr {$y2-0.04}]
-    R viali [expr {$cx-0.085}] [expr {$y1+0.12}] [expr {$cx+0.085}] [expr {$y2-0.12}]
-    R m1 [expr {$cx-0.115}] [expr {$y1+0.06}] [expr {$cx+0.115}] [expr {$y2-0.06}]
+    rect $con [expr {$cx-0.085}] [expr {$y1+0.12}] [expr {$cx+0.085}] [expr {$y2-0.12}]
+    rect li [expr {$cx-0.085}] [expr {$y1+0.04}] [expr {$cx+0.085}] [expr {$y2-0.04}]
+    rect viali [expr {$cx-0.085}] [expr {$y1+0.12}] [expr {$cx+0.085}] [expr {$y2-0.12}]
+    rect m1 [expr {$cx-0.115}] [expr {$y1+0.06}] [expr {$cx+0.115}] [expr {$y2-0.06}]
   } else {
     set cy [expr {($y1+$y2)/2}]
-    R $con [expr {$x1+0.12}] [expr {$cy-0.085}] [expr {$x2-0.12}] [expr {$cy+0.085}]
-    R li [expr {$x1+0.04}] [expr {$cy-0.085}] [expr {$x2-0.04}] [expr {$cy+0.085}]
-    R viali [expr {$x1+0.12}] [expr {$cy-0.085}] [expr {$x2-0.12}] [expr {$cy+0.085}]
-    R m1 [expr {$x1+0.06}] [expr {$cy-0.115}] [expr {$x2-0.06}] [expr {$cy+0.115}]
+    rect $con [expr {$x1+0.12}] [expr {$cy-0.085}] [expr {$x2-0.12}] [expr {$cy+0.085}]
+    rect li [expr {$x1+0.04}] [expr {$cy-0.085}] [expr {$x2-0.04}] [expr {$cy+0.085}]
+    rect viali [expr {$x1+0.12}] [expr {$cy-0.085}] [expr {$x2-0.12}] [expr {$cy+0.085}]
+    rect m1 [expr {$x1+0.06}] [expr {$cy-0.115}] [expr {$x2-0.06}] [expr {$cy+0.115}]
   }
 }
 
@@ -72,23 +57,23 @@ proc use {t x} {
   lassign $span($t) a b
   set span($t) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
 }
-proc ty {t} { global trk; return $trk($t) }
+proc track_y {t} { global trk; return $trk($t) }
 # metal1 stub to a track
 proc stub {x y0 t} {
-  set y [ty $t]
-  R m1 [expr {$x-0.115}] [expr {min($y0,$y-0.16)}] [expr {$x+0.115}] [expr {max($y0,$y+0.16)}]
-  via1 $x $y
+  set y [track_y $t]
+  rect m1 [expr {$x-0.115}] [expr {min($y0,$y-0.16)}] [expr {$x+0.115}] [expr {max($y0,$y+0.16)}]
+  via metal1 metal2 $x $y
   use $t $x
 }
 # metal3 jumper across tracks
 proc jump {x args} {
   set ys {}
-  foreach t $args { lappend ys [ty $t]; via2 $x [ty $t]; use $t $x }
-  R m3 [expr {$x-0.17}] [expr {[tcl::mathfunc::min {*}$ys]-0.17}] [expr {$x+0.17}] [expr {[tcl::mathfunc::max {*}$ys]+0.17}]
+  foreach t $args { lappend ys [track_y $t]; via metal2 metal3 $x [track_y $t]; use $t $x }
+  rect m3 [expr {$x-0.17}] [expr {[tcl::mathfunc::min {*}$ys]-0.17}] [expr {$x+0.17}] [expr {[tcl::mathfunc::max {*}$ys]+0.17}]
 }
 
 # device, gate edge on yr, flipped for s = -1
-proc place {name cfg xl yr s} {
+proc row_device {name cfg xl yr s} {
   global geo gen
   lassign $geo($cfg) bx1 by1 bx2 by2 - - - - - - - - gy2
   lassign $gen($cfg) type w l nf
@@ -97,19 +82,18 @@ proc place {name cfg xl yr s} {
   } else {
     set ly [expr {$yr - ($by2 - $gy2)/200.0}]
   }
-  box [g $xl]um [g $ly]um [g $xl]um [g $ly]um
-  magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 0
+  place_device $name ${type}_01v8 $xl $ly w $w l $l nf $nf guard 0 topc 1 botc 0
   if {$s < 0} { select cell $name; upsidedown }
   return [list $cfg [expr {$xl - $bx1/200.0}] $ly $s]
 }
-proc Y {d yrel} {
+proc device_y {d yrel} {
   global geo
   lassign $d cfg ox ly s
   lassign $geo($cfg) bx1 by1 bx2 by2
   if {$s > 0} { return [expr {$ly + ($yrel - $by1)/200.0}] }
   return [expr {$ly + ($by2 - $yrel)/200.0}]
 }
-proc CX {d i} {
+proc contact_x {d i} {
   global geo
   lassign $geo([lindex $d 0]) - - - - x0 p
   return [expr {[lindex $d 1] + ($x0 + $i*$p)/200.0}]
@@ -123,45 +107,45 @@ proc gate {d} {
   global geo
   lassign $geo([lindex $d 0]) - - - - - - - - - gx1 gx2 gy1 gy2
   set ox [lindex $d 1]
-  set y1 [Y $d $gy1]
-  set y2 [Y $d $gy2]
-  R m1 [expr {$ox + $gx1/200.0}] [expr {min($y1,$y2)}] [expr {$ox + $gx2/200.0}] [expr {max($y1,$y2)}]
+  set y1 [device_y $d $gy1]
+  set y2 [device_y $d $gy2]
+  rect m1 [expr {$ox + $gx1/200.0}] [expr {min($y1,$y2)}] [expr {$ox + $gx2/200.0}] [expr {max($y1,$y2)}]
   return [list [expr {$ox + $gx1/200.0}] [expr {$ox + $gx2/200.0}] [expr {($y1+$y2)/2}]]
 }
 # contacts: net for a stub, =net for a band via
-proc sd {d nets} {
+proc contacts {d nets} {
   global geo band
   lassign $geo([lindex $d 0]) - - - - - - - - sy2
   set i 0
   foreach net $nets {
-    set x [CX $d $i]
+    set x [contact_x $d $i]
     if {[string index $net 0] eq "="} {
       set b [string range $net 1 end]
       lassign $band($b) y
-      via1 $x $y
-      bgrow $b $x
+      via metal1 metal2 $x $y
+      band_grow $b $x
     } elseif {$net ne "-"} {
-      stub $x [Y $d $sy2] $net
+      stub $x [device_y $d $sy2] $net
     }
     incr i
   }
 }
 # bands, metal2 across the contacts
-proc bgrow {b x} {
+proc band_grow {b x} {
   global band
   lassign $band($b) y a c
   if {$a eq ""} { set band($b) [list $y $x $x]; return }
   set band($b) [list $y [expr {min($a,$x)}] [expr {max($c,$x)}]]
 }
-proc bdraw {} {
+proc draw_bands {} {
   global band
   foreach b [array names band] {
     lassign $band($b) y a c
-    R m2 [expr {$a-0.16}] [expr {$y-0.14}] [expr {$c+0.16}] [expr {$y+0.14}]
+    rect m2 [expr {$a-0.16}] [expr {$y-0.14}] [expr {$c+0.16}] [expr {$y+0.14}]
   }
 }
 # gate bar, via for the driving net
-proc gbar {ds xv} {
+proc gate_bar {ds xv} {
   set x1 $xv
   set x2 $xv
   foreach d $ds {
@@ -169,11 +153,11 @@ proc gbar {ds xv} {
     set x1 [expr {min($x1,$a)}]
     set x2 [expr {max($x2,$b)}]
   }
-  R m1 [expr {$x1-0.13}] [expr {$y-0.115}] $x2 [expr {$y+0.115}]
-  via1 $xv $y
+  rect m1 [expr {$x1-0.13}] [expr {$y-0.115}] $x2 [expr {$y+0.115}]
+  via metal1 metal2 $xv $y
   return $y
 }
-proc tapcol {kind x yr s net} {
+proc tap_column {kind x yr s net} {
   set y1 [expr {$yr - $s*0.3}]
   set y2 [expr {$yr - $s*2.0}]
   tap $kind $x [expr {min($y1,$y2)}] [expr {$x + 0.5}] [expr {max($y1,$y2)}]
@@ -187,27 +171,26 @@ proc mim {name xc yr s xi net vss} {
   set bh [expr {$miml + 0.4}]
   if {$s > 0} { set ly [expr {$yr - 2.4 - $bh}] } else { set ly [expr {$yr + 2.4}] }
   set xl [expr {$xc - $bw/2}]
-  box [g $xl]um [g $ly]um [g $xl]um [g $ly]um
-  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $mimw l $miml
+  place_device $name cap_mim_m3_1 $xl $ly w $mimw l $miml
   set cy [expr {$ly + $bh/2}]
   set b [lindex $band($net) 0]
   set x1 [expr {$xc + $mimw/2 - 1.93}]
   set yo [expr {$b + $s*0.65}]
-  R m4 $x1 [expr {min($cy,$yo)}] [expr {$x1 + 1.0}] [expr {max($cy,$yo)}]
-  R m4 $x1 [expr {min($b - $s*0.2, $yo)}] [expr {$xi + 0.2}] [expr {max($b - $s*0.2, $yo)}]
-  R m3 [expr {$xi-0.2}] [expr {min($b - $s*0.2, $b + $s*0.6)}] [expr {$xi+0.2}] [expr {max($b - $s*0.2, $b + $s*0.6)}]
-  R via3 [expr {$xi-0.16}] [expr {$b + $s*0.4 - 0.16}] [expr {$xi+0.16}] [expr {$b + $s*0.4 + 0.16}]
-  via2 $xi $b
-  bgrow $net $xi
+  rect m4 $x1 [expr {min($cy,$yo)}] [expr {$x1 + 1.0}] [expr {max($cy,$yo)}]
+  rect m4 $x1 [expr {min($b - $s*0.2, $yo)}] [expr {$xi + 0.2}] [expr {max($b - $s*0.2, $yo)}]
+  rect m3 [expr {$xi-0.2}] [expr {min($b - $s*0.2, $b + $s*0.6)}] [expr {$xi+0.2}] [expr {max($b - $s*0.2, $b + $s*0.6)}]
+  rect via3 [expr {$xi-0.16}] [expr {$b + $s*0.4 - 0.16}] [expr {$xi+0.16}] [expr {$b + $s*0.4 + 0.16}]
+  via metal2 metal3 $xi $b
+  band_grow $net $xi
   # bottom plate to ground
   set ye [expr {$cy - $s*($bh/2 - 0.1)}]
-  set yt [ty $vss]
-  R m3 [expr {$xc-0.2}] [expr {min($ye,$yt)}] [expr {$xc+0.2}] [expr {max($ye,$yt)}]
-  via2 $xc $yt
+  set yt [track_y $vss]
+  rect m3 [expr {$xc-0.2}] [expr {min($ye,$yt)}] [expr {$xc+0.2}] [expr {max($ye,$yt)}]
+  via metal2 metal3 $xc $yt
   use $vss $xc
 }
-proc m3v {x y1 y2} {
-  R m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
+proc metal3_riser {x y1 y2} {
+  rect m3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
 }
 
 # starved stage and squaring inverter, s = -1 mirrored
@@ -221,55 +204,55 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   set band($mid) [list $l2]
   set band(${p}t) [list $l1]
   set x $x0
-  tapcol p $x $yr $s $vss
+  tap_column p $x $yr $s $vss
   set x [expr {$x + 1.0}]
   # starving device
-  set an [place ${p}n N5 $x $yr $s]
-  sd $an [list $vss =$m $vss]
+  set an [row_device ${p}n N5 $x $yr $s]
+  contacts $an [list $vss =$m $vss]
   lassign [gate $an] - - gy
   stub [lindex $an 1] $gy $vbs
   set x [expr {[right $an] + 0.45}]
   set xin($p) $x
   set x [expr {$x + 0.55}]
   # input switches
-  set ni1 [place ${p}ni1 N4 $x $yr $s]
-  sd $ni1 [list =$m =$mid]
+  set ni1 [row_device ${p}ni1 N4 $x $yr $s]
+  contacts $ni1 [list =$m =$mid]
   set x [expr {[right $ni1] + 0.5}]
-  set ni2 [place ${p}ni2 N4 $x $yr $s]
-  sd $ni2 [list =$mid =$m]
+  set ni2 [row_device ${p}ni2 N4 $x $yr $s]
+  contacts $ni2 [list =$mid =$m]
   set x [expr {[right $ni2] + 0.57}]
-  set pi [place ${p}pi P4 $x $yr $s]
-  sd $pi [list =${p}t =$mid]
-  set xa [CX $pi 0]
-  set gyin [gbar [list $ni1 $ni2 $pi] $xin($p)]
+  set pi [row_device ${p}pi P4 $x $yr $s]
+  contacts $pi [list =${p}t =$mid]
+  set xa [contact_x $pi 0]
+  set gyin [gate_bar [list $ni1 $ni2 $pi] $xin($p)]
   mim ${p}c [expr {[lindex $an 1] - 1.3}] $yr $s [expr {([right $ni1] + [lindex $ni2 1] - 0.365)/2}] $mid $vss
   set xv [expr {[right $pi] + 0.4}]
   set xr [expr {[right $pi] + 0.9}]
   set x [expr {$xr + 0.5}]
   # squaring inverter
-  set qn [place ${p}qn N6 $x $yr $s]
-  sd $qn [list $vss =$out]
+  set qn [row_device ${p}qn N6 $x $yr $s]
+  contacts $qn [list $vss =$out]
   set x [expr {[right $qn] + 0.62}]
-  set qp [place ${p}qp P6 $x $yr $s]
-  sd $qp [list $vdd =$out $vdd]
-  set gy [gbar [list $qn $qp] $xr]
-  R m2 [expr {$xr-0.13}] [expr {min($gy, $l2)}] [expr {$xr+0.13}] [expr {max($gy, $l2)}]
-  bgrow $mid $xr
+  set qp [row_device ${p}qp P6 $x $yr $s]
+  contacts $qp [list $vdd =$out $vdd]
+  set gy [gate_bar [list $qn $qp] $xr]
+  rect m2 [expr {$xr-0.13}] [expr {min($gy, $l2)}] [expr {$xr+0.13}] [expr {max($gy, $l2)}]
+  band_grow $mid $xr
   set xout($p) [expr {[right $qp] + 0.6}]
-  bgrow $out $xout($p)
+  band_grow $out $xout($p)
   # starving pfet, lines over it, tap row
   set xl [expr {$xin($p) - 0.32}]
-  set pr [place ${p}pr P5 $xl [expr {$yr + $s*2.645}] $s]
+  set pr [row_device ${p}pr P5 $xl [expr {$yr + $s*2.645}] $s]
   set yt [expr {$yr + $s*1.39}]
   set yv [expr {$yr + $s*2.03}]
   for {set i 0} {$i < 21} {incr i} {
-    set cx [CX $pr $i]
-    if {$i % 2} { via1 $cx $yt } else { via1 $cx $yv }
+    set cx [contact_x $pr $i]
+    if {$i % 2} { via metal1 metal2 $cx $yt } else { via metal1 metal2 $cx $yv }
   }
-  R m2 [expr {[CX $pr 0]-0.16}] [expr {$yt-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yt+0.14}]
-  R m2 [expr {[CX $pr 0]-0.16}] [expr {$yv-0.14}] [expr {[CX $pr 20]+0.16}] [expr {$yv+0.14}]
+  rect m2 [expr {[contact_x $pr 0]-0.16}] [expr {$yt-0.14}] [expr {[contact_x $pr 20]+0.16}] [expr {$yt+0.14}]
+  rect m2 [expr {[contact_x $pr 0]-0.16}] [expr {$yv-0.14}] [expr {[contact_x $pr 20]+0.16}] [expr {$yv+0.14}]
   # pfet drain to input source
-  R m2 [expr {$xa-0.13}] [expr {min($l1,$yt)}] [expr {$xa+0.13}] [expr {max($l1,$yt)}]
+  rect m2 [expr {$xa-0.13}] [expr {min($l1,$yt)}] [expr {$xa+0.13}] [expr {max($l1,$yt)}]
   set cr [lindex $pr 1]
   lassign [gate $pr] - - gy
   stub $cr $gy $vbp
@@ -277,24 +260,24 @@ proc stage {p x0 yr s vbs mid out m vss vdd vbp} {
   tap n $xl [expr {$ys-0.25}] [expr {$cr-0.6}] [expr {$ys+0.25}]
   tap n [expr {$cr+0.6}] [expr {$ys-0.25}] [expr {$xl+16.45}] [expr {$ys+0.25}]
   foreach x1 [list [expr {$xl+0.4}] [expr {$xl+16.05}]] {
-    via1 $x1 $ys
-    R m2 [expr {$x1-0.13}] [expr {min($ys,$yv)}] [expr {$x1+0.13}] [expr {max($ys,$yv)}]
+    via metal1 metal2 $x1 $ys
+    rect m2 [expr {$x1-0.13}] [expr {min($ys,$yv)}] [expr {$x1+0.13}] [expr {max($ys,$yv)}]
   }
   set y1 [expr {$yr + $s*0.9}]
   set y2 [expr {$yr + $s*3.9}]
-  R nwell [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+16.65}] [expr {max($y1,$y2)}]
+  rect nwell [expr {$xl-0.2}] [expr {min($y1,$y2)}] [expr {$xl+16.65}] [expr {max($y1,$y2)}]
   foreach d [list $pi $qp] {
-    R nwell [expr {2*[lindex $d 1] - [right $d]}] [expr {min($yr, $yr+$s*1.0)}] [expr {[right $d]}] [expr {max($yr, $yr+$s*1.0)}]
+    rect nwell [expr {2*[lindex $d 1] - [right $d]}] [expr {min($yr, $yr+$s*1.0)}] [expr {[right $d]}] [expr {max($yr, $yr+$s*1.0)}]
   }
   # supply line to the channel
-  via2 $xv $yv
-  m3v $xv $yv [ty $vdd]
-  via2 $xv [ty $vdd]
+  via metal2 metal3 $xv $yv
+  metal3_riser $xv $yv [track_y $vdd]
+  via metal2 metal3 $xv [track_y $vdd]
   use $vdd $xv
   # input via pair, outside the row
   set yi [expr {$yr + $s*0.5}]
-  R m2 [expr {$xin($p)-0.13}] [expr {min($gyin,$yi)}] [expr {$xin($p)+0.13}] [expr {max($gyin,$yi)}]
-  via2 $xin($p) $yi
+  rect m2 [expr {$xin($p)-0.13}] [expr {min($gyin,$yi)}] [expr {$xin($p)+0.13}] [expr {max($gyin,$yi)}]
+  via metal2 metal3 $xin($p) $yi
   return $yi
 }
 
@@ -319,49 +302,49 @@ foreach {t k} {b0 A0 ina A0 b1 A1 vbpa A1 b2 A2 b3 A3} { set trk($t) $trk($k) }
 
 # stage b mirrored under stage a, input under a's output
 set yia [stage xa 2.0 $yra 1 vbsl na nb am vssra vddra vbpa]
-via2 $xout(xa) [lindex $band(nb) 0]
+via metal2 metal3 $xout(xa) [lindex $band(nb) 0]
 set dx [expr {$xout(xa) - $xin(xa)}]
 set yib [stage xb [expr {2.0 + $dx}] $yrb -1 vbsc nc no1 bm vssrb vddrb vbpc]
 # stage inputs
-m3v $xin(xa) $yia [ty ina]
-via2 $xin(xa) [ty ina]
+metal3_riser $xin(xa) $yia [track_y ina]
+via metal2 metal3 $xin(xa) [track_y ina]
 use ina $xin(xa)
-m3v $xin(xb) $yib [lindex $band(nb) 0]
+metal3_riser $xin(xb) $yib [lindex $band(nb) 0]
 
 # output buffer
 set s -1
 set x [expr {$xout(xb) + 0.5}]
 set band(no2) [list [expr {$yrb + 0.62}]]
 set band(out) [list [expr {$yrb + 0.62}]]
-set o2n [place xo2n N7 $x $yrb $s]
-sd $o2n {vssrb =no2}
+set o2n [row_device xo2n N7 $x $yrb $s]
+contacts $o2n {vssrb =no2}
 set x [expr {[right $o2n] + 0.62}]
-set o2p [place xo2p P7 $x $yrb $s]
-sd $o2p {=no2 vddrb}
-gbar [list $o2n $o2p] $xout(xb)
+set o2p [row_device xo2p P7 $x $yrb $s]
+contacts $o2p {=no2 vddrb}
+gate_bar [list $o2n $o2p] $xout(xb)
 set yg [expr {$yrb + 0.62}]
-R m2 [expr {$xout(xb)-0.13}] [expr {$yrb+0.115}] [expr {$xout(xb)+0.13}] $yg
+rect m2 [expr {$xout(xb)-0.13}] [expr {$yrb+0.115}] [expr {$xout(xb)+0.13}] $yg
 set x [expr {[right $o2p] + 0.5}]
-tapcol n $x $yrb $s vddrb
-R nwell [expr {[lindex $o2p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+3.0}]
+tap_column n $x $yrb $s vddrb
+rect nwell [expr {[lindex $o2p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+3.0}]
 set x [expr {$x + 1.3}]
 set xr3 $x
-bgrow no2 $xr3
+band_grow no2 $xr3
 set x [expr {$x + 0.5}]
-set o3n [place xo3n N4 $x $yrb $s]
-sd $o3n {vssrb =out}
+set o3n [row_device xo3n N4 $x $yrb $s]
+contacts $o3n {vssrb =out}
 set x [expr {[right $o3n] + 0.62}]
-set o3p [place xo3p P8 $x $yrb $s]
-sd $o3p {=out vddrb}
-gbar [list $o3n $o3p] $xr3
-R m2 [expr {$xr3-0.13}] [expr {$yrb+0.115}] [expr {$xr3+0.13}] $yg
+set o3p [row_device xo3p P8 $x $yrb $s]
+contacts $o3p {=out vddrb}
+gate_bar [list $o3n $o3p] $xr3
+rect m2 [expr {$xr3-0.13}] [expr {$yrb+0.115}] [expr {$xr3+0.13}] $yg
 set x [expr {[right $o3p] + 0.5}]
-tapcol n $x $yrb $s vddrb
-R nwell [expr {[lindex $o3p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+5.0}]
-R nwell [expr {[right $o2p] - 0.3}] [expr {$yrb-1.0}] [expr {[lindex $o3p 1] - 0.6}] [expr {$yrb-0.16}]
+tap_column n $x $yrb $s vddrb
+rect nwell [expr {[lindex $o3p 1]-0.6}] [expr {$yrb-1.0}] [expr {$x+0.8}] [expr {$yrb+5.0}]
+rect nwell [expr {[right $o2p] - 0.3}] [expr {$yrb-1.0}] [expr {[lindex $o3p 1] - 0.6}] [expr {$yrb-0.16}]
 set x [expr {$x + 1.3}]
-tapcol p $x $yrb $s vssrb
-bgrow out [expr {$x + 1.0}]
+tap_column p $x $yrb $s vssrb
+band_grow out [expr {$x + 1.0}]
 set xend [expr {$x + 1.5}]
 
 # code inverters and bit switches
@@ -387,7 +370,7 @@ foreach e $row {
   if {$k eq "t"} {
     set kind [lindex $e 1]
     if {$kind eq "n" && $wstart eq ""} { set wstart [expr {$x - 0.3}] }
-    tapcol $kind $x $yra 1 [expr {$kind eq "n" ? "vddra" : "vssra"}]
+    tap_column $kind $x $yra 1 [expr {$kind eq "n" ? "vddra" : "vssra"}]
     set x [expr {$x + 0.5}]
     if {$kind eq "n"} { set wend [expr {$x + 0.3}] }
     set x [expr {$x + 0.5}]
@@ -395,9 +378,9 @@ foreach e $row {
   }
   lassign $e cfg gnet sdnets name
   if {[string index $cfg 0] eq "P" && $wstart eq ""} { set wstart [expr {$x - 0.2}] }
-  set d [place $name $cfg $x $yra 1]
+  set d [row_device $name $cfg $x $yra 1]
   set dev($name) $d
-  sd $d $sdnets
+  contacts $d $sdnets
   lassign [gate $d] - - gy
   stub [lindex $d 1] $gy $gnet
   set x [expr {[right $d] + 0.5}]
@@ -405,44 +388,44 @@ foreach e $row {
   if {[string index $cfg 0] eq "N" && $wstart ne ""} { lappend wells $wstart $wend; set wstart {} }
 }
 if {$wstart ne ""} { lappend wells $wstart $wend }
-foreach {a b} $wells { R nwell $a [expr {$yra - 2.3}] $b [expr {$yra + 0.2}] }
-proc cx {name} { global dev; return [lindex $dev($name) 1] }
-jump [cx xk0n] n0b n0a
-jump [cx xk1n] n1b n1a
-jump [cx xk2n] n2b n2a
-jump [cx xk3n] n3b n3a
-jump [cx xs0] s0b s0a
-jump [cx xs1a] s1b s1a
-jump [cx xs2a] s2b s2a
-jump [cx xs3a] s3b s3a
+foreach {a b} $wells { rect nwell $a [expr {$yra - 2.3}] $b [expr {$yra + 0.2}] }
+proc device_x {name} { global dev; return [lindex $dev($name) 1] }
+jump [device_x xk0n] n0b n0a
+jump [device_x xk1n] n1b n1a
+jump [device_x xk2n] n2b n2a
+jump [device_x xk3n] n3b n3a
+jump [device_x xs0] s0b s0a
+jump [device_x xs1a] s1b s1a
+jump [device_x xs2a] s2b s2a
+jump [device_x xs3a] s3b s3a
 
 # decoupling and diode beyond the codes, ground taps under them
 set x [expr {$x + 2.0}]
 set x1 $x
-set cb [place xcb N3 $x $yra 1]
-sd $cb [lrepeat 41 vssra]
+set cb [row_device xcb N3 $x $yra 1]
+contacts $cb [lrepeat 41 vssra]
 lassign [gate $cb] - - gy
 stub [lindex $cb 1] $gy vbsl
 set x [expr {[right $cb] + 1.0}]
-set dn [place xdn N2 $x $yra 1]
+set dn [row_device xdn N2 $x $yra 1]
 set band(vbsd) [list [expr {$yra - 4.0}]]
-sd $dn {vssra =vbsd}
+contacts $dn {vssra =vbsd}
 lassign [gate $dn] - - gy
 stub [lindex $dn 1] $gy vbsl
 set xd [expr {[right $dn] + 0.8}]
-bgrow vbsd $xd
-R m2 [expr {$xd-0.16}] [expr {$yra-4.14}] [expr {$xd+0.16}] [expr {$yra-3.86}]
-via2 $xd [expr {$yra - 4.0}]
-m3v $xd [expr {$yra - 4.0}] [ty vbsl]
-via2 $xd [ty vbsl]
+band_grow vbsd $xd
+rect m2 [expr {$xd-0.16}] [expr {$yra-4.14}] [expr {$xd+0.16}] [expr {$yra-3.86}]
+via metal2 metal3 $xd [expr {$yra - 4.0}]
+metal3_riser $xd [expr {$yra - 4.0}] [track_y vbsl]
+via metal2 metal3 $xd [track_y vbsl]
 use vbsl $xd
 set yt [expr {$yra - 10.52 - 0.65}]
 tap p $x1 [expr {$yt-0.25}] [expr {[right $dn] + 0.3}] [expr {$yt+0.25}]
 foreach d [list $cb $dn] n {41 1} {
   lassign $geo([lindex $d 0]) - - - - - - - sy1
   for {set i 0} {$i < $n} {incr i} {
-    set cx [CX $d $i]
-    R m1 [expr {$cx-0.115}] $yt [expr {$cx+0.115}] [Y $d $sy1]
+    set cx [contact_x $d $i]
+    rect m1 [expr {$cx-0.115}] $yt [expr {$cx+0.115}] [device_y $d $sy1]
   }
 }
 
@@ -456,18 +439,18 @@ jump [expr {$xj + 2.4}] vbpc vbpa
 # each bit's units in mirrored pairs about the centre unit, bit 0
 set nslot 81
 set pitch 9.0
-set oy [expr {[ty vbsa] + 1.6}]
+set oy [expr {[track_y vbsa] + 1.6}]
 set dx0 1.4
 array set bit {0 s0a 20 s1a -20 s1a 10 s2a -10 s2a 30 s2a -30 s2a
                5 s3a -5 s3a 15 s3a -15 s3a 25 s3a -25 s3a 35 s3a -35 s3a}
 lassign $geo(P1) - - - - - - - sy1 sy2 gx1 gx2 gy1 gy2
 for {set s 0} {$s < $nslot} {incr s} {
   set ox [expr {$dx0 + $s*$pitch}]
-  place xd$s P1 [expr {$ox - 4.47}] [expr {$oy + 0.755}] 1
+  row_device xd$s P1 [expr {$ox - 4.47}] [expr {$oy + 0.755}] 1
   set k [expr {$s - 40}]
   if {$s == 0 || $s == $nslot - 1} {
     # dummy tied to the tap row
-    R m1 [expr {$ox-4.26}] [expr {$oy-0.68}] [expr {$ox+4.26}] [expr {$oy+1.415}]
+    rect m1 [expr {$ox-4.26}] [expr {$oy-0.68}] [expr {$ox+4.26}] [expr {$oy+1.415}]
     stub [expr {$ox-4.145}] [expr {$oy-0.6}] vdda
     stub [expr {$ox+4.145}] [expr {$oy-0.6}] vdda
     continue
@@ -481,56 +464,49 @@ for {set s 0} {$s < $nslot} {incr s} {
 set xd1 [expr {$dx0 + $pitch + $gx1/200.0}]
 set xd2 [expr {$dx0 + ($nslot-2)*$pitch + $gx2/200.0}]
 # vbp strap
-R m1 $xd1 [expr {$oy + 0.525}] $xd2 [expr {$oy + 0.875}]
+rect m1 $xd1 [expr {$oy + 0.525}] $xd2 [expr {$oy + 0.875}]
 # dac tap row
 set xt2 [expr {$dx0 + ($nslot-1)*$pitch + 4.3}]
 tap n [expr {$dx0 - 4.3}] [expr {$oy + 1.05}] $xt2 [expr {$oy + 1.55}]
-R nwell [expr {$dx0 - 4.7}] [expr {$oy - 0.99}] [expr {$xt2 + 0.4}] [expr {$oy + 1.8}]
+rect nwell [expr {$dx0 - 4.7}] [expr {$oy - 0.99}] [expr {$xt2 + 0.4}] [expr {$oy + 1.8}]
 # vbp down to channel A
 set vx [expr {$dx0 + 2*$pitch}]
-via1 $vx [expr {$oy + 0.7}]
-set yv [expr {[ty vbsa] + 0.55}]
-R m2 [expr {$vx-0.15}] $yv [expr {$vx+0.15}] [expr {$oy + 0.83}]
-via2 $vx $yv
-via2 $vx [ty vbpa]
-R m3 [expr {$vx-0.17}] [expr {[ty vbpa]-0.17}] [expr {$vx+0.17}] [expr {$yv+0.17}]
+via metal1 metal2 $vx [expr {$oy + 0.7}]
+set yv [expr {[track_y vbsa] + 0.55}]
+rect m2 [expr {$vx-0.15}] $yv [expr {$vx+0.15}] [expr {$oy + 0.83}]
+via metal2 metal3 $vx $yv
+via metal2 metal3 $vx [track_y vbpa]
+rect m3 [expr {$vx-0.17}] [expr {[track_y vbpa]-0.17}] [expr {$vx+0.17}] [expr {$yv+0.17}]
 use vbpa $vx
 
 # bands and tracks
-bdraw
+draw_bands
 foreach t [array names span] {
   lassign $span($t) a b
-  R m2 [expr {$a-0.3}] [expr {[ty $t]-0.16}] [expr {$b+0.3}] [expr {[ty $t]+0.16}]
+  rect m2 [expr {$a-0.3}] [expr {[track_y $t]-0.16}] [expr {$b+0.3}] [expr {[track_y $t]+0.16}]
 }
 
 # ports, schematic order
-proc pin {name layer x1 y1 x2 y2 idx} {
-  box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-  paint $layer
-  label $name c $layer
-  port make $idx
-}
-proc tpin {name t idx} {
+proc track_pin {name t idx} {
   global span
   set x [lindex $span($t) 0]
-  pin $name m2 [expr {$x-0.3}] [expr {[ty $t]-0.16}] [expr {$x+0.2}] [expr {[ty $t]+0.16}] $idx
+  pin $name m2 [expr {$x-0.3}] [expr {[track_y $t]-0.16}] [expr {$x+0.2}] [expr {[track_y $t]+0.16}] $idx
 }
 pin vdd m1 [expr {$dx0 - 4.0}] [expr {$oy + 1.185}] [expr {$dx0 - 3.0}] [expr {$oy + 1.415}] 1
-tpin vss vssra 2
-tpin in ina 3
+track_pin vss vssra 2
+track_pin in ina 3
 lassign $band(out) yo xo1 xo2
 pin out m2 [expr {$xo2-0.5}] [expr {$yo-0.14}] [expr {$xo2+0.16}] [expr {$yo+0.14}] 4
-tpin b0 b0 5
-tpin b1 b1 6
-tpin b2 b2 7
-tpin b3 b3 8
-pin vbn m2 0.2 [ty b2] 0.8 [expr {[ty b2] + 0.32}] 9
+track_pin b0 b0 5
+track_pin b1 b1 6
+track_pin b2 b2 7
+track_pin b3 b3 8
+pin vbn m2 0.2 [track_y b2] 0.8 [expr {[track_y b2] + 0.32}] 9
 pin vbp m1 $xd1 [expr {$oy + 0.525}] [expr {$xd1 + 1.0}] [expr {$oy + 0.875}] 10
 
 # local bias, named for the benches' probes
 set x [lindex $span(vbsa) 0]
-box [g [expr {$x-0.3}]]um [g [expr {[ty vbsa]-0.16}]]um [g [expr {$x+0.2}]]um [g [expr {[ty vbsa]+0.16}]]um
-label vbs c m2
+node_label vbs m2 [expr {$x-0.3}] [expr {[track_y vbsa]-0.16}] [expr {$x+0.2}] [expr {[track_y vbsa]+0.16}]
 
 gds write build/gds/shifter.gds
 quit -noprompt

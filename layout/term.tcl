@@ -3,33 +3,14 @@ cellname create term
 load term
 box 0um 0um 0um 0um
 
-proc dev {name type x y args} {
-  select clear
-  box -1000um -1000um -1000um -1000um
-  magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-  select cell $name
-  if {[lindex [what -list] 2] eq ""} { error "$name was not placed" }
-  set b [box values]
-  move e [expr {round($x*200) - [lindex $b 0]}]i
-  move n [expr {round($y*200) - [lindex $b 1]}]i
-  select clear
-}
-proc rect {layer x0 y0 x1 y1} {
-  box ${x0}um ${y0}um ${x1}um ${y1}um
-  paint $layer
-}
-proc pin {name layer x0 y0 x1 y1} {
-  box ${x0}um ${y0}um ${x1}um ${y1}um
-  label $name c $layer
-  port make
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # resistors, one square each
-dev xrp res_generic_po 3 0 w 12 l 12.4 guard 0
-dev xrn res_generic_po 16 0 w 12 l 12.4 guard 0
+place_device xrp res_generic_po 3 0 w 12 l 12.4 guard 0
+place_device xrn res_generic_po 16 0 w 12 l 12.4 guard 0
 # dummy strips, both ends on vdd
-dev xdl res_generic_po 0 0 w 2 l 12.4 guard 0
-dev xdr res_generic_po 29 0 w 2 l 12.4 guard 0
+place_device xdl res_generic_po 0 0 w 2 l 12.4 guard 0
+place_device xdr res_generic_po 29 0 w 2 l 12.4 guard 0
 rect metal1 -1.5 0.3 1.9 2.0
 rect metal1 -1.5 0.3 -0.5 16.6
 rect metal1 29.1 0.3 32.5 2.0
@@ -49,8 +30,8 @@ rect metal2 16.05 -9 27.95 2.1
 rect metal1 16.05 -9 27.95 2.1
 
 # mim columns, 4 x 22 x 22 um a side
-dev xcp cap_mim_m3_1 3 20 w 22 l 22 nx 1 ny 4
-dev xcn cap_mim_m3_1 31 20 w 22 l 22 nx 1 ny 4
+place_device xcp cap_mim_m3_1 3 20 w 22 l 22 nx 1 ny 4
+place_device xcn cap_mim_m3_1 31 20 w 22 l 22 nx 1 ny 4
 
 # bottom plates to vdd on metal3
 rect metal3 3 18.2 55.3 20.7
