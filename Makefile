@@ -9,12 +9,13 @@
 #   make records the model's records too long for CI: the peak over the code space and yield against
 #                the reference current at every corner (doc/model-records.md)
 #   make jitter  the model bench at tt and ff_cold, then each stage's share of the jitter estimate
+#   make datasheet  the runs behind the datasheet's figures that no row judges (build/datasheet/)
 SHELL := /bin/bash
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes crossings layout png records jitter clean
+.PHONY: run test unit signoff sizes crossings layout png records jitter datasheet clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -50,6 +51,20 @@ records: layout
 
 # the model bench's rows may miss here (jitter, yield at ff_cold); the table fails on a missing run
 JITTER_CORNERS := tt ff_cold
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DATASHEET := signoff/datasheet/mandop.toml
+# a run that misses a row still writes its figures; a run that writes none fails
+datasheet: layout
+	@mkdir -p build/datasheet; status=0; \
+	signoff sim $(DATASHEET) code_step --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/datasheet/code_step > build/datasheet/code_step.log 2>&1; \
+	signoff sim $(DATASHEET) tx --corner tt --at vdd=1.75,1.85 --samples 0 -j $(JOBS) \
+	  --out build/datasheet/tx_vdd > build/datasheet/tx_vdd.log 2>&1; \
+	signoff sim $(DATASHEET) shifter --corner ff_cold,ff_hot --samples 0 -j $(JOBS) \
+	  --out build/datasheet/shifter > build/datasheet/shifter.log 2>&1; \
+	for r in code_step tx_vdd shifter; do grep -E '^(code_step|tx|shifter) ' build/datasheet/$$r.log \
+	  || { echo "datasheet: $$r wrote no figures"; status=1; }; done; exit $$status
+
 jitter: layout
 	@mkdir -p build; signoff sim signoff/mandop.toml model --corner $(shell echo $(JITTER_CORNERS) | tr ' ' ,) \
 	  --samples 0 -j $(JOBS) --out build/jitter > build/jitter.log 2>&1; tail -n 4 build/jitter.log; \

@@ -36,6 +36,7 @@ set wr_vecnames
 set numdgt=10
 let trig = v(trigi)
 let vload = v(lp)-v(ln)
-wrdata tx.dat trig vload
+let vcm = (v(lp)+v(ln))/2
+wrdata tx.dat trig vload vcm
 .endc
 .end

@@ -26,17 +26,24 @@ def stamp(fig, source):
 
 
 def doublet(spec, source, out):
-    fig, (a, b) = plt.subplots(1, 2, figsize=(7.5, 2.8))
+    fig, (a, b, c) = plt.subplots(1, 3, figsize=(10, 2.8))
     for corner in CORNERS:
-        w = measure.read_waveforms(spec / "tx" / corner / "tx.dat", ["trig", "vload"])
+        w = measure.read_waveforms(spec / "tx" / corner / "tx.dat", ["trig", "vload", "vcm"])
         t, v = w["time"], w["vload"]
         edge = measure.trigger_edges(t, w["trig"])[0][-1]
         m = (t > edge) & (t < edge + 8e-9)
         a.plot((t[m] - edge) * 1e9, (v[m] - np.median(v[(t > edge - 2e-9) & (t < edge)])) * 1e3, lw=1, label=corner)
         f, mag = measure.spectrum(t, v, edge - 10e-9, min(t[-1], edge + 90e-9))
         b.plot(f / 1e6, 20 * np.log10(mag / mag.max()), lw=1, label=corner)
+        fc, cm = measure.spectrum(t, w["vcm"], edge - 10e-9, min(t[-1], edge + 90e-9))
+        c.plot(fc / 1e6, 20 * np.log10(cm / mag.max()), lw=1, label=corner)
+        print(f"{corner}: common mode at 50 MHz {20 * np.log10(cm[np.argmin(abs(fc - 50e6))] / mag.max()):+.1f} dB, "
+              f"its peak {20 * np.log10(cm.max() / mag.max()):+.1f} dB at {fc[np.argmax(cm)] / 1e6:.0f} MHz, "
+              "against the differential peak")
     a.set(xlabel="time after the trigger edge (ns)", ylabel="load voltage (mV)", title="doublet, extracted")
     b.set(xlabel="frequency (MHz)", ylabel="density (dB from peak)", ylim=(-60, 3), title="spectrum, extracted")
+    c.set(xlabel="frequency (MHz)", ylabel="density (dB from the differential peak)", ylim=(-60, 10),
+          title="common mode, extracted")
     b.axvspan(400, 900, color="0.9")
     a.legend(fontsize=6)
     stamp(fig, source)
