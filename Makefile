@@ -6,6 +6,7 @@
 #   make crossings  each block's benches at the crossings outside the locked corners (doc/crossings.md)
 #   make layout  the drawn cells' GDS (build/gds/) and their folded extracted netlists (build/folded/)
 #   make png     the drawn cells' pictures in doc/ (generated from the built GDS)
+#   make elements  the timing elements' delays over the corners, as ratios to tt (build/elements.md)
 #   make records the model's records too long for CI: the peak over the code space and yield against
 #                the reference current at every corner (doc/model-records.md)
 SHELL := /bin/bash
@@ -13,7 +14,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test unit signoff sizes crossings layout png records clean
+.PHONY: run test unit signoff sizes crossings elements layout png records clean
 run:
 	signoff sim signoff/mandop.toml tx --corner tt --samples 0
 
@@ -36,6 +37,12 @@ crossings:
 	    -j 4 --out build/crossings/$$c > build/crossings.$$c.log 2>&1 || status=1; \
 	  tail -n 3 build/crossings.$$c.log; done; \
 	$(PYTHON) signoff/crossings/report.py build/crossings || status=1; exit $$status
+
+ELEMENT_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_low_vdd,ss_cold_high_vdd
+elements: layout
+	@mkdir -p build; signoff sim sizing/element.toml element --corner $(ELEMENT_CORNERS) --samples 0 \
+	  -j 3 --out build/elements > build/elements.log 2>&1 || { tail -n 5 build/elements.log; exit 1; }
+	$(PYTHON) sizing/elements.py build/elements.log | tee build/elements.md
 
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 IREFS := 16 24

@@ -16,7 +16,7 @@ stderr). A check that cannot run is never a pass.
 Design figures used (the architecture, sections "Timing: the doublet recipe" and "Amplitude and
 headroom"; the specification's lobe rows; the cells' comments):
   pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
-  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, 20 fingers a stage in trig_rx and pgen;
+  starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, 76 fingers a stage in trig_rx and 24 in pgen;
   shifter DAC x = 1/64 with pfet units on vbp whose current error is at most 4%, local diode at
   gm/ID 8 drawn at twice W and L; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um;
   supply decoupling damped to Q = 2 on the 2 nH bond-wire loop.
@@ -62,10 +62,11 @@ N_DIODE = 5              # fingers in the vbn diode
 STARVE_FINGER = (0.5, 0.5)  # w, l of one starving finger (um)
 SWITCH_L = 0.15          # always-on and bit switches: 0.5 um of switch a finger at L = 0.15
 # trig_rx and pgen: the input switch sits on the starving fingers' drain, their source on vss, so
-# the drain idles at vss and every edge starts from the same state; 20 fingers (40 uA) are chosen
-# (half the vbn charge of 40, and a load small enough for tau0), taken as tuned; the drawn pgen
-# takes 24 (48 uA) with its 2 um MIM, tuned on its extracted netlist
-DRAIN_SIDE_FINGERS = {"trig_rx": 20, "pgen": 24}
+# the drain idles at vss and every edge starts from the same state; both end in pgen's nmos trip;
+# trig_rx takes 76 fingers (152 uA) so that its 43 fF MIM, several times a drawn stage's wiring,
+# gives tau0; the drawn pgen takes 24 (48 uA) with its 2 um MIM; both tuned in their benches
+DRAIN_SIDE_FINGERS = {"trig_rx": 76, "pgen": 24}
+TRIP_CELLS = ("trig_rx", "pgen")
 PGEN_TABLE_FINGERS = 20  # the pgen delay table's stage
 # timing targets (s)
 TAU0 = 0.62e-9
@@ -458,8 +459,8 @@ def find_stages(cellname: str, cell: dict[str, Device]) -> list[Stage]:
         sqn = one([d for d in cell.values() if d.model == NFET and d.nodes[1] == o
                    and d is not nin], "squaring NMOS")
         sqps = [d for d in cell.values() if d.model == PFET and d.nodes[1] == o]
-        if cellname == "pgen" and not sqps:
-            # pgen trips at an nmos threshold against a mirror load on pm instead of an inverter
+        if cellname in TRIP_CELLS and not sqps:
+            # the stage trips at an nmos threshold against a mirror load on pm instead of an inverter
             sqps = [d for d in cell.values() if d.model == PFET and d.nodes[0] == sqn.nodes[0]
                     and d.nodes[1] == "pm"]
         sqp = one(sqps, "squaring PMOS")
@@ -671,7 +672,7 @@ def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
 def size_rest(cellname: str, st: Stage, rep: Report) -> None:
     """The switches, reset fingers and squaring devices must be the delay table's stage."""
     # the rest of the stage must be the delay table's stage
-    sq = PGEN_TRIP if cellname == "pgen" else ((0.65, 0.15, 1), (1.3, 0.15, 1))
+    sq = PGEN_TRIP if cellname in TRIP_CELLS else ((0.65, 0.15, 1), (1.3, 0.15, 1))
     want = [(st.pin, 2.0, 0.15, 1, "PMOS input switch"),
             (st.preset, 20.0, 0.5, 20, "reset fingers"),
             (st.nin, 4.0, 0.15, 2, "NMOS input switch"),
@@ -684,6 +685,10 @@ def size_rest(cellname: str, st: Stage, rep: Report) -> None:
         about = ("input switches and reset fingers as the delay table's stage; the output trips "
                  "at an nmos threshold (2/0.15) against 9 mirror fingers 1/0.5 on pm, tuned in "
                  "the lobe bench so the width tracks vdd as the stage current does")
+    elif cellname == "trig_rx":
+        about = ("input switches and reset fingers as the delay table's stage; the output trips "
+                 "as pgen's does, at an nmos threshold (2/0.15) against 9 fingers 1/0.5 on a local "
+                 "pm at 5 uA a finger, so tau0 scales as the lobe width does")
     rep.size(cellname, f"stage_{st.out}", "stage_devices",
              f"{len(want) - len(bad)}/{len(want)}", about,
              "as wanted" if not bad else "; ".join(bad), not bad)
@@ -723,24 +728,27 @@ def value_at(sides: np.ndarray, values: np.ndarray, side: float, ca: float, dw: 
 
 def size_mims(stages: dict[str, list[Stage]], rep: Report) -> None:
     ca, dw = kit_mim()
-    n_of = {"trig_rx": DRAIN_SIDE_FINGERS["trig_rx"], "pgen": PGEN_TABLE_FINGERS}
+    n_of = {"pgen": PGEN_TABLE_FINGERS}
     curves = {}
     for corner in ("tt", "ss_cold"):
-        sides, dly, inv3 = T.stage_row(n_of["trig_rx"], corner)
         pg = T.load_pgen(corner)
-        curves[corner] = {
-            "trig_rx": (sides, dly + inv3),
-            "pgen": (pg["side"], pg["pw"]),
-        }
+        curves[corner] = {"pgen": (pg["side"], pg["pw"])}
+    # trig_rx's stage ends in the nmos trip, which the delay table (an inverter) does not hold
+    for st in stages["trig_rx"]:
+        w = st.mim.num("w")
+        rep.line("trig_rx", st.mim.name, "mim_side_um", f"{w:g}",
+                 f"stage {st.out}: {ca * (w + dw) ** 2 * 1e15:.0f} fF, four to eight times a drawn "
+                 f"stage's 5 to 10 fF of wiring, at {DRAIN_SIDE_FINGERS['trig_rx']} fingers for "
+                 f"tau0 = {TAU0 * 1e9:.2f} ns; tuned on sizing/element.sp and the tx bench (the "
+                 "delay table's stage squares with an inverter, not the trip)")
     what = {
-        "trig_rx": (TAU0, f"tau0 = {TAU0 * 1e9:.2f} ns = the stage plus trig_rx's three inverters"),
         "pgen": (LOBE_FWHM, f"lobe FWHM {LOBE_FWHM * 1e9:.2f} ns = the NAND's low pulse (stage, "
                             "squaring pair and NAND; the buffers and driver are not in the table, "
                             "and the cell's threshold trip is slower than the table's inverter, so "
                             f"its load was tuned on the extracted lobe bench at "
                             f"{DRAIN_SIDE_FINGERS['pgen']} fingers)"),
     }
-    for cellname in ("trig_rx", "pgen"):
+    for cellname in ("pgen",):
         target, about = what[cellname]
         sides, vals = curves["tt"][cellname]
         side, note = solve_side(sides, vals, target, ca, dw)

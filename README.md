@@ -32,7 +32,7 @@ predicts the spectrum and the yield; the datasheet is doc/datasheet.md.
 
 | cell | what it is |
 |---|---|
-| trig_rx | squaring inverters and taps at 0, tau0 and 2 tau0 from two starved stages on vbn, each with its input switch on the starving fingers' drain |
+| trig_rx | squaring inverters and taps at 0, tau0 and 2 tau0 from two starved stages on vbn, each with its input switch on the starving fingers' drain, a 43 fF MIM and pgen's nmos-threshold trip against a local 5 uA-a-finger load, so tau0 scales as the lobe width does |
 | bias | cascoded mirror off the 20 uA reference: separate, decoupled outputs vbn, vbp, vdn, vpg, vpc, and the replica levels vgl and vgh |
 | shifter | a DC-branch DAC of pfet units on vbp (x = 1/64) sets a local bias vbs; two starved stages with one fixed starving device each; long squaring inverters |
 | pgen | a starved delay stage and an nmos-threshold trip set the pulse width; the gate driver swings the switch's gate from vgl up to a clamp at vgh at a slew from a local mirror fed from vpg |
@@ -140,6 +140,7 @@ lobes and the switching make up the rest.
     make run        # simulate the whole transmitter at typical and print its figures (schematic)
     make test       # measurement and sizing tests, then `signoff run` whole on each configuration
     make crossings  # each block's benches at the crossings outside the locked corners
+    make elements   # the timing elements' delays at the corners and crossings, as ratios to tt
     make layout     # the drawn cells' GDS and folded extracted netlists (build/)
     make png        # the drawn cells' pictures in doc/
     make records    # the model's records too long for CI (doc/model-records.md)

@@ -215,7 +215,7 @@ one is named.
   ramp slows; at ss_cold the squaring inverter switches only near 0.5 V, inside that slow part.
 - Tried: a high-trip squaring inverter (0.42/3), ratio unchanged (1.46); an nmos-threshold trip
   against gated vbp fingers, which tracked (1.11) but took at least 0.76 ns an element. Not
-  adopted; the figure is inside its row.
+  adopted then; later the element moved onto pgen's trip with a local load (below).
 
 ## Uneven lane spacing
 - Failed: lane spacings of 0.588 and 0.573 ns at tt (0.53 and 0.67 ns at the pulser gates at
@@ -223,7 +223,8 @@ one is named.
 - Cause: the last trig_rx node drove only its tap buffer while the others also drove a stage
   input, and the middle tap's buffer is 3 ps faster.
 - Fix: a dummy stage input on the last node and the second element's MIM 0.04 um smaller; the
-  two spacings agree within 1.4% at tt, ss_cold and ff_cold.
+  two spacings agree within 1.4% at tt, ss_cold and ff_cold. The nmos-trip elements (below) keep
+  the dummy and take 0.06 um.
 
 ## The lobe bench did not predict the doublet's high band
 - Failed: the lobe bench gave a 0.267 ns rise at ss_cold, the transmitter's lobes rose in
@@ -517,3 +518,73 @@ one is named.
   they come from the spectra and the waveform itself, not from this file.
 - Fix: the file keeps the model's own times; the datasheet's waveform panel comes from a model
   bench run at tt after the fix.
+
+## Lane spacing and lobe width from unlike timing elements (R22, R34)
+- Failed: at the fast corners the lobes grew while trig_rx's taps drew together (taps 523 to
+  571 ps apart, lobes 0.75 to 0.81 ns wide), so vpp sat 5% over its row at ff_hot (230.9 mV).
+- Cause: the lobe width is a ramp from vdd to an nmos threshold against a current load (pgen); the
+  tap interval was a ramp to an inverter's midpoint, which follows the pmos threshold. Delays from
+  `make elements` (sizing/element.sp through sizing/element.toml: the locked corners and the
+  supply crossings, drawn blocks extracted, each tap on 10 fF and a shifter's input), in ps and as
+  a ratio to tt:
+
+  | corner | (a) midpoint | (b) gate pulse | (b) lobe FWHM | (c) trip, vbp load | (d) trip, local load |
+  |---|---|---|---|---|---|
+  | tt | 596, 1.000 | 709, 1.000 | 677, 1.000 | 1209, 1.000 | 605, 1.000 |
+  | ss_cold | 851, 1.429 | 677, 0.955 | 718, 1.061 | 1275, 1.054 | 674, 1.114 |
+  | ss_hot | 677, 1.136 | 710, 1.000 | 614, 0.907 | 1221, 1.010 | 644, 1.064 |
+  | ff_cold | 561, 0.942 | 760, 1.071 | 800, 1.182 | 1216, 1.005 | 588, 0.972 |
+  | ff_hot | 521, 0.875 | 885, 1.248 | 745, 1.101 | 1247, 1.032 | 601, 0.995 |
+  | ff, 85 C, 1.62 V | 473, 0.795 | 651, 0.917 | 530, 0.783 | 1032, 0.853 | 530, 0.876 |
+  | ss, -40 C, 1.98 V | 748, 1.256 | 777, 1.095 | 830, 1.227 | 1407, 1.163 | 694, 1.147 |
+
+  (a) trig_rx's former tap interval (sizing/element_mid.inc); (b) the pulse generator's gate pulse
+  at the middle of vgl and vgh, and the FWHM of its pulser's current into 50 ohm; (c) pgen's trip
+  against 20 gated vbp fingers, 40 uA into 20 fF (sizing/element_vbp.inc); (d) trig_rx now.
+- Fix: each trig_rx element ends in pgen's trip (a 2/0.15 nfet against 9 gated pull-up fingers of
+  1/0.5) on a local pm at pgen's 5 uA a finger; the ramp node carries 43 fF of MIM and 76 starving
+  fingers (152 uA). tx bench, drawn blocks extracted, before and after (vpp mV, peak MHz, lf_rej
+  and hf_rej dB, drift and burst_drift %, power mW):
+
+  | corner | before | after |
+  |---|---|---|
+  | tt | 277.5, 607, 33.1, 24.0, 0.017, 0.16, 0.699 | 278.4, 604, 33.1, 23.8, 0.016, 0.17, 0.720 |
+  | ss_cold | 314.9, 483, 29.9, 21.5, 0.067, 0, 0.619 | 308.1, 562, 32.1, 21.9, 0.007, 0.53, 0.636 |
+  | ss_hot | 304.4, 568, 32.3, 24.4, 0.005, 0.18, 0.611 | 299.8, 587, 32.7, 24.8, 0.014, 0.34, 0.630 |
+  | ff_cold | 240.2, 590, 31.5, 26.9, 0.015, 0.17, 0.808 | 245.9, 580, 31.4, 24.9, 0.033, 0, 0.831 |
+  | ff_hot | 230.9, 612, 32.2, 24.9, 0.055, 0.33, 0.844 | 253.7, 580, 32.0, 24.9, 0.022, 0.17, 0.867 |
+  | ff, 85 C, 1.62 V | 233.9, 736, 37.9, 19.5 (doc/crossings.md) | 246.7, 699, 36.9, 24.9, 0.064, 0.14, 0.605 |
+  | ss, -40 C, 1.98 V | 316.0, 501, 30.0, 19.97 (doc/crossings.md) | 310.0, 523, 30.2, 22.0, 0.004, 0.19, 0.863 |
+
+  Eight fixed-seed samples at ss_cold: peak 505 to 611 MHz, vpp 278.7 to 312.7 mV. 5 fF more on
+  each ramp node moves the tt peak from 604 to 587 MHz (607 to 547 before, R19). The shifters at
+  tt: steps 29.9 to 30.2 ps, DNL 0.216 to 0.230 LSB, xtalk 0.010 to 0.110 LSB.
+- Left: the lobe is 8 to 17% wider cold than hot at one process (the switch's gate window, not
+  the generator's pulse), which no element here follows, so ff_cold keeps the largest width over
+  spacing. The ramp's MIM moves with the cap corner (11.5%), while the wiring that dominates pgen's
+  width node is a fixed figure in its extracted netlist (R30).
+
+## An nmos trip against vbp fingers took 1.2 ns an element
+- Failed: (c) above, 1.21 ns at tt; 0.82 ns with 160 uA into 34 fF.
+- Cause: a 1/0.5 pfet at vbp passes 2 uA and its own drain loads the trip node, so the node rose at
+  about 2.5 V/ns whatever the finger count: the trip and its inverters took 0.4 to 0.5 ns.
+- Tried: a 1/0.15 pull-up on vbp, fast (0.44 ns an element) but following the short channel's
+  threshold rather than vbp's diode: 1.20 times its tt delay at ss_hot and 0.88 at ff_cold. A
+  vss-gated pmos cascode under the pull-up: its source leaked to 0 V between edges and recharged at
+  the pull-up's rate. The gate switch as that cascode: the pull-up's drain idled at vdd and its
+  charge tripped the stage early.
+- Fix: a local pm, 10 uA from five vbn fingers into two pull-up fingers behind a vss-gated
+  cascode, as pgen's pm is built, with 3.4 pF of nfet gate; the trip node now rises in about 0.1 ns.
+
+## The element bench loaded one tap with the pulse generator
+- Failed: two equal elements gave tap intervals 7 ps apart.
+- Cause: the pulse generator's input hung on tap 1 of the trig_rx under test.
+- Fix: the pulse generator has its own trig_rx and a shifter-like inverter pair.
+
+## The second nmos-trip element ran 1.3% slower
+- Failed: taps 601.1 and 608.7 ps apart at tt in the tx bench (pulser gates 605.1 and 617.5 ps;
+  the former cell 598.6 and 604.8 ps) with equal MIMs.
+- Cause: in part the first element's pull-up lowering pm for the second: 14, 9.3 and 7.1 ps of
+  difference with 1.7, 3.4 and 6.8 pF on pm (element bench); the rest is not separated.
+- Fix: element 2's MIM 4.44 um instead of 4.5: taps 601.0 and 601.7 ps, pulser gates 604.6 and
+  610.3 ps; t3 - 2 t2 + t1 within 0.6 to 3.7 ps at the seven corners of `make elements`.
