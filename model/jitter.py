@@ -9,6 +9,8 @@ during the edge (from one transient), and .noise of the real cells gives the noi
   inverter                     sigma   = v_n / slew at its output, input held where it stood as
                                the output crossed mid-supply (the input-referred noise over the
                                input slew, where the inverter follows a slow ramp)
+  trip (nfet against a gated   as an inverter, with the load's gate switch held on
+  current load)
 
 1/(2 t) is the noise bandwidth of a ramp that integrates current for t. The bias nodes are
 summed coherently, weighted, in one .noise output per lane, so their correlation through the
@@ -140,8 +142,21 @@ def fets(cell):
     return found
 
 
+def trip_enable(devices, node, out):
+    """The gate of the switch over a current load on out (a pfet whose gate is not node, in
+    series with a pfet switch to vdd), or None."""
+    for load in devices:
+        if load["kind"] != "p" or load["g"] == node or out not in (load["d"], load["s"]):
+            continue
+        top = load["s"] if load["d"] == out else load["d"]
+        for switch in devices:
+            if switch["kind"] == "p" and {switch["d"], switch["s"]} == {top, "vdd"}:
+                return switch["g"]
+    return None
+
+
 def steps_from(devices, node):
-    """Inverters and starved ramps that the node drives, as (kind, output, extra)."""
+    """Inverters, trips and starved ramps that the node drives, as (kind, output, extra)."""
     found = []
     for n in devices:
         if n["kind"] != "n" or n["g"] != node:
@@ -154,6 +169,10 @@ def steps_from(devices, node):
             if any(p["kind"] == "p" and p["g"] == node and {p["d"], p["s"]} == {out, "vdd"}
                    for p in devices):
                 found.append(("inverter", out, None))
+            else:
+                enable = trip_enable(devices, node, out)
+                if enable is not None:
+                    found.append(("trip", out, {"enable": enable}))
             continue
         for m in ends:
             for starve in devices:
@@ -212,7 +231,9 @@ def lanes(netlist, root):
             for kind, node_in, node_out, extra in chain(fets(cell), start, stop):
                 step = {"kind": kind, "in": net(instance, node_in),
                         "out": net(instance, node_out)}
-                if extra:
+                if extra and "enable" in extra:
+                    step["enable"] = net(instance, extra["enable"])
+                elif extra:
                     device = extra["device"]["name"]
                     step["device"] = (f"m.xdut.{instance}.{device}."
                                       f"m{extra['device']['model']}")
@@ -331,6 +352,8 @@ def noise_deck(ramps, inverters, extra_body=(), extra_control=(), prints=()):
         body += [f"vd{k} {step['drain']} 0 dc {step['v_drain']:.6g}",
                  f"hd{k} id{k} 0 vd{k} 1"]
     for k, step in enumerate(inverters):
+        if "enable" in step:
+            body += [f"ve{k} e{k} 0 dc 0", f"re{k} e{k} {step['enable']} {R_OFF:g}"]
         if step["in"] == "trig":
             continue
         body += [f"vf{k} f{k} 0 dc 0 ac 0", f"rf{k} f{k} {step['in']} {R_OFF:g}"]
@@ -353,7 +376,8 @@ def estimate(workdir, header, netlist, root, code=CODE):
     header, netlist, root = (Path(p).resolve() for p in (header, netlist, root))
     all_steps = lanes(netlist, root)
     time, wave, vdd = edge(workdir, header, netlist, root, all_steps)
-    ramps, inverters = unique(all_steps, "ramp"), unique(all_steps, "inverter")
+    ramps = unique(all_steps, "ramp")
+    inverters = unique(all_steps, "inverter") + unique(all_steps, "trip")
 
     # ramps: own device noise into the held drain, inverters: output noise at the trip
     prints = [f"@{s['device']}[{q}]" for s in ramps for q in ("id", "gm")]
@@ -367,9 +391,13 @@ def estimate(workdir, header, netlist, root, code=CODE):
         control += [f"alter {source} dc = {step['trip']:.6g}", f"alter {source} acmag = 1"]
         if source != "vtrig":
             control.append(f"alter rf{k} = {R_ON:g}")
+        if "enable" in step:
+            control.append(f"alter re{k} = {R_ON:g}")
         control += noise(step["out"], source, f"inv{k}", ["onoise_spectrum"], plots, step=10)
         control += [f"alter {source} dc = 0" if source == "vtrig" else f"alter rf{k} = {R_OFF:g}",
                     f"alter {source} acmag = 0"]
+        if "enable" in step:
+            control.append(f"alter re{k} = {R_OFF:g}")
     body, control = noise_deck(ramps, inverters, extra_control=control, prints=prints)
     log = run(workdir, "stages", deck(header, netlist, root, "MANDOP jitter: stages at their edge",
                                       body, control, code))
@@ -430,7 +458,7 @@ def estimate(workdir, header, netlist, root, code=CODE):
         var_white = sum(by_ramp[s["out"]]["var_white"] for s in steps if s["kind"] == "ramp")
         var_flicker = sum(by_ramp[s["out"]]["var_flicker"] for s in steps if s["kind"] == "ramp")
         var_inverters = sum(by_inverter[s["out"]]["sigma"] ** 2 for s in steps
-                            if s["kind"] == "inverter")
+                            if s["kind"] in ("inverter", "trip"))
         sigma = total([var_white, var_flicker, var_shared, var_inverters])
         lane_sigma[lane] = sigma
         prefix = f"lane{lane}_"

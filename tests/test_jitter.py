@@ -103,3 +103,41 @@ def test_crossing():
     assert jitter.crossing(time, wave, 0.5, 0) == approx(0.5)
     with pytest.raises(ValueError):
         jitter.crossing(time, wave, 5, 0)
+
+
+def test_chain_through_a_gated_trip(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text("\n".join([
+        ".subckt el vdd vss in vbn pm out",
+        "x1 r in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "x2 r in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "x3 a r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "x4 a r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "x5 e a q vss sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+        "x6 q vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5",
+        "x7 s e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "x8 s pm g vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5",
+        "x9 g r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        "x10 out s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "x11 out s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        ".ends el", ""]))
+    devices = jitter.fets(jitter.read_subckts(cell)["el"])
+    path = jitter.chain(devices, "in", "out")
+    assert [(kind, node_out) for kind, _, node_out, _ in path] == [
+        ("inverter", "r"), ("inverter", "a"), ("ramp", "e"), ("trip", "s"), ("inverter", "out")]
+    assert path[3][3] == {"enable": "r"}
+    assert path[2][3]["bias"] == "vbn"
+
+
+def test_a_load_without_its_switch_is_no_trip(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text("\n".join([
+        ".subckt el vdd vss e pm out",
+        "x7 s e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "x8 s pm vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5",
+        "x10 out s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+        "x11 out s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15",
+        ".ends el", ""]))
+    devices = jitter.fets(jitter.read_subckts(cell)["el"])
+    with pytest.raises(ValueError):
+        jitter.chain(devices, "e", "out")

@@ -559,6 +559,8 @@ one is named.
   Eight fixed-seed samples at ss_cold: peak 505 to 611 MHz, vpp 278.7 to 312.7 mV. 5 fF more on
   each ramp node moves the tt peak from 604 to 587 MHz (607 to 547 before, R19). The shifters at
   tt: steps 29.9 to 30.2 ps, DNL 0.216 to 0.230 LSB, xtalk 0.010 to 0.110 LSB.
+  The model bench (10,000 draws): yield 99.94% at ff_hot (95.33% before) and 97.35% at ff_cold
+  (96.47%), jitter 3.61 and 5.24 ps; the other corners were not rerun.
 - Left: the lobe is 8 to 17% wider cold than hot at one process (the switch's gate window, not
   the generator's pulse), which no element here follows, so ff_cold keeps the largest width over
   spacing. The ramp's MIM moves with the cap corner (11.5%), while the wiring that dominates pgen's
@@ -588,3 +590,11 @@ one is named.
   difference with 1.7, 3.4 and 6.8 pF on pm (element bench); the rest is not separated.
 - Fix: element 2's MIM 4.44 um instead of 4.5: taps 601.0 and 601.7 ps, pulser gates 604.6 and
   610.3 ps; t3 - 2 t2 + t1 within 0.6 to 3.7 ps at the seven corners of `make elements`.
+
+## The jitter estimate found no path through the nmos trip
+- Failed: the model bench stopped at ff_hot and ff_cold: "no path of inverters and ramps from in
+  to t2".
+- Cause: the estimate walks trig_rx's netlist by inverters and starved ramps, and the element now
+  ends in an nfet against a gated current load.
+- Fix: a trip step (model/jitter.py), taken as an inverter whose input is held at its trip, with
+  the load's gate switch held on; two known-answer tests in tests/test_jitter.py.
