@@ -77,7 +77,7 @@ jitter: layout
 	  --samples 0 -j $(JOBS) --out build/jitter > build/jitter.log 2>&1; tail -n 4 build/jitter.log; \
 	$(PYTHON) model/jitter.py table build/jitter/spec/model $(JITTER_CORNERS)
 
-DRAWN := shifter pgen pulser term
+DRAWN := shifter pgen pulser term trig_rx
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/folded/%.spice)
