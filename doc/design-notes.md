@@ -696,3 +696,13 @@ one is named.
   ends in an nfet against a gated current load.
 - Fix: a trip step (model/jitter.py), taken as an inverter whose input is held at its trip, with
   the load's gate switch held on; two known-answer tests in tests/test_jitter.py.
+
+## The drawn trig_rx ran half as slow again as its schematic
+- Failed: tau0 1350 ps at tt extracted, against 606 ps from the schematic, with the ramp and trip
+  devices placed after the 76 starving fingers in the n row and after the 20 pull-up fingers in the
+  p row.
+- Cause: the trip nodes e1s and e2s ran 45 um between the rows (14.6 fF each, 3.2 fF of it to the
+  ramp node); the 45 uA trip load charges them, so their wiring weighs as much as the MIM does.
+- Fix, in part: the ramp and trip devices stacked at the left of both rows: 931 ps at tt. Moving
+  the starving fingers beside the input switch as well (e1q short) gave 978 ps, so that is not the
+  rest; still open, the tau0 row is missed (875 to 1105 ps over tt, ss_cold and ff_hot).
