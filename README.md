@@ -9,9 +9,9 @@ time-shifted current pulsers (two positive lanes of one unit, one negative lane 
 sum as currents in shared back-terminated loads, so the lobe charges cancel by construction.
 
 Every block is transistors (nfet_01v8, pfet_01v8, res_generic_po, cap_mim_m3_1). The shifter,
-pulse generator, pulser and termination are drawn (layout/), pass DRC and LVS in their own
-configurations, and every bench of signoff/mandop.toml simulates the four of them extracted
-together; trig_rx, bias and decap stay schematic. A Python model of the doublet (model/) takes its
+pulse generator, pulser, termination and trig_rx are drawn (layout/), pass DRC and LVS in their
+own configurations, and every bench of signoff/mandop.toml simulates the five of them extracted
+together; bias and decap stay schematic. A Python model of the doublet (model/) takes its
 lobe, timing, output network, mismatch and jitter from block simulations at each corner and
 predicts the spectrum and the yield; the datasheet is doc/datasheet.md.
 
@@ -49,7 +49,8 @@ after a 15-LSB step; a later per-pulse code sequencer must allow for it.
 
 | cell | schematic | drawn | DRC | LVS | extracted |
 |---|---|---|---|---|---|
-| trig_rx, bias, decap | yes | not planned | - | - | - |
+| bias, decap | yes | not planned | - | - | - |
+| trig_rx | yes | layout/trig_rx.tcl, 91 x 93 um | clean | match | in every bench; its tau0 row is missed (931 ps at tt) |
 | shifter | yes | layout/shifter.tcl, 729 x 36 um | clean | match | in every bench |
 | pgen | yes | layout/pgen.tcl, 90 x 110 um | clean | match | in every bench |
 | pulser | yes | layout/pulser.tcl, 59 x 39 um | clean | match | in every bench |
