@@ -705,4 +705,6 @@ one is named.
   ramp node); the 45 uA trip load charges them, so their wiring weighs as much as the MIM does.
 - Fix, in part: the ramp and trip devices stacked at the left of both rows: 931 ps at tt. Moving
   the starving fingers beside the input switch as well (e1q short) gave 978 ps, so that is not the
-  rest; still open, the tau0 row is missed (875 to 1105 ps over tt, ss_cold and ff_hot).
+  rest; still open, the tau0 row is missed (875 to 1105 ps over tt, ss_cold and ff_hot). With it
+  extracted the tx bench at tt peaks at 465 MHz instead of 601 and its burst drift is 1.08%,
+  over the 1% row.
