@@ -5,7 +5,8 @@ Every finding of the reviews of the MANDOP plan and of its first circuit, with i
 fix or the reason for none, the test or run that covers it and what that run showed. R1 to R18
 are the findings of the design review of the architecture, of the review of the first circuit and
 of the review of the revised plan; cases 1 and 2 come from the second review of the plan; A1 to A11
-come from the review of the changes made while the corners were closed. "The signoff run" is the
+come from the review of the changes made while the corners were closed; R19 to R30 come from the
+review of the drawn transmitter, R31 to R35 from the review of the plan after it. "The signoff run" is the
 ``signoff run signoff/mandop.toml -j 8`` that ``.ci/run`` made on a clean clone of commit f890bb9,
 before any block was drawn (schematic; five corners, 40 fixed-seed samples at ss_cold for the tx
 rows, 10 at tt for the shifter rows). "The extracted run" is the same run on a clean clone of
@@ -223,10 +224,116 @@ is the same run again, with the model bench.
      - minor
      - Stated in the README for a later code sequencer (0.17 us time constant,
        about 0.85 us to 0.1 LSB after a 15-LSB step); nothing in the IP changes codes per pulse.
-     - none (a calculation: 5.8 pF over the diode's 34 uS)
-     - not applicable
+     - code step bench (``make datasheet``: one drawn shifter, every bit stepped 0 to 15 and back,
+       its delay at a trigger every 50 ns)
+     - 1.12 to 1.37 us to within 0.1 LSB at the five corners, 1.27 us up and 1.32 us down at tt
+       (extracted shifter); the calculated 0.85 us was short.
    * - A11 the drain-side stages cost spectral-peak margin at ss_cold
      - minor
      - Watched in the 40-sample run.
      - tx bench, 40 samples at ss_cold (row mc_peak)
      - 432 to 527 MHz over the 40 samples, 493 MHz nominal (the signoff run).
+   * - R19 the block that sets the lane spacing is simulated without its wiring
+     - serious
+     - trig_rx's elements moved onto the pulse generator's nmos trip with a 43 fF ramp MIM, four
+       to eight times a drawn stage's wiring; trig_rx drawn.
+     - tx bench with 5 fF more on each ramp node (tt); trig_rx configuration (tau0, schematic
+       and extracted)
+     - 5 fF moves the tt peak from 604 to 587 MHz (607 to 547 before). Drawn, tau0 is 931 ps
+       at tt against 606 ps on the schematic: the trip nodes' wiring weighs on the 45 uA trip
+       load, so the drawn taps miss their row and mandop.toml keeps trig_rx's schematic
+       (pending ``trig_rx:spec:tau0``).
+   * - R20 the termination's figure leaves out its contact heads
+     - serious
+     - Heads on each resistor's ``r`` (2 rcp1 / 35), carried onto the extraction by the folding;
+       the damping resistor's 734-contact heads likewise, its body re-sized.
+     - term configuration at five corners (term bench prints body, heads and total); LVS of the
+       termination
+     - LVS matches. 58.3 ohm at tt, 66.1 at ss_cold, 73.9 at ss_hot, 44.5 at ff_cold, 49.7 at
+       ff_hot, heads 3.3 to 12.9 ohm (extracted); see R32.
+   * - R21 the shaping capacitor removes the back-termination in band
+     - serious
+     - Project row ``return_loss`` (port bench, .ac of each output through its bond wire); the
+       capacitor stays until the lobe edge tracks the switch's window (R33).
+     - port bench, every corner
+     - 3.53 to 6.30 dB against 10 with the 3.9 pF; 22.2 dB at tt and 14.3 dB at ss_hot without
+       it (schematic). Pending.
+   * - R22 the fast corners sit 5% over the vpp row with a 4% spread
+     - serious
+     - One kind of timing element for width and spacing (trig_rx on the nmos trip); project row
+       ``vpp_3sigma`` from the model.
+     - tx bench and model bench, every corner
+     - vpp 254.8 mV at ff_cold and 262.6 mV at ff_hot (230.9 at ff_hot before); yield 98.5% at
+       ff_cold, 99.99% at ff_hot; vpp_3sigma 190.6 and 218.0 mV there, pending with the yield.
+   * - R23 the crossings line of the pending list is untrue
+     - minor
+     - The line lists every miss, the locked shifter step at ss -40 C 1.98 V included.
+     - signoff/pending
+     - ``make crossings`` was not rerun on this circuit; the line says so.
+   * - R24 the pulse generator's schematic no longer predicts its width
+     - serious
+     - The cell table gives each drawn cell's own row on its schematic beside its extraction.
+     - each drawn cell's configuration with and without ``--schematic`` at tt, ss_cold, ff_hot
+     - pulser within 6%, termination equal, shifter see the README; the pulse generator's
+       schematic is 31 to 40% short (pending ``pgen_views``).
+   * - R25 the dummy pulse generators are whole generators
+     - minor
+     - A dummy is the pulse generator's input squaring pair (cells/pgen_load.spice).
+     - bias bench and tx bench ``power_mw``
+     - power at tt 0.699 to 0.633 mW; vgh 0.52 to 0.80 mV at the five corners (met), vgl 0.52 to
+       1.09 mV (1.06 to 2.69 before).
+   * - R26 the bias movement figures rest on an unconverged step
+     - minor
+     - The largest step is a deck parameter; the movements rerun at a quarter of it.
+     - bias bench at tt with ``--at tmax=0.125e-9``
+     - every movement within 2% of the 0.5 ns figures (design notes).
+   * - R27 sink-only outputs carry a common-mode pulse
+     - minor
+     - The tx bench writes the common mode; the datasheet gives its spectrum.
+     - tx bench waveforms, doc/plots.py
+     - see the datasheet.
+   * - R28 CI's Python installs fail on an externally managed interpreter
+     - minor
+     - ``.ci/run`` makes a virtual environment under build/ and installs into it.
+     - a virtual environment made by the distribution's python3 (3.13, externally managed)
+       installing numpy and pytest; ``.ci/run`` on a clean clone
+     - both installs succeed.
+   * - R29 the documents disagree with each other and with their runs
+     - minor
+     - Each figure restated once from the run it names.
+     - README, datasheet, pending list, this table
+     - restated from the CI run named in the README.
+   * - R30 the lobe width is set by wiring, not by its capacitor
+     - serious
+     - Not fixed in the pulse generator yet; trig_rx's ramp capacitor does dominate its node.
+     - the width fault (tests/faults/pgen_width_cap.patch) in the CI run
+     - caught at ss_hot only (pending ``pgen_views``).
+   * - R31 ideal elements in netlists that LVS reads
+     - serious
+     - Heads ride on ``r``; no cell carries ideal loads; the top keeps its ``cw_`` loads for the
+       benches only.
+     - LVS of every drawn cell in its own configuration
+     - every drawn cell matches.
+   * - R32 the termination's window cannot absorb its heads
+     - serious
+     - The row keeps 41 to 61 ohm and is judged at all five corners; the analysis and attempts
+       are in the pending list and the design notes.
+     - term configuration, five corners; term bench on re-sized bodies (schematic)
+     - missed at ss_cold and ss_hot; every re-sized body moves the miss (37.8 to 64.0, 39.5 to
+       62.3, 40.8 to 68.5 ohm). Pending.
+   * - R33 return loss, the high-band rejection and the edge rows collide at ss_cold
+     - serious
+     - Not attempted yet: the edge that tracks the switch's window comes first.
+     - port and tx benches
+     - see R21.
+   * - R34 one timing element must also hold the absolute scale
+     - serious
+     - The candidates measured at the locked corners and the supply crossings (make elements);
+       trig_rx takes the nmos trip, whose delay runs 0.97 to 1.11 of tt over the locked corners.
+     - element bench, tx bench at ss_cold with mismatch
+     - ss_cold peak 557 MHz nominal (483 before); 8 samples 505 to 611 MHz.
+   * - R35 CI's budget cannot take the macro as planned
+     - serious
+     - The transmitter runs faster with input-stage dummies; CI's time is measured.
+     - ``time .ci/run`` on a clean clone
+     - see the README.
