@@ -708,3 +708,13 @@ one is named.
   rest; still open, the tau0 row is missed (875 to 1105 ps over tt, ss_cold and ff_hot). With it
   extracted the tx bench at tt peaks at 465 MHz instead of 601 and its burst drift is 1.08%,
   over the 1% row.
+
+## The model's vpp sigma against 40 transistor samples at ff_hot
+- Checked: `signoff sim signoff/mandop.toml tx --corner ff_hot --samples 40` (drawn blocks
+  extracted, trig_rx schematic on the nmos trip, fixed seeds) gives vpp 236.1 to 294.2 mV, mean
+  261.1 mV and sigma 12.7 mV (a 95% interval of about 10.4 to 16.3 mV for 40 samples), peak 527
+  to 628 MHz with a sigma of 24.3 MHz, a well-formed doublet and at least 17.9 dB of 50 MHz
+  rejection in every sample. The model bench at ff_hot on the same circuit (10,000 draws, run by
+  hand before the CI run) gives a mean of 259.2 mV and a sigma of 13.7 mV, so its vpp_3sigma of
+  218.0 mV sits 5 mV under the samples' 223.0 mV: the model is a little pessimistic there, and
+  within the samples' interval.
