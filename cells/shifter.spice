@@ -1,13 +1,14 @@
 .subckt shifter vdd vss in out b0 b1 b2 b3 vbn vbp
 * vbn is not used: the local bias takes its reference from vbp alone
-* dac: pfet units of 1/8 on vbp, about 65 nA and 3% sigma each
+* dac: pfet units of 1.1/8 on vbp, about 65 nA and 3% sigma each
+* 1.1 um, not 1: the bin of w 1 to 3 um keeps its Pclm above zero at ss only from 1.04 um
 * base, 64 units with no switch: x = 1/64 is a finger ratio
-XDB vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=64 ad=9.57 as=9.57 pd=85.14 ps=85.14
+XDB vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70.4 l=8 nf=64 ad=10.527 as=10.527 pd=91.74 ps=91.74
 * bits, 2^j units each
-XD0 vbs vbp s0 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1 vbs vbp s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XD2 vbs vbp s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XD3 vbs vbp s3 vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.45 as=1.45 pd=12.9 ps=12.9
+XD0 vbs vbp s0 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XD1 vbs vbp s1 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=8 nf=2 ad=0.638 as=0.638 pd=5.56 ps=5.56
+XD2 vbs vbp s2 vdd sky130_fd_pr__pfet_01v8 w=4.4 l=8 nf=4 ad=0.957 as=0.957 pd=8.34 ps=8.34
+XD3 vbs vbp s3 vdd sky130_fd_pr__pfet_01v8 w=8.8 l=8 nf=8 ad=1.595 as=1.595 pd=13.9 ps=13.9
 * bit switches, 0.5 um a unit so every unit drops the same
 XS0 s0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS1 s1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16

@@ -198,10 +198,14 @@ is the same run again, with the model bench.
      - see R17
    * - A6 the DAC unit (pfet 1/8) sits in a model bin that fails its own check at ss
      - minor
-     - Not mended yet: the shifter's ss figures rest on that bin (signoff runs with the check
-       off). A unit geometry whose bins pass at every corner is the fix; listed as pending.
-     - none yet
-     - open (pending ``dac_unit_bin``)
+     - Units of 1.1/8 um: the bin's Pclm stays above zero at every corner (0.0133 at ss, where
+       1 um gave -0.0088); the current moves by 1% and the row keeps its pitch (design notes).
+     - the shifter's runs with the check on at the five corners (``make tables``, read by
+       ``make sizes``); shifter bench, drawn blocks extracted, at tt, ss_cold, ss_hot and 4
+       samples at tt
+     - No check message on the base or bits at any corner; DNL 0.214 to 0.227 LSB at tt, 0.220 to
+       0.298 LSB over the samples, 0.207 to 0.218 at the slow corners, monotonic everywhere
+       (runs on the branch, not yet a CI run).
    * - A7 the decap's 10 um channels add series resistance that no run shows
      - minor
      - The decap's MOS bank is 3000 fingers of 10/2 (the same area).

@@ -7,7 +7,7 @@ snap internal
 # generator geometry, 5 nm units from the origin
 # bbox, contact x0 pitch count, contact y, gate metal x y
 array set geo {
-  P1 {-894 -198 894 164 -829 1658 2 -124 52 -796 796 105 151}
+  P1 {-894 -208 894 175 -829 1658 2 -134 62 -796 796 115 161}
   P2 {-109 -148 109 114 -44 88 2 -74 2 -29 29 55 101}
   P3 {-109 -228 109 194 -44 88 2 -154 82 -29 29 135 181}
   P4 {-109 -298 109 264 -44 88 2 -224 152 -29 29 205 251}
@@ -24,7 +24,7 @@ array set geo {
   N7 {-73 -187 73 187 -44 88 2 -149 87 -29 29 131 177}
 }
 array set gen {
-  P1 {pfet 1 8 1} P2 {pfet 0.5 0.15 1} P3 {pfet 1.3 0.15 1} P4 {pfet 2 0.15 1}
+  P1 {pfet 1.1 8 1} P2 {pfet 0.5 0.15 1} P3 {pfet 1.3 0.15 1} P4 {pfet 2 0.15 1}
   P5 {pfet 1 0.5 20} P6 {pfet 4 0.5 2} P7 {pfet 2.6 0.15 1} P8 {pfet 4 0.15 1}
   N1 {nfet 0.65 0.15 1} N2 {nfet 8 16 1} N3 {nfet 10 2 40} N4 {nfet 2 0.15 1}
   N5 {nfet 5 2 2} N6 {nfet 1 0.5 1} N7 {nfet 1.3 0.15 1}
@@ -435,7 +435,7 @@ jump [expr {$xj + 0.8}] vddrb vddra vdda
 jump [expr {$xj + 1.6}] vbsc vbsl vbsa
 jump [expr {$xj + 2.4}] vbpc vbpa
 
-# dac row, w=1 l=8 units on 9 um, end dummies
+# dac row, w=1.1 l=8 units on 9 um, end dummies
 # each bit's units in mirrored pairs about the centre unit, bit 0
 set nslot 81
 set pitch 9.0
@@ -450,7 +450,7 @@ for {set s 0} {$s < $nslot} {incr s} {
   set k [expr {$s - 40}]
   if {$s == 0 || $s == $nslot - 1} {
     # dummy tied to the tap row
-    rect m1 [expr {$ox-4.26}] [expr {$oy-0.68}] [expr {$ox+4.26}] [expr {$oy+1.415}]
+    rect m1 [expr {$ox-4.26}] [expr {$oy-0.78}] [expr {$ox+4.26}] [expr {$oy+1.415}]
     stub [expr {$ox-4.145}] [expr {$oy-0.6}] vdda
     stub [expr {$ox+4.145}] [expr {$oy-0.6}] vdda
     continue
@@ -468,7 +468,7 @@ rect m1 $xd1 [expr {$oy + 0.525}] $xd2 [expr {$oy + 0.875}]
 # dac tap row
 set xt2 [expr {$dx0 + ($nslot-1)*$pitch + 4.3}]
 tap n [expr {$dx0 - 4.3}] [expr {$oy + 1.05}] $xt2 [expr {$oy + 1.55}]
-rect nwell [expr {$dx0 - 4.7}] [expr {$oy - 0.99}] [expr {$xt2 + 0.4}] [expr {$oy + 1.8}]
+rect nwell [expr {$dx0 - 4.7}] [expr {$oy - 1.09}] [expr {$xt2 + 0.4}] [expr {$oy + 1.8}]
 # vbp down to channel A
 set vx [expr {$dx0 + 2*$pitch}]
 via metal1 metal2 $vx [expr {$oy + 0.7}]

@@ -64,3 +64,24 @@ $(SIZING_OUT)/delay_pgen_ss_cold.dat: $(SIZING_OUT)/delay_n_ss_cold.dat
 
 $(SIZING_OUT)/triode_nfet.dat: $(SIZING_DIR)/triode.sp | $(SIZING_OUT)
 	$(call sizing_run,$<,$(SIZING_OUT)/triode_nfet.dat)
+
+# The model check: the shifter at each locked corner with the BSIM4 parameter check on (signoff
+# runs with it off). Each run has a folder of its own, so its bsim4v5.out is its own; a Fatal
+# message stops the operating point, and size_blocks.py reports the messages by device.
+MODELCHECK := tt:tt:27:1.8 ss_cold:ss:-40:1.62 ss_hot:ss:85:1.62 ff_cold:ff:-40:1.98 ff_hot:ff:85:1.98
+MODELCHECK_DIR := $(SIZING_OUT)/modelcheck
+MODELCHECK_LOGS := $(foreach c,$(MODELCHECK),$(MODELCHECK_DIR)/$(firstword $(subst :, ,$(c))).log)
+tables: $(MODELCHECK_LOGS)
+
+$(MODELCHECK_DIR)/%.log: $(SIZING_DIR)/modelcheck_body.inc cells/shifter.spice | $(SIZING_OUT)
+	rm -rf $(MODELCHECK_DIR)/$* $@ $(MODELCHECK_DIR)/$*.bsim4v5.out
+	mkdir -p $(MODELCHECK_DIR)/$*
+	@set -- $(subst :, ,$(filter $*:%,$(MODELCHECK))); \
+	printf '%s\n' "model check at $$1" ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$2" \
+	  ".temp $$3" ".param vdd=$$4" ".option num_threads=1" ".include $(CURDIR)/cells/shifter.spice" \
+	  ".include $(CURDIR)/$(SIZING_DIR)/modelcheck_body.inc" ".end" > $(MODELCHECK_DIR)/$*/deck.sp
+	@echo 'set ngbehavior=hsa' > $(MODELCHECK_DIR)/$*/.spiceinit
+	-cd $(MODELCHECK_DIR)/$* && $(SIZING_NGSPICE) -b deck.sp > run.log 2>&1
+	@touch $(MODELCHECK_DIR)/$*/bsim4v5.out
+	cp $(MODELCHECK_DIR)/$*/bsim4v5.out $(MODELCHECK_DIR)/$*.bsim4v5.out
+	cp $(MODELCHECK_DIR)/$*/run.log $@

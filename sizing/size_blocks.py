@@ -17,8 +17,9 @@ Design figures used (the architecture, sections "Timing: the doublet recipe" and
 headroom"; the specification's lobe rows; the cells' comments):
   pulser unit current 4.0 mA, replica current 20 uA, switch on-resistance about 15 ohm;
   starving finger 0.5/0.5, vbn diode branch 10 uA over 5 diode fingers, 20 fingers a stage in trig_rx and pgen;
-  shifter DAC x = 1/64 with pfet units on vbp whose current error is at most 4%, local diode at
-  gm/ID 8 drawn at twice W and L; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um;
+  shifter DAC x = 1/64 with pfet units on vbp whose current error is at most 4% and whose model
+  bin keeps Pclm above zero at every process corner, local diode at gm/ID 8 drawn at twice W and
+  L; tau0 = 0.62 ns, lobe FWHM 0.72 ns; termination 50 ohm at w = 12 um;
   supply decoupling damped to Q = 2 on the 2 nH bond-wire loop.
 """
 
@@ -72,8 +73,11 @@ TAU0 = 0.62e-9
 LOBE_FWHM = 0.72e-9
 # shifter
 SHIFTER_X = 1 / 64        # dI / I0
-UNIT_W = 1.0              # DAC unit finger width (um)
+UNIT_W_GRID = 0.1         # DAC unit widths tried from 1 um up, on this grid (um)
 UNIT_SIGMA = 0.04         # largest 1-sigma current error of one unit, worst corner
+FET_PROCESS = ("tt", "ss", "ff")
+MODELCHECK = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")  # build/sizing/modelcheck/
+DAC = ("XDB", "XD0", "XD1", "XD2", "XD3")
 DIODE_GMID = 8.0          # local diode, and so the stage devices, near strong inversion
 SHIFTER_SWITCH = (0.5, 0.15)      # pfet bit switch a unit, on the units' sources
 SHIFTER_STAGE = (10.0, 2.0, 2)    # tuned: with the MIM it sets D0 for a 30 ps mean step
@@ -541,6 +545,95 @@ def kit_avt(device: str) -> float:
                      r"sw_mm_vth0_sky130_fd_pr__" + device + r"_01v8\s*=\s*" + NUM, f"{device} matching")
 
 
+def kit_cd(process: str) -> dict[str, float]:
+    """The corner's critical-dimension offsets sw_polycd and sw_activecd (m), corner_factor 1."""
+    out = {}
+    text = kit_text(f"continuous/parameters_fet_{process}.spice")
+    for name in ("sw_polycd", "sw_activecd"):
+        m = re.search(r"\.param\s+" + name + r"\s*=\s*\{\s*" + NUM + r"\s*\+\s*corner_factor\s*\*\s*"
+                      + NUM + r"\s*\}", text)
+        if not m:
+            raise SizingError(f"parameters_fet_{process}.spice: {name} not found")
+        out[name] = float(m.group(1)) + float(m.group(2))
+    return out
+
+
+def kit_text(relpath: str) -> str:
+    path = KIT / relpath
+    if not path.is_file():
+        raise SizingError(f"{path}: missing (is PDK_ROOT right?)")
+    return path.read_text()
+
+
+_PFET_BINS: list[dict[str, str]] = []
+
+
+def kit_pfet_bins() -> list[dict[str, str]]:
+    """The pshort_model bins of pfet_01v8 (continuous models): each a dict of its card's keys."""
+    if not _PFET_BINS:
+        text = kit_text("continuous/models_fet.spice")
+        m = re.search(r"^\.subckt\s+sky130_fd_pr__pfet_01v8\s(.*?)^\.ends\s+sky130_fd_pr__pfet_01v8\s*$",
+                      text, re.S | re.M)
+        if not m:
+            raise SizingError("models_fet.spice: no subcircuit sky130_fd_pr__pfet_01v8")
+        for num, card in re.findall(r"^\.model\s+pshort_model\.(\d+)\s+pmos\s*\n((?:\+.*\n?)*)",
+                                    m.group(1), re.M):
+            keys = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", re.sub(r"^\+", " ", card, flags=re.M)))
+            keys["bin"] = num
+            _PFET_BINS.append(keys)
+        if not _PFET_BINS:
+            raise SizingError("models_fet.spice: no pshort_model bins")
+    return _PFET_BINS
+
+
+def pfet_pclm(w: float, l: float, process: str) -> tuple[str, float]:
+    """(bin, Pclm) of a pfet_01v8 finger w by l (um) at a process corner: the bin whose lmin <= l
+    < lmax and wmin <= w < wmax, Pclm = pclm + lpclm / Leff + wpclm / Weff + ppclm / (Leff Weff)
+    in metres (binunit 2), Leff = l - 2 lint, Weff = w - 2 wint with the corner's lint and wint."""
+    cd = kit_cd(process)
+
+    def value(card: dict[str, str], key: str) -> float:
+        v = card.get(key, "0").strip("{}")
+        for name, x in cd.items():
+            v = v.replace(name, repr(x))
+        if not re.fullmatch(r"[-+*/().0-9eE ]+", v):
+            raise SizingError(f"pshort_model.{card['bin']}: {key} = {card.get(key)} cannot be read")
+        return float(eval(v))  # noqa: S307 - numbers and operators only, checked above
+
+    lm, wm = l * 1e-6, w * 1e-6
+    for card in kit_pfet_bins():
+        if value(card, "lmin") <= lm < value(card, "lmax") and value(card, "wmin") <= wm < value(card, "wmax"):
+            if value(card, "binunit") != 2:
+                raise SizingError(f"pshort_model.{card['bin']}: binunit {card.get('binunit')}, not metres")
+            leff = lm - 2 * value(card, "lint")
+            weff = wm - 2 * value(card, "wint")
+            pclm = (value(card, "pclm") + value(card, "lpclm") / leff + value(card, "wpclm") / weff
+                    + value(card, "ppclm") / (leff * weff))
+            return card["bin"], pclm
+    raise SizingError(f"no pfet_01v8 bin holds w={w:g} l={l:g}")
+
+
+def model_check(corner: str) -> tuple[dict[str, list[str]], float | None]:
+    """The BSIM4 parameter check's messages by shifter device at a corner, and the base's current
+    (A) at code 15, from the model-check run (build/sizing/modelcheck/, `make tables`)."""
+    log = T.BUILD / "modelcheck" / f"{corner}.log"
+    out = T.BUILD / "modelcheck" / f"{corner}.bsim4v5.out"
+    for f in (log, out):
+        if not f.is_file():
+            raise T.TableError(f"{f}: missing")
+    msgs: dict[str, list[str]] = {}
+    name, where = "", ""
+    for ln in out.read_text().splitlines():
+        m = re.match(r"Checking parameters for BSIM \S+ model xs\.(\w+):(\S+)", ln)
+        if m:
+            name, where = m.group(1).upper(), m.group(2)
+        elif name and re.match(r"(Warning|Fatal):", ln.strip()):
+            msgs.setdefault(name, []).append(f"{where} {ln.strip()}")
+    text = log.read_text()
+    m = re.search(r"@m\.xs\.xdb\.msky130_fd_pr__pfet_01v8\[id\]\s*=\s*" + NUM, text)
+    return msgs, (float(m.group(1)) if m and "aborted" not in text else None)
+
+
 def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     sh, bias = cells["shifter"], cells["bias"]
 
@@ -559,42 +652,73 @@ def size_shifter(cells: dict[str, dict[str, Device]], rep: Report) -> None:
     idw_vbp = I_DIODE / vbp_diode[0].nf / pw
     avt_p, avt_n = kit_avt("pfet"), kit_avt("nfet")
 
-    # unit: the shortest tabulated L whose current error at vbp is within UNIT_SIGMA
+    # unit: at each tabulated L, the narrowest width from 1 um whose bin keeps Pclm above zero at
+    # every process corner; the shortest L whose current error at vbp is then within UNIT_SIGMA
     unit = None
     for length in (lt for lt in T.lengths("pfet") if lt >= pl):
+        uw = 1.0
+        while not all(pfet_pclm(uw, length, p)[1] > 0 for p in FET_PROCESS):
+            uw = round(uw + UNIT_W_GRID, 6)
+            if uw > 3.0:
+                raise SizingError(f"no pfet width up to 3 um keeps Pclm above zero at L = {length:g}")
         rows = {}
         for c in ("tt", "ss_cold", "ff_hot"):
             vgs = T.at_density("pfet", pl, idw_vbp, c)["vgs"]
             b = T.load_gmid("pfet", c)[length]
             rows[c] = (float(np.interp(vgs, b["vgs"], b["id_per_w"])),
                        float(np.interp(vgs, b["vgs"], b["gm_over_id"])))
-        sigma = max(g for _, g in rows.values()) * avt_p / math.sqrt(UNIT_W * length)
+        sigma = max(g for _, g in rows.values()) * avt_p / math.sqrt(uw * length)
         if sigma <= UNIT_SIGMA:
-            unit = (length, rows, sigma)
+            unit = (length, uw, rows, sigma)
             break
     if unit is None:
-        raise SizingError(f"no tabulated pfet length keeps a {UNIT_W:g} um unit within {UNIT_SIGMA:.0%}")
-    ul, rows, sigma = unit
-    i_unit = rows["tt"][0] * UNIT_W
+        raise SizingError(f"no tabulated pfet length keeps a unit within {UNIT_SIGMA:.0%}")
+    ul, uw, rows, sigma = unit
+    i_unit = rows["tt"][0] * uw
+    pclm = {p: pfet_pclm(uw, ul, p) for p in FET_PROCESS}
+    below = round(uw - UNIT_W_GRID, 6)
+    narrower = ""
+    if below >= 1.0:
+        bb, pb = pfet_pclm(below, ul, "ss")
+        narrower = f"; at {below:g} um, bin {bb} gives {pb:.4f} at ss"
+    rep.line("shifter", "unit", "w_um", f"{uw:g}",
+             f"the narrowest width on {UNIT_W_GRID:g} um from 1 um whose model bin keeps Pclm above zero "
+             f"at every process corner (the BSIM4 check stops a run on Pclm <= 0): bin {pclm['tt'][0]}, "
+             "Pclm " + ", ".join(f"{p} {v:.4f}" for p, (_, v) in pclm.items()) + narrower)
     rep.line("shifter", "unit", "l_um", f"{ul:g}",
-             f"pfet {UNIT_W:g}/L on vbp ({pw:g}/{pl:g} diode finger at {idw_vbp * 1e6:.1f} uA/um): the "
+             f"pfet {uw:g}/L on vbp ({pw:g}/{pl:g} diode finger at {idw_vbp * 1e6:.1f} uA/um): the "
              f"shortest tabulated L whose current error, gm/ID x {avt_p * 1e3:.3f} mV um / sqrt(W L), "
              f"is within {UNIT_SIGMA:.0%}: {sigma:.1%} (gm/ID tt {rows['tt'][1]:.1f}, ss_cold "
              f"{rows['ss_cold'][1]:.1f}, ff_hot {rows['ff_hot'][1]:.1f}); {i_unit * 1e9:.0f} nA at tt "
-             f"(ss_cold {rows['ss_cold'][0] * UNIT_W * 1e9:.0f}, ff_hot {rows['ff_hot'][0] * UNIT_W * 1e9:.0f})")
+             f"(ss_cold {rows['ss_cold'][0] * uw * 1e9:.0f}, ff_hot {rows['ff_hot'][0] * uw * 1e9:.0f}) "
+             "from the W = 5 um table")
 
     # base and bits: 1/x units in one device, bit j 2^j units, each behind its switch
     n_base = round(1 / SHIFTER_X)
     xdb = dev("XDB", PFET, ["vbs", "vbp", "vdd", "vdd"])
     rep.size("shifter", "XDB", "fingers", f"{n_base}",
-             f"base: 1 / x = {n_base} units ({fmt_geom(n_base * UNIT_W, ul, n_base)}), so x is a "
-             "finger ratio", xdb.geometry(), geom_equal(xdb, n_base * UNIT_W, ul, n_base))
+             f"base: 1 / x = {n_base} units ({fmt_geom(n_base * uw, ul, n_base)}), so x is a "
+             "finger ratio", xdb.geometry(), geom_equal(xdb, n_base * uw, ul, n_base))
+    for c in MODELCHECK:
+        msgs, i_base = model_check(c)
+        dac = {d: m for d, m in msgs.items() if d in DAC}
+        if i_base is None and not dac:
+            raise SizingError(f"build/sizing/modelcheck/{c}.log: no operating point")
+        state = rep.check(not dac, f"shifter DAC model check at {c}: " + "; ".join(
+            f"{d} {' '.join(m)}" for d, m in dac.items()))
+        others = "; ".join(f"{d} {' '.join(m)}" for d, m in sorted(msgs.items()) if d not in DAC)
+        unit_na = f"{i_base / n_base * 1e9:.1f}" if i_base is not None else "none"
+        rep.line("shifter", "DAC", f"model_check_{c}", unit_na,
+                 f"nA a unit (the base's current over {n_base}, code 15, vbp from a {pw:g}/{pl:g} diode finger "
+                 f"at {idw_vbp * 1e6:.1f} uA/um) with the BSIM4 parameter check on (signoff runs it off): "
+                 f"base and bits {'no message' if not dac else 'messages'}: {state}"
+                 + (f"; other devices: {others}" if others else ""))
     sw, sl = SHIFTER_SWITCH
     for j in range(4):
         k = 2 ** j
         d = dev(f"XD{j}", PFET, ["vbs", "vbp", f"s{j}", "vdd"])
-        rep.size("shifter", d.name, "fingers", f"{k}", f"bit {j}: 2^{j} units ({fmt_geom(k * UNIT_W, ul, k)})",
-                 d.geometry(), geom_equal(d, k * UNIT_W, ul, k))
+        rep.size("shifter", d.name, "fingers", f"{k}", f"bit {j}: 2^{j} units ({fmt_geom(k * uw, ul, k)})",
+                 d.geometry(), geom_equal(d, k * uw, ul, k))
         s = dev(f"XS{j}", PFET, [f"s{j}", f"n{j}", "vdd", "vdd"])
         rep.size("shifter", s.name, "fingers", f"{k}",
                  f"bit {j} switch on the units' sources, gate b{j} inverted: {sw:g} um a unit, so every "

@@ -19,6 +19,8 @@ TABLES = [
     "gmid_nfet.dat", "gmid_nfet_ss_cold.dat", "gmid_nfet_ff_hot.dat",
     "delay_n.dat", "delay_n_ss_cold.dat", "delay_pgen.dat", "delay_pgen_ss_cold.dat",
     "triode_nfet.dat",
+    *(f"modelcheck/{c}.{end}" for c in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+      for end in ("log", "bsim4v5.out")),
 ]
 
 

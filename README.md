@@ -146,8 +146,9 @@ lobes and the switching make up the rest.
     make records    # the model's records too long for CI (doc/model-records.md)
     make jitter     # the model bench at tt and ff_cold, then each stage's share of the jitter estimate
 
-`make tables` writes the gm/ID and delay tables into build/sizing/ and `make sizes` prints the
-sizes that the cells carry, from those tables.
+`make tables` writes the gm/ID and delay tables into build/sizing/, with the shifter's runs at the
+five corners with the models' parameter check on (build/sizing/modelcheck/), and `make sizes`
+prints the sizes that the cells carry, from those tables.
 
 `signoff` (the sign-off tool installed on the project's machines; `signoff help`) is a tool this
 project needs: it runs the benches at the corners of the locked specification, with fixed-seed

@@ -615,3 +615,30 @@ one is named.
   falls, so the two charges miss each other in time and the sum swings both ways.
 - Open: a cancelling charge must follow the lobe current itself, such as a dummy mirror of the
   same gate area that enters triode as the real one leaves it; it stays listed with its figures.
+
+## The DAC unit's model bin failed the model's own check at ss
+- Failed: with the BSIM4 parameter check on (signoff runs it off), the shifter's operating point
+  stopped at ss_cold and ss_hot on "Fatal: Pclm = -0.00876203 is not positive" for the 1/8 um
+  units (bin 25 of the kit's pfet_01v8, w 1 to 3 um, l 8 to 20.2 um); the ss figures rested on
+  that bin.
+- Cause: the bin's Pclm is 0.2212 - 2.163e-7 / Weff (Weff in metres), zero at Weff = 0.978 um.
+  The ss corner's active-area offset leaves 0.940 um of a 1 um finger (0.985 um at tt, where Pclm
+  is 0.0017). Bin 33 (w 0.55 to 1 um) does not help: a 1 um unit is always in bin 25.
+- Fix: units of 1.1/8 um (Pclm 0.0220 at tt, 0.0133 at ss, 0.0299 at ff), the narrowest width on
+  a 0.1 um grid that keeps Pclm above zero at every corner. The shifter's check runs at the five
+  locked corners (`make tables`, build/sizing/modelcheck/) give no message for the base or the
+  bits, and neither does the folded extraction; the one message left is a warning at ff on the
+  code inverters' 0.65/0.15 nfet (bin 40, Eta0 = -0.033), which stops nothing. A unit alone at
+  0.9 V of drain carries 68.1 nA against 67.4 at tt (the kit's narrow-width terms make the current
+  nearly independent of w from 1 to 1.4 um; the 54 nA of the sizing script is the W = 5 um
+  table's density); its current error falls from 3.1 to 3.0% (8.8 um^2); L stays 8 um, so the
+  row keeps its 9 um pitch.
+- Figures, before and after (shifter bench, drawn blocks extracted; ranges over the three
+  shifters): at tt, step 29.87-30.25 and 29.54-29.89 ps, DNL 0.218-0.229 and 0.214-0.227 LSB,
+  xtalk 0.004-0.121 and 0.012-0.126 LSB; over 4 samples at tt, DNL 0.223-0.292 and 0.220-0.298
+  LSB, monotonic in every sample; DNL 0.201-0.213 and 0.207-0.218 LSB at ss_cold, 0.210-0.213 and
+  0.210-0.217 LSB at ss_hot, monotonic at both. The mean step at ss_cold went from 42.5-42.8 to
+  40.7-40.9 ps and the delay at code 8 there from 3322 to 3207 ps (`signoff run
+  signoff/shifter.toml`; 2293 and 2270 ps at tt, 1923 and 1927 ps at ff_hot): a unit alone
+  carries 3.8% more at ss_cold with the wider finger (65.9 to 68.4 nA), 1.0% at tt and 0.1% at
+  ss_hot.
