@@ -6,7 +6,9 @@ fix or the reason for none, the test or run that covers it and what that run sho
 are the findings of the design review of the architecture, of the review of the first circuit and
 of the review of the revised plan; cases 1 and 2 come from the second review of the plan; A1 to A11
 come from the review of the changes made while the corners were closed; R19 to R30 come from the
-review of the drawn transmitter, R31 to R35 from the review of the plan after it. "The signoff run" is the
+review of the drawn transmitter, R31 to R35 from the review of the plan after it; their figures
+come from "the CI run of 76fcf1d" (the same run with the contact heads, the input-stage dummies
+and trig_rx on the nmos trip) unless a row names another run. "The signoff run" is the
 ``signoff run signoff/mandop.toml -j 8`` that ``.ci/run`` made on a clean clone of commit f890bb9,
 before any block was drawn (schematic; five corners, 40 fixed-seed samples at ss_cold for the tx
 rows, 10 at tt for the shifter rows). "The extracted run" is the same run on a clean clone of
@@ -267,8 +269,9 @@ is the same run again, with the model bench.
      - One kind of timing element for width and spacing (trig_rx on the nmos trip); project row
        ``vpp_3sigma`` from the model.
      - tx bench and model bench, every corner
-     - vpp 254.8 mV at ff_cold and 262.6 mV at ff_hot (230.9 at ff_hot before); yield 98.5% at
-       ff_cold, 99.99% at ff_hot; vpp_3sigma 190.6 and 218.0 mV there, pending with the yield.
+     - vpp 254.7 mV at ff_cold and 262.6 mV at ff_hot (230.9 at ff_hot before); yield 98.53% at
+       ff_cold, 99.99% at ff_hot; vpp_3sigma 190.9 and 217.7 mV there, pending with the yield.
+       40 transistor samples at ff_hot: vpp sigma 12.7 mV against the model's 13.7 mV.
    * - R23 the crossings line of the pending list is untrue
      - minor
      - The line lists every miss, the locked shifter step at ss -40 C 1.98 V included.
@@ -278,14 +281,15 @@ is the same run again, with the model bench.
      - serious
      - The cell table gives each drawn cell's own row on its schematic beside its extraction.
      - each drawn cell's configuration with and without ``--schematic`` at tt, ss_cold, ff_hot
-     - pulser within 6%, termination equal, shifter see the README; the pulse generator's
-       schematic is 31 to 40% short (pending ``pgen_views``).
+     - pulser within 6%, termination equal; the pulse generator's schematic is 31 to 40% short,
+       the shifter's 18 to 19%, trig_rx's 31 to 39% (pending ``views``).
    * - R25 the dummy pulse generators are whole generators
      - minor
      - A dummy is the pulse generator's input squaring pair (cells/pgen_load.spice).
      - bias bench and tx bench ``power_mw``
-     - power at tt 0.699 to 0.633 mW; vgh 0.52 to 0.80 mV at the five corners (met), vgl 0.52 to
-       1.09 mV (1.06 to 2.69 before).
+     - power at tt 0.699 to 0.633 mW (tx bench by hand, before trig_rx changed; 0.655 mW in the
+       CI run of 76fcf1d with the new trig_rx); vgh 0.55 to 0.77 mV at the five corners (met; 0.76
+       to 1.23 before), vgl 0.61 to 1.57 mV (1.06 to 2.69 before).
    * - R26 the bias movement figures rest on an unconverged step
      - minor
      - The largest step is a deck parameter; the movements rerun at a quarter of it.
@@ -311,7 +315,7 @@ is the same run again, with the model bench.
      - serious
      - Not fixed in the pulse generator yet; trig_rx's ramp capacitor does dominate its node.
      - the width fault (tests/faults/pgen_width_cap.patch) in the CI run
-     - caught at ss_hot only (pending ``pgen_views``).
+     - caught at ss_hot only (pending ``views``).
    * - R31 ideal elements in netlists that LVS reads
      - serious
      - Heads ride on ``r``; no cell carries ideal loads; the top keeps its ``cw_`` loads for the
@@ -335,9 +339,9 @@ is the same run again, with the model bench.
      - The candidates measured at the locked corners and the supply crossings (make elements);
        trig_rx takes the nmos trip, whose delay runs 0.97 to 1.11 of tt over the locked corners.
      - element bench, tx bench at ss_cold with mismatch
-     - ss_cold peak 557 MHz nominal (483 before); 8 samples 505 to 611 MHz.
+     - ss_cold peak 557 MHz nominal (483 before); 40 samples 493 to 614 MHz (432 to 527 before).
    * - R35 CI's budget cannot take the macro as planned
      - serious
-     - The transmitter runs faster with input-stage dummies; CI's time is measured.
-     - ``time .ci/run`` on a clean clone
-     - see the README.
+     - CI's time is measured; no waste has been cut yet.
+     - ``time .ci/run`` on a clean clone of 76fcf1d
+     - 182 CPU-minutes against 160 (pending ``ci_time``); the macro's work has not started.

@@ -84,62 +84,70 @@ the pulsers' y) are labelled in the layouts so that the benches find them by nam
 ## Results
 
 Every figure below is extracted: the benches of signoff/mandop.toml simulate the drawn shifters,
-pulse generators, pulsers and termination from their folded extractions, with trig_rx, bias and
-decap schematic. They come from the `signoff run signoff/mandop.toml -j 8` that `.ci/run` made on
-a clean clone of commit a297b28 (five corners of the locked specification, 40 fixed-seed mismatch
-samples at ss_cold for the tx rows, 10 at tt for the shifter rows; the specification judges its
-mismatch row on schematic transistors, and this run holds it with the drawn blocks extracted).
-"Worst" is over the corners named.
+pulse generators, pulsers and termination from their folded extractions, with trig_rx, bias,
+decap and the dummy loads schematic. They come from the `signoff run signoff/mandop.toml -j 8`
+that `.ci/run` made on a clean clone of commit 76fcf1d ("the CI run": five corners of the locked
+specification, 40 fixed-seed mismatch samples at ss_cold for the tx rows, 10 at tt for the
+shifter rows; the specification judges its mismatch row on schematic transistors, and this run
+holds it with the drawn blocks extracted). Ranges are over the corners named.
 
 | row | limit | figure | where | state |
 |---|---|---|---|---|
 | doublet_tt, doublet | 1 | 1 | every corner | met |
-| 1. vpp | >= 220 mV | 230.9 (ff_hot) to 314.9 mV | every corner | met |
-| 2. spectral peak | 400 to 900 MHz | 483 (ss_cold) to 612 MHz | every corner | met |
-| 3. 50 MHz rejection | >= 12 dB | 29.9 dB worst (ss_cold) | every corner | met |
-| 4. mismatch, peak | 400 to 900 MHz | 437 to 538 MHz | 40 samples, ss_cold | met |
-| 4. mismatch, vpp | >= 200 mV | 282.1 to 337.5 mV | 40 samples, ss_cold | met |
-| 5. shifter step | 20 to 40 ps | 29.9 to 30.3 ps (three shifters) | tt | met |
-| 5. shifter DNL | <= 0.5 LSB | 0.207 to 0.230 LSB | tt | met |
+| 1. vpp | >= 220 mV | 254.7 (ff_cold) to 332.4 mV, 296.6 at tt | every corner | met |
+| 2. spectral peak | 400 to 900 MHz | 557 (ss_cold) to 600 MHz | every corner | met |
+| 3. 50 MHz rejection | >= 12 dB | 31.2 dB worst (ss_cold) | every corner | met |
+| 4. mismatch, peak | 400 to 900 MHz | 493 to 614 MHz | 40 samples, ss_cold | met |
+| 4. mismatch, vpp | >= 200 mV | 297.1 to 363.1 mV | 40 samples, ss_cold | met |
+| 5. shifter step | 20 to 40 ps | 29.5 to 29.8 ps (three shifters) | tt | met |
+| 5. shifter DNL | <= 0.5 LSB | 0.208 to 0.231 LSB | tt | met |
 | 5. shifter monotonic | 1 | 1 on all three | tt | met |
-| 6. power at 10 MHz | <= 1.0 mW | 0.699 mW | tt | met |
-| 7. model's peak agreement | <= 5% | 0.21 to 0.68% | every corner | met (model against the model bench's own transmitter run) |
-| S. jitter (stretch) | <= 1.5 ps rms | 3.83 to 5.58 ps, worst lane (model, estimate from .noise) | every corner | missed, gates nothing |
-| yield (R6), model | >= 99.9% | 99.99 to 100% at tt and the slow corners; 95.33 (ff_hot), 96.47% (ff_cold) | every corner, 10,000 draws | pending |
-| hf_rejection (R8) | >= 20 dB | 21.5 (ss_cold) to 26.9 dB | every corner | met |
-| burst_drift (R12) | <= 1% | 0 to 0.33% (one 1 MHz bin is 0.16 to 0.21%) | every corner | met |
-| drift (R1) | <= 1% | 0.005 to 0.067% | every corner | met |
-| mismatch doublet_ok, lf_rej_db (R6) | 1, >= 12 dB | 1; 18.8 dB worst | 40 samples, ss_cold | met |
-| shifter DNL, nominal | <= 0.35 LSB | 0.207 to 0.230 LSB | tt | met |
-| shifter DNL, mismatch | <= 0.5 LSB | 0.211 to 0.325 LSB, monotonic in every sample | 10 samples, tt | met |
-| shifter monotonic and DNL, slow | 1, <= 0.5 LSB | 1; 0.20 to 0.22 LSB | ss_cold, ss_hot | met |
-| xtalk (R11) | <= 0.5 LSB | 0.010 to 0.112 LSB | tt | met |
-| lobe FWHM, charge, peak | budgets | 0.622 to 0.805 ns, 2.59 to 3.27 pC, 3.93 to 4.17 mA | every corner | met |
-| lobe rise, fall | 0.24 to 0.36 ns | 0.244 to 0.344 ns, 0.305 to 0.343 ns | every corner | met |
-| pulser headroom | >= 0.8 V | 1.31 V worst (ss_cold) | every corner | met |
+| 6. power at 10 MHz | <= 1.0 mW | 0.655 mW | tt | met |
+| 7. model's peak agreement | <= 5% | 0.18 to 0.52% | every corner | met (model against the model bench's own transmitter run) |
+| S. jitter (stretch) | <= 1.5 ps rms | 3.09 to 5.12 ps, worst lane (model, estimate from .noise) | every corner | missed, gates nothing |
+| yield (R6), model | >= 99.9% | 100% at tt and the slow corners, 99.99% at ff_hot, 98.53% at ff_cold | every corner, 10,000 draws | pending |
+| vpp_3sigma (R22), model | >= 220 mV | 247.8 (tt) to 280.1 mV; 217.7 (ff_hot), 190.9 mV (ff_cold) | every corner, 10,000 draws | pending |
+| return_loss (R21) | >= 10 dB | 3.53 (ss_hot) to 6.30 dB | every corner | pending |
+| hf_rejection (R8) | >= 20 dB | 22.4 (ss_cold) to 25.4 dB | every corner | met |
+| burst_drift (R12) | <= 1% | 0 to 0.36% | every corner | met |
+| drift (R1) | <= 1% | 0.002 to 0.073% | every corner | met |
+| mismatch doublet_ok, lf_rej_db (R6) | 1, >= 12 dB | 1; 16.4 dB worst | 40 samples, ss_cold | met |
+| shifter DNL, nominal | <= 0.35 LSB | 0.208 to 0.231 LSB | tt | met |
+| shifter DNL, mismatch | <= 0.5 LSB | 0.207 to 0.304 LSB, monotonic in every sample | 10 samples, tt | met |
+| shifter monotonic and DNL, slow | 1, <= 0.5 LSB | 1; 0.200 to 0.222 LSB | ss_cold, ss_hot | met |
+| xtalk (R11) | <= 0.5 LSB | 0.009 to 0.121 LSB | tt | met |
+| lobe FWHM, charge, peak | budgets | 0.623 to 0.804 ns, 2.59 to 3.26 pC, 3.92 to 4.17 mA | every corner | met |
+| lobe rise, fall | 0.24 to 0.36 ns | 0.245 to 0.344 ns, 0.308 to 0.344 ns | every corner | met |
+| pulser headroom | >= 0.8 V | 1.28 V worst (ss_cold) | every corner | met |
 | bias settling, current | <= 10 us, <= 120 uA | 6.9 to 9.0 us, 108.5 to 112.3 uA | every corner | met |
-| bias movement a doublet | <= 1 mV each | vbn, vdn under 0.29 mV, vbp under 0.64 mV; vpg 1.16 to 1.99, vpc 2.59 to 4.00, vgl 1.06 to 2.69, vgh 0.76 to 1.23 mV | every corner | vpg, vpc, vgl, vgh pending |
+| bias movement a doublet | <= 1 mV each | vbn, vdn under 0.24 mV, vbp under 0.54 mV, vgh 0.55 to 0.77 mV; vpg 1.28 to 1.88, vpc 3.16 to 3.90, vgl 0.61 to 1.57 mV | every corner | vpg, vpc, vgl pending |
 
-The drawn cells' own rows, from `signoff run signoff/CELL.toml` in the same CI run (tt, ss_cold
-and ff_hot, the cell extracted by signoff):
+The drawn cells' own rows, from `signoff run signoff/CELL.toml` in the same CI run (the cell
+extracted by signoff, the termination and trig_rx from the folded extraction), beside the same
+bench on the cell's schematic (`signoff sim signoff/CELL.toml BENCH --schematic`, run by hand on
+the same commit's cells):
 
-| cell | row | limit | figure |
-|---|---|---|---|
-| shifter | delay at code 8 | 1545 to 3480 ps | 2293 (tt), 3322 (ss_cold), 1923 ps (ff_hot) |
-| pgen | lobe width into its pulser | 0.576 to 0.864 ns | 0.695 (tt), 0.780 (ss_cold), 0.708 ns (ff_hot) |
-| pulser | lobe charge into the termination | 2.3 to 3.5 pC | 2.79 (tt), 2.88 (ss_cold), 3.18 pC (ff_hot) |
-| term | each resistor at 4 mA | 41 to 61 ohm | 50.0 (tt), 54.6 (ss_cold), 46.0 ohm (ff_hot) |
+| cell | row | limit | extracted | schematic | state |
+|---|---|---|---|---|---|
+| shifter | delay at code 8 | 1545 to 3480 ps | 2270 (tt), 3207 (ss_cold), 1927 ps (ff_hot) | 1842, 2618, 1566 ps | met; views 18 to 19% apart |
+| pgen | lobe width into its pulser | 0.576 to 0.864 ns | 0.695 (tt), 0.780 (ss_cold), 0.708 ns (ff_hot) | 0.478, 0.470, 0.521 ns | met; views 31 to 40% apart |
+| pulser | lobe charge into the termination | 2.3 to 3.5 pC | 2.79 (tt), 2.88 (ss_cold), 3.18 pC (ff_hot) | 2.85, 3.06, 3.13 pC | met; views within 6% |
+| term | each resistor at 4 mA, heads included | 41 to 61 ohm | 58.3 (tt), 66.1 (ss_cold), 73.9 (ss_hot), 44.5 (ff_cold), 49.7 ohm (ff_hot) | equal | pending |
+| trig_rx | tau0 | 410 to 920 ps | 930.7 (tt), 1105.0 (ss_cold), 875.1 ps (ff_hot) | 605.7, 674.3, 602.4 ps | pending; views 31 to 39% apart |
+
+The views must agree within 10%; the pulse generator, the shifter and trig_rx do not yet
+(signoff/pending, `views`).
 
 Every unmet row, with its reason and attempts, and every part not built yet is in
 signoff/pending. The crossings outside the locked corners are in doc/crossings.md, the design
 notes (each failure, its cause and its fix) in doc/design-notes.md, and the review findings with
 the run that covers each in doc/design_review.rst.
 
-Power at 10 MHz, tt (tx bench, extracted): 0.699 mW in all. The IP's idle current is about
-200 uA (bias bench `iidle_ua`, tt): the bias block's 111 uA with the reference, the six pulse
-generators' local driver bias (about 10 uA each, two of them the shifters' dummy loads), the four
-pulsers idling at vgl (about 5 uA each) and the shifters' DAC branches (about 5 uA each); the
-lobes and the switching make up the rest.
+Power at 10 MHz, tt (tx bench, extracted, the CI run): 0.655 mW in all. The IP's idle current is
+193 uA at tt (bias bench `iidle_ua`, the CI run): the bias block's 111 uA with the reference,
+trig_rx's 10 uA trip reference, the four pulse generators' local driver bias (about 10 uA each),
+the four pulsers idling at vgl (about 5 uA each) and the shifters' DAC branches (about 5 uA each);
+the lobes and the switching make up the rest.
 
 ## Use
 
@@ -162,17 +170,18 @@ project needs: it runs the benches at the corners of the locked specification, w
 mismatch, and holds every figure to it. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending.
 
-CI (`.ci/run`) installs what the project uses and runs `make test`: the unit tests, `make layout`,
-then `signoff run` whole on signoff/mandop.toml and on each drawn cell's configuration. The last
-whole `.ci/run`, on a clean clone of commit a297b28 with an empty HOME and nothing else running,
-took 28.9 minutes on 8 cores (169 CPU-minutes: the 45 tx runs at about 1.5 to 2 minutes each
-with the drawn blocks extracted, the 13 shifter runs at about 5 minutes, the five model runs at
-about 5 to 9 minutes, and the planted faults). mandop.toml ended SIGNOFF OPEN with every failing
-item on the pending list and both its planted circuit faults caught (the shifter's swapped DAC
-bits and the pulse generator's halved width capacitor); the four drawn cells' configurations
-ended SIGNOFF PASS, the termination's layout fault caught. On a machine of 2 cores the same run
-would take about 90 minutes (an estimate from the CPU time), inside CI's 120. The figures of two builds agree exactly since the folding sorts
-Magic's lines (design notes).
+CI (`.ci/run`) makes a Python virtual environment under build/, installs what the project uses
+into it, and runs `make test`: the unit tests, `make layout`, then `signoff run` whole on
+signoff/mandop.toml and on each drawn cell's configuration. The last whole `.ci/run`, on a clean
+clone of commit 76fcf1d with an empty HOME, took 32.5 minutes on 8 cores and 182 CPU-minutes
+(user plus system from `time .ci/run`), against the 160 that leave room for the macro (pending,
+`ci_time`); for about six of those minutes two more simulations ran beside it. mandop.toml ended
+SIGNOFF OPEN with every failing item on the pending list and both its planted circuit faults
+caught (the shifter's swapped DAC bits and the pulse generator's halved width capacitor); the
+shifter's, pulse generator's and pulser's configurations ended SIGNOFF PASS, the termination's and
+trig_rx's SIGNOFF OPEN on their pending rows, with both layout faults caught. On a machine of 2
+cores the same run would take about 95 minutes (an estimate from the CPU time), inside CI's 120.
+The figures of two builds agree exactly since the folding sorts Magic's lines (design notes).
 
 ## Layout of the repository
 
