@@ -3,7 +3,7 @@
 ngspice runner, wrdata reader and crossing finder that the model uses too.
 
     measure.py tx FILE       time, trig, vload: doublet_ok vpp_mv peak_mhz lf_rej_db hf_rej_db
-                             drift_pct burst_drift_pct
+                             drift_pct burst_drift_pct latency_ns
     measure.py lobe FILE     time, ilobe: charge_pc peak_ma fwhm_ns rise_ns fall_ns
     measure.py shifter FILE  `swept code d1 .. dn` lines: monotonic step_ps dnl_lsb xtalk_lsb,
                              once a shifter
@@ -30,7 +30,7 @@ HF_BAND = (1.5e9, 3e9)  # band of hf_rej_db
 BURST_SPAN = (-2e-9, 18e-9)  # each doublet's own spectrum window, about its rising edge
 MIN_LOBE_A = 10e-6    # a current lobe must peak at least 10 uA above its baseline
 NGSPICE_TIMEOUT = 1800
-# ng_nomodcheck: the kit's 8 um pfet fails BSIM4's parameter check at ss_cold; signoff skips it too
+# ng_nomodcheck: signoff runs its benches with BSIM4's parameter check off, so these runs do too
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
 NGSPICE_FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                             r"timestep too small|no such command|unable to open", re.I | re.M)

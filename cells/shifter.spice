@@ -1,6 +1,6 @@
 .subckt shifter vdd vss in out b0 b1 b2 b3 vbn vbp
 * vbn is not used: the local bias takes its reference from vbp alone
-* dac: pfet units of 1.1/8 on vbp, about 65 nA and 3% sigma each
+* dac: pfet units of 1.1/8 on vbp, about 68 nA and 3% sigma each
 * 1.1 um, not 1: the bin of w 1 to 3 um keeps its Pclm above zero at ss only from 1.04 um
 * base, 64 units with no switch: x = 1/64 is a finger ratio
 XDB vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70.4 l=8 nf=64 ad=10.527 as=10.527 pd=91.74 ps=91.74
