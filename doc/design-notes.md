@@ -566,8 +566,9 @@ one is named.
   layout/fold.py copies the schematic's `r` onto the extracted resistor of the same nets and
   size (a resistor left without one stops the folding). LVS passes with it, since resistor
   values are not compared. The damping resistor of the decap carries its 734 contacts a head the
-  same way, with its body cut from 5 to 2.5 um (sizing script) for 0.88 ohm in all at tt, against 0.92 for a Q of 2 (0.96 before, body alone). Note that the
-  kit's model applies the body's temperature coefficient to `r` as well.
+  same way, with its body cut from 5 to 2.5 um (sizing script) for 0.88 ohm in all at tt,
+  against 0.92 for a Q of 2 (0.96 before, body alone). Note that the kit's model applies the
+  body's temperature coefficient to `r` as well.
 - Still missed: the term bench (extracted, five corners) gives 58.3 ohm at tt, 66.1 at ss_cold,
   73.9 at ss_hot, 44.5 at ff_cold and 49.7 at ff_hot against 41 to 61. The body runs 0.824 to
   1.216 times its tt value from ff_cold to ss_hot, which fills the window to within 1%, and the
