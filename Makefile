@@ -91,7 +91,7 @@ build/folded/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl layout/fo
 	CELL=$* $(MAGIC) layout/extract.tcl > build/layout/$*.extract.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.extract.log; exit 1; }
 	$(PYTHON) layout/fold.py $* build/layout/$*_magic.spice cells/$*.spice $@
 
-build/gds/%.gds: layout/%.tcl layout/shapes.tcl
+build/gds/%.gds: layout/%.tcl layout/shapes.tcl layout/rows.tcl layout/rows_finish.tcl
 	@mkdir -p build/gds build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
