@@ -73,7 +73,8 @@ layout/png.py (`make png`) from the built GDS.
 
 `make layout` runs each cell's script in Magic (build/gds/CELL.gds, never committed; every script
 sources layout/shapes.tcl, the shared procedures on_grid, area, rect, pad, via, cut_array, pin,
-node_label and place_device), extracts it with Magic (layout/extract.tcl, every capacitor kept) and
+node_label and place_device; pgen.tcl and trig_rx.tcl also share their row-and-channel placement,
+layout/rows.tcl and rows_finish.tcl), extracts it with Magic (layout/extract.tcl, every capacitor kept) and
 folds each group of parallel fingers back into one device of summed width with nf (layout/fold.py,
 never m=), which gives build/folded/CELL.spice: that netlist is the `extracted` key of each drawn
 cell in signoff/mandop.toml, which signoff holds to the schematic and to Magic's capacitance.
@@ -189,7 +190,8 @@ The figures of two builds agree exactly since the folding sorts Magic's lines (d
 (`benches/measure.py`, which also holds the ngspice runner, the wrdata reader and the crossing
 finder that the model uses); `model/` the doublet's model, its block decks, the model bench, the
 jitter estimate and the records script; `sizing/` sweep decks and the sizing script; `layout/` one
-Magic script per drawn cell, the shape procedures they share (shapes.tcl), the extraction script,
+Magic script per drawn cell, the shape procedures they share (shapes.tcl), the row-and-channel
+placement of pgen and trig_rx (rows.tcl, rows_finish.tcl), the extraction script,
 the finger folding and the picture script; `signoff/` the configuration, one configuration per
 drawn cell, the locked limits copy, the pending list, the crossings configuration and the
 datasheet runs' configuration; `tests/` unit tests and the planted faults (`tests/faults/`);
