@@ -746,3 +746,38 @@ one is named.
   signoff/shifter.toml`; 2293 and 2270 ps at tt, 1923 and 1927 ps at ff_hot): a unit alone
   carries 3.8% more at ss_cold with the wider finger (65.9 to 68.4 nA), 1.0% at tt and 0.1% at
   ss_hot.
+
+## Bias kicks cancelled where they start: found on the schematic, not drawn yet
+- Failed: vpg, vpc and vgl move 1.28 to 1.88, 3.16 to 3.90 and 0.61 to 1.57 mV a doublet (bias
+  bench, extracted, the CI run of 76fcf1d) against 1 mV, and more decoupling in the bias block
+  cannot settle within 10 us.
+- Tried in the pulser and the pulse generator, all at tt on the schematic (`signoff sim
+  signoff/mandop.toml bias --corner tt --samples 0 --schematic`); vpg, vpc, vgl, vgh, vbn in mV,
+  against 1.188, 2.062, 0.622, 0.531 and 0.123 without a change:
+
+  | attempt | vpg | vpc | vgl | vgh | vbn |
+  |---|---|---|---|---|---|
+  | MIM from vpg to each pulser's x 150 fF, and from vpc to its y 260 fF | 0.821 | 1.457 | 0.586 | 0.530 | 0.116 |
+  | MIM from vpg to each pulser's drain d, 150 fF | 0.842 | 2.029 | 0.639 | 0.535 | 0.119 |
+  | two keep-alive fingers on x (40 uA a pulser) | 1.184 | 1.784 | 0.456 | 0.547 | 0.121 |
+  | mirror, replica and driver feed at L = 0.25 | 0.593 | 2.106 | 0.534 | 0.546 | 0.135 |
+  | inverter on the switch gate into 45 fF to vpg | 0.999 | 2.066 | 0.868 | 0.535 | 0.134 |
+  | switch copy (3 fingers) into 2 kohm, 50 fF from its drain to vpg, in the pulser | 0.441 | 2.080 | 0.698 | 0.549 | 0.132 |
+  | the same in the pulse generator, 4 fingers, 1.6 kohm, a 4 um pfet on e1 | 0.182 | 2.070 | 0.648 | 0.538 | 0.127 |
+  | cascode gate on a local 4 pF behind 5 kohm | 1.176 | 0.104 | 0.542 | 0.556 | 0.131 |
+
+  Capacitors to fixed nodes lead or lag the kick (x falls before y rises, e leads by 0.2 ns, d
+  trails through the output network). A long-channel dummy mirror was not built: at L near 25 um
+  its channel needs about L^2 / (mu Vov), some 70 ns, to refill, far longer than the lobe.
+- Found, on the schematic only: in the pulse generator a copy of the lobe current (three switch
+  fingers on out into 3 kohm from vdd, 60 fF from their drain to vpg, a 4 um pfet on e1 that lifts
+  that drain as the pulse ends) takes the mirror's charge back as it is given, with the driver at
+  55 fingers a side for the extra gate load; each pulser holds its cascode's gate on a local 4 pF
+  behind 5 kohm from vpc (the bias block's 16 pF on vpc then goes, or its settling reaches
+  10.03 us at ss_hot); each keeper holds out at a local level, 1 pF behind 20 kohm from vgl, so
+  the switch gate's idle level moves about 10 mV after its own pulse and is back within 100 ns.
+  Bias bench, five corners, schematic: vpg 0.31 to 0.69, vpc 0.11 to 0.18, vgl 0.01 to 0.15, vgh
+  0.48 to 0.73 mV, settling 6.9 to 8.8 us; power at tt 0.545 to 0.579 mW and vpp 2% lower (304.5
+  to 300.5 mV at tt). The drawn pulser and pulse generator must be re-drawn with these devices
+  and the 60 fF tuned again on their extraction (the schematic lacks the drawn pulser's 50.7 fF
+  between y and vpg), so the cells in this landing keep their present circuits.
