@@ -182,7 +182,10 @@ caught (the shifter's swapped DAC bits and the pulse generator's halved width ca
 shifter's, pulse generator's and pulser's configurations ended SIGNOFF PASS, the termination's and
 trig_rx's SIGNOFF OPEN on their pending rows, with both layout faults caught. On a machine of 2
 cores the same run would take about 95 minutes (an estimate from the CPU time), inside CI's 120.
-The figures of two builds agree exactly since the folding sorts Magic's lines (design notes).
+A second whole `.ci/run` on a clean clone of e333705 (the same cells, the layout scripts' shared
+row placement moved into layout/rows.tcl) took 30.7 minutes and 183 CPU-minutes and wrote the same
+figures to the digit, with the same verdicts. The figures of two builds agree exactly since the
+folding sorts Magic's lines (design notes).
 
 ## Layout of the repository
 
