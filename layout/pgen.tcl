@@ -61,15 +61,5 @@ rect metal3 [expr {$cx - 0.2}] [expr {$track($key) - 0.25}] [expr {$cx + 0.2}] [
 deferred_via 2 $cx $track($key)
 
 set own_spines {s}
+set probes {pm nm}
 source [file join [file dirname [info script]] rows_finish.tcl]
-
-# driver bias nodes, named for the benches' probes
-foreach net {pm nm} {
-  set x $spine($net)
-  node_label $net metal3 [expr {$x - 0.2}] [expr {$spinetop($net) - 0.4}] [expr {$x + 0.2}] $spinetop($net)
-}
-
-select top cell
-puts "pgen bbox [select bbox]"
-gds write build/gds/pgen.gds
-quit -noprompt

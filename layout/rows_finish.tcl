@@ -1,4 +1,5 @@
-# supplies, tracks, cuts and ports after the rows; the sourcing script sets own_spines first
+# supplies, tracks, cuts, ports and probe labels after the rows; the sourcing script sets
+# own_spines and probes first
 # supplies run up the right edge, the other nets locally
 set x [expr {$width + 1.5}]
 foreach net {vdd vss} {
@@ -36,3 +37,14 @@ foreach net $ports {
   set x $spine($net)
   pin $net metal3 [expr {$x - 0.2}] [expr {$spinetop($net) - 0.4}] [expr {$x + 0.2}] $spinetop($net) $i
 }
+
+# probed inner nodes, named for the benches
+foreach net $probes {
+  set x $spine($net)
+  node_label $net metal3 [expr {$x - 0.2}] [expr {$spinetop($net) - 0.4}] [expr {$x + 0.2}] $spinetop($net)
+}
+
+select top cell
+puts "$cell bbox [select bbox]"
+gds write build/gds/$cell.gds
+quit -noprompt

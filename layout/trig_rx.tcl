@@ -75,15 +75,5 @@ foreach rp $ramps {
 }
 
 set own_spines {e1a e2a}
+set probes {pm e1a e2a}
 source [file join [file dirname [info script]] rows_finish.tcl]
-
-# the trip load reference and the ramp nodes, named for the benches' probes
-foreach net {pm e1a e2a} {
-  set x $spine($net)
-  node_label $net metal3 [expr {$x - 0.2}] [expr {$spinetop($net) - 0.4}] [expr {$x + 0.2}] $spinetop($net)
-}
-
-select top cell
-puts "trig_rx bbox [select bbox]"
-gds write build/gds/trig_rx.gds
-quit -noprompt
