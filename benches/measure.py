@@ -233,12 +233,9 @@ def doublet_figures(t, vload, trig):
     peak_mhz, lf_rej_db, hf_rej_db = peak_and_rejection(f, mag)
 
     # latency: the trigger's 50% rise to the middle of the last doublet's middle lobe at half height
-    m = (t >= rising[-1]) & (t <= rising[-1] + WINDOW)
-    x = doublets[-1]
-    p = int(np.argmin(x))
-    tm = t[m]
-    half = 0.5 * x[p]
-    centre = 0.5 * (crossing(tm, x, half, before=tm[p]) + crossing(tm, x, half, after=tm[p]))
+    tm = t[(t >= rising[-1]) & (t <= rising[-1] + WINDOW)]
+    p = int(np.argmin(doublets[-1]))
+    centre = 0.5 * sum(lobe_edges(tm, doublets[-1], p, 0.5 * doublets[-1][p]))
 
     # each doublet's peak from its own 20 ns window, first against last
     burst = [peak_and_rejection(*spectrum(t, vload, e + BURST_SPAN[0], e + BURST_SPAN[1]))[0]
