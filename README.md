@@ -53,7 +53,7 @@ datasheet`, extracted shifter); a later per-pulse code sequencer must allow for 
 | cell | schematic | drawn | DRC | LVS | extracted |
 |---|---|---|---|---|---|
 | bias, decap | yes | not planned | - | - | - |
-| trig_rx | yes | layout/trig_rx.tcl, 91 x 93 um | clean | match | its own configuration only; its tau0 row is missed (931 ps at tt), so mandop.toml simulates its schematic |
+| trig_rx | yes | layout/trig_rx.tcl, 91 x 93 um | clean | match | its own configuration only; its tau0 row is missed (931 ps at tt), and with it extracted the spectral peak at ss_cold falls below the specification's 400 MHz, so mandop.toml simulates its schematic and the drawn trig_rx is not to be used until its tau0 row holds |
 | shifter | yes | layout/shifter.tcl, 729 x 36 um | clean | match | in every bench |
 | pgen | yes | layout/pgen.tcl, 90 x 110 um | clean | match | in every bench |
 | pulser | yes | layout/pulser.tcl, 59 x 39 um | clean | match | in every bench |

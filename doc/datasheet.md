@@ -194,8 +194,9 @@ and the switching make up the rest.
 Each drawn cell passes the kit's KLayout DRC, Magic's DRC and LVS against its schematic in its
 own configuration (signoff/CELL.toml, the CI run). The drawn trig_rx runs slower than its
 schematic (tau0 931 ps at tt against 606 ps), so the transmitter's figures above use trig_rx's
-schematic. The top level is not drawn: the wire loads between the blocks are estimates in
-cells/mandop_tx.spice.
+schematic. With the drawn trig_rx extracted, the spectral peak at ss_cold falls below the
+specification's 400 MHz: the drawn trig_rx is not to be used until its tau0 row holds. The top
+level is not drawn: the wire loads between the blocks are estimates in cells/mandop_tx.spice.
 
 ## Connecting the IP
 
