@@ -58,18 +58,15 @@ records: layout
 
 # the model bench's rows may miss here (jitter, yield at ff_cold); the table fails on a missing run
 JITTER_CORNERS := tt ff_cold
-ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DATASHEET := signoff/datasheet/mandop.toml
 # a run that misses a row still writes its figures; a run that writes none fails
 datasheet: layout
 	@mkdir -p build/datasheet; status=0; \
-	signoff sim $(DATASHEET) code_step --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) \
-	  --out build/datasheet/code_step > build/datasheet/code_step.log 2>&1; \
 	signoff sim $(DATASHEET) tx --corner tt --at vdd=1.75,1.85 --samples 0 -j $(JOBS) \
 	  --out build/datasheet/tx_vdd > build/datasheet/tx_vdd.log 2>&1; \
 	signoff sim $(DATASHEET) shifter --corner ff_cold,ff_hot --samples 0 -j $(JOBS) \
 	  --out build/datasheet/shifter > build/datasheet/shifter.log 2>&1; \
-	for r in code_step tx_vdd shifter; do grep -E '^(code_step|tx|shifter) ' build/datasheet/$$r.log \
+	for r in tx_vdd shifter; do grep -E '^(tx|shifter) ' build/datasheet/$$r.log \
 	  || { echo "datasheet: $$r wrote no figures"; status=1; }; done; exit $$status
 
 jitter: layout

@@ -37,8 +37,9 @@ while k le edges
   let delay[k-1] = to - ti
   let k = k + 1
 end
-* settling: the first trigger after which every delay stays within 0.1 LSB of the last one
-* before the next step (delay[1] the last at code 0, delay[31] the last at 15, delay[60] at 0 again)
+* up_us, down_us: the first trigger after which every delay stays within 0.1 LSB of the last one
+* before the next step (delay[1] the last at code 0, delay[31] the last at 15, delay[60] at 0 again);
+* that delay, 1.5 us after the step, has not settled itself, so neither is a settling time
 let lsb = (delay[1] - delay[31]) / 15
 let up_us = -1
 let down_us = -1

@@ -26,7 +26,8 @@ XK3P n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.1
 * local starving bias, 4.3 to 5.3 uA
 * diode, gm/ID about 8, twice the table's W and L: matched to 0.25%
 XDN vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* decoupling, 5.8 pF: a code change settles with a time constant near 0.2 us
+* decoupling, 5.8 pF: vbs moves with a time constant near 0.2 us, then an opened DAC unit's source
+* node, left near vdd, feeds it for microseconds
 XCB vss vbs vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=60.9 as=60.9 pd=431.8 ps=431.8
 * stage a
 XAPI na in at vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

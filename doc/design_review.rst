@@ -228,12 +228,13 @@ is the same run again, with the model bench.
      - see the README
    * - A10 a code change settles in about 0.85 us, not 0.2 us
      - minor
-     - Stated in the README for a later code sequencer (0.17 us time constant,
-       about 0.85 us to 0.1 LSB after a 15-LSB step); nothing in the IP changes codes per pulse.
-     - code step bench (``make datasheet``: one drawn shifter, every bit stepped 0 to 15 and back,
-       its delay at a trigger every 50 ns)
-     - 1.12 to 1.37 us to within 0.1 LSB at the five corners, 1.27 us up and 1.32 us down at tt
-       (extracted shifter); the calculated 0.85 us was short.
+     - Stated in the datasheet, "Connecting the IP", for a later code sequencer; nothing in the
+       IP changes codes per pulse.
+     - code step bench at tt, run by hand to 6.1 us (one drawn shifter, every bit stepped 0 to 15
+       and back, its delay at a trigger every 50 ns); the whole transmitter at tt, ss_cold and
+       ss_hot with shifter 1 stepped 15 to 0, by hand. Neither was rerun for this table.
+     - After a 15-to-0 code step the delay is not within 0.1 LSB of its final value 1.4 us
+       later, and no settling time is given.
    * - A11 the drain-side stages cost spectral-peak margin at ss_cold
      - minor
      - Watched in the 40-sample run.

@@ -44,9 +44,8 @@ predicts the spectrum and the yield; the datasheet is doc/datasheet.md.
 | pgen_load | a pulse generator's input squaring pair, the dummy load of shifters 1 and 3 |
 | top | cells/mandop_tx.spice: instances and the estimated wire loads between blocks (the top is not drawn) |
 
-The shifters' codes are static pins. A code change settles with the local bias node: 1.12 to
-1.37 us to within 0.1 LSB after a 15-LSB step at the five corners (code step bench, `make
-datasheet`, extracted shifter); a later per-pulse code sequencer must allow for it.
+The shifters' codes are static pins. No settling time after a code change is given; see the
+datasheet, "Connecting the IP".
 
 ## Status
 
@@ -160,7 +159,7 @@ the lobes and the switching make up the rest.
     make png        # the drawn cells' pictures in doc/
     make records    # the model's records too long for CI (doc/model-records.md)
     make jitter     # the model bench at tt and ff_cold, then each stage's share of the jitter estimate
-    make datasheet  # the runs behind datasheet figures that no row judges (code step, latency, fast shifters)
+    make datasheet  # the runs behind datasheet figures that no row judges (latency, fast shifters)
 
 `make tables` writes the gm/ID and delay tables into build/sizing/, with the shifter's runs at the
 five corners with the models' parameter check on (build/sizing/modelcheck/), and `make sizes`

@@ -54,7 +54,6 @@ same design; "the records" are `make records` on an earlier design (see Model).
 | trigger edge, 10-90% | | 1 | | ns |
 | trigger high time in the benches | | 48.75 | | ns |
 | load, differential, between the bond wires of outp and outn | | 100 | | ohm |
-| code settling after a code change, to 0.1 LSB (15-LSB step) | 1.12 | 1.27 up, 1.32 down | 1.37 | us |
 
 The corners of the specification are tt (1.8 V, 27 C), ss at 1.62 V and -40 C or 85 C with
 resistance and capacitance high, and ff at 1.98 V and -40 C or 85 C with resistance and
@@ -121,8 +120,7 @@ density 12 dB under the peak.
 
 Each shifter's delay from code 0 as its own code steps over 0 to 15, the other two at code 8,
 at tt, extracted (the CI run's shifter bench). A code step moves a lane by about 30 ps and the
-whole range is about 445 ps. After a code change the local bias settles to 0.1 LSB in 1.12 to
-1.37 us at the five corners (code step bench, the datasheet runs).
+whole range is about 445 ps.
 
 ## Model
 
@@ -218,5 +216,5 @@ held within a few percent of 20 uA. The bias settles within 10 us of vdd and ire
 trigger should come after that.
 
 Drive `trig` with a CMOS edge of about 1 ns. The codes are static pins, tied or driven by the
-chip's registers; after a code change, wait 1.4 us for the shifter's local bias before the next
-trigger that needs the new delay.
+chip's registers. After a 15-to-0 code step the delay is not within 0.1 LSB of its final value
+1.4 us later, and no settling time is given (Design review, A10).
