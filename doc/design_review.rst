@@ -228,8 +228,7 @@ is the same run again, with the model bench.
      - see the README
    * - A10 a code change settles in about 0.85 us, not 0.2 us
      - minor
-     - Stated in the datasheet, "Connecting the IP", for a later code sequencer; nothing in the
-       IP changes codes per pulse.
+     - Stated in the datasheet, "Connecting the IP"; nothing in the IP changes codes per pulse.
      - code step bench at tt, run by hand to 6.1 us (one drawn shifter, every bit stepped 0 to 15
        and back, its delay at a trigger every 50 ns); the whole transmitter at tt, ss_cold and
        ss_hot with shifter 1 stepped 15 to 0, by hand. Neither was rerun for this table.
