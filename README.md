@@ -184,7 +184,11 @@ cores the same run would take about 95 minutes (an estimate from the CPU time), 
 A second whole `.ci/run` on a clean clone of e333705 (the same cells, the layout scripts' shared
 row placement moved into layout/rows.tcl) took 30.7 minutes and 183 CPU-minutes and wrote the same
 figures to the digit, with the same verdicts. The figures of two builds agree exactly since the
-folding sorts Magic's lines (design notes).
+folding sorts Magic's lines (design notes). The last whole `.ci/run`, on a clean clone of 69b07dd
+(only documents and comments changed since), exited 0 with the same verdicts, its mandop failing
+figures equal to the pending list's, but took 73.4 minutes on 8 cores and 465 CPU-minutes; the
+cause of the longer time was not looked into. By the same estimate, 465 CPU-minutes would take
+about 230 minutes on 2 cores, over CI's 120.
 
 ## Layout of the repository
 
