@@ -172,8 +172,8 @@ signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending
 
 CI (`.ci/run`) makes a Python virtual environment under build/, installs what the project uses
 into it, and runs `make test`: the unit tests, `make layout`, then `signoff run` whole on
-signoff/mandop.toml and on each drawn cell's configuration. The last whole `.ci/run`, on a clean
-clone of commit 76fcf1d with an empty HOME, took 32.5 minutes on 8 cores and 182 CPU-minutes
+signoff/mandop.toml and on each drawn cell's configuration. A whole `.ci/run` on a clean clone
+of commit 76fcf1d with an empty HOME, took 32.5 minutes on 8 cores and 182 CPU-minutes
 (user plus system from `time .ci/run`), against the 160 that leave room for the macro (pending,
 `ci_time`); for about six of those minutes two more simulations ran beside it. mandop.toml ended
 SIGNOFF OPEN with every failing item on the pending list and both its planted circuit faults
