@@ -173,7 +173,7 @@ signed off; `SIGNOFF OPEN` means every failing item is listed in signoff/pending
 CI (`.ci/run`) makes a Python virtual environment under build/, installs what the project uses
 into it, and runs `make test`: the unit tests, `make layout`, then `signoff run` whole on
 signoff/mandop.toml and on each drawn cell's configuration. A whole `.ci/run` on a clean clone
-of commit 76fcf1d with an empty HOME, took 32.5 minutes on 8 cores and 182 CPU-minutes
+of commit 76fcf1d with an empty HOME took 32.5 minutes on 8 cores and 182 CPU-minutes
 (user plus system from `time .ci/run`), against the 160 that leave room for the macro (pending,
 `ci_time`); for about six of those minutes two more simulations ran beside it. mandop.toml ended
 SIGNOFF OPEN with every failing item on the pending list and both its planted circuit faults
@@ -185,7 +185,7 @@ A second whole `.ci/run` on a clean clone of e333705 (the same cells, the layout
 row placement moved into layout/rows.tcl) took 30.7 minutes and 183 CPU-minutes and wrote the same
 figures to the digit, with the same verdicts. The figures of two builds agree exactly since the
 folding sorts Magic's lines (design notes). The last whole `.ci/run`, on a clean clone of 69b07dd
-(only documents and comments changed since), exited 0 with the same verdicts, its mandop failing
+(against 2184eb8, only documents and comments changed), exited 0 with the same verdicts, its mandop failing
 figures equal to the pending list's, but took 73.4 minutes on 8 cores and 465 CPU-minutes; the
 cause of the longer time was not looked into. By the same estimate, 465 CPU-minutes would take
 about 230 minutes on 2 cores, over CI's 120.
